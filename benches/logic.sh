@@ -1,0 +1,53 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+BUILD=$ROOT/build/ctrl
+WORK=$BUILD/logic
+CELLS=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+mkdir -p "$WORK"
+cd "$ROOT"
+
+fail() {
+    echo "logic: $*" >&2
+    exit 1
+}
+
+# figure NAME LOG: the one "NAME = integer" line of a run
+figure() {
+    local lines
+    lines=$(grep -E "^$1 = [0-9]+$" "$2" || true)
+    [ "$(printf '%s' "$lines" | grep -c .)" = 1 ] || fail "no single '$1 = N' line in $2"
+    echo "${lines##* = }"
+}
+
+run() {
+    local name=$1
+    shift
+    iverilog -g2012 -o "$WORK/$name.vvp" "$@" > "$WORK/$name.build.log" 2>&1 \
+        || fail "$name does not build, see $WORK/$name.build.log"
+    vvp -n "$WORK/$name.vvp" > "$WORK/$name.log" 2>&1 \
+        || fail "$name stopped with an error, see $WORK/$name.log"
+}
+
+# gate netlist from the current rtl, so a change there is always simulated
+yosys -c flow/synth.tcl -- "$BUILD/ctrl_synth.v" > "$WORK/synth.log" 2>&1 \
+    || fail "synthesis failed, see $WORK/synth.log"
+GATES=("$CELLS/sg13g2_stdcell.v" "$CELLS/sg13g2_udp.v" "$BUILD/ctrl_synth.v")
+
+run bench_rtl rtl/ctrl.sv tb/ctrl_tb.sv
+run bench_gates "${GATES[@]}" tb/ctrl_tb.sv
+run reset_rtl rtl/ctrl.sv tb/ctrl_reset_tb.sv
+run reset_gates "${GATES[@]}" tb/ctrl_reset_tb.sv
+
+failures_rtl=$(figure failures "$WORK/bench_rtl.log")
+failures_gates=$(figure failures "$WORK/bench_gates.log")
+unknown_rtl=$(figure unknown_outputs "$WORK/reset_rtl.log")
+unknown_gates=$(figure unknown_outputs "$WORK/reset_gates.log")
+
+echo "failures_rtl = $failures_rtl"
+echo "failures_gates = $failures_gates"
+echo "unknown_outputs_rtl = $unknown_rtl"
+echo "unknown_outputs_gates = $unknown_gates"
+echo "failures = $(( failures_rtl > failures_gates ? failures_rtl : failures_gates ))"
+echo "unknown_outputs = $(( unknown_rtl > unknown_gates ? unknown_rtl : unknown_gates ))"

@@ -1,0 +1,33 @@
+jelwake power-down current after a wake and a disable
+.include spice/jelwake.spice
+.include spice/load.spice
+
+vdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
+
+* wake at 0.5 ns, disable at 10 ns, then 1 us idle
+ven en_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 10n {vdd} 10.03n 0)
+ren en_src en 200
+
+vt3 t3 0 {vdd}
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+rt2 trim2 0 1k
+rt3 t3 trim3 1k
+
+xdut en trim0 trim1 trim2 trim3 ckp ckn ready vdd 0 jelwake
+xload ckp ckn vdd_load 0 load
+
+.options method=gear reltol=1e-4
+.control
+tran 2p 1.01u 0 50p
+let idd = -i(vdd)
+let cmos_clkdiv = v(xdut.clkdiv)
+let cmos_ready = v(xdut.ready)
+let cmos_release = v(xdut.release)
+let cmos_bias_en = v(xdut.bias_en)
+let cmos_amp_ok = v(xdut.amp_ok)
+let cmos_pon = v(xdut.xanalog.pon)
+write pdown.raw en idd cmos_clkdiv cmos_ready cmos_release cmos_bias_en cmos_amp_ok cmos_pon
+.endc
+.end

@@ -1,0 +1,54 @@
+jelwake wake-up at the default trim code
+.include spice/jelwake.spice
+.include spice/load.spice
+
+* supplies: the next stage has its own
+vdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
+
+* en from a driver with 30 ps edges through 200 ohm; it falls well after any ready within 8 ns
+ven en_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 12n {vdd} 12.03n 0)
+ren en_src en 200
+
+* code 8, static pins through 1 kohm
+vt3 t3 0 {vdd}
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+rt2 trim2 0 1k
+rt3 t3 trim3 1k
+
+xdut en trim0 trim1 trim2 trim3 ckp ckn ready vdd 0 jelwake
+xload ckp ckn vdd_load 0 load
+
+* the imbalance: a current pulse into gp that ends at the enable edge and leaves about 100 uV
+* between the gates (calibrated at tt)
+ikick 0 xdut.xanalog.gp pwl(0 0 0.2n 0 0.25n {kick} 0.5n {kick} 0.51n 0)
+.param kick=1u
+
+* mismatch sensor: two equal devices that differ only in a mismatch sample, where the kick is
+* switched off so that the sample starts from its own imbalance
+vsense1 sense1 0 0.6
+vsense2 sense2 0 0.6
+xsense1 sense1 sense1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xsense2 sense2 sense2 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+.options method=gear reltol=1e-4
+.control
+op
+let mismatch = abs(i(vsense1) - i(vsense2))
+if mismatch > 1e-12
+  alterparam kick = 0
+  reset
+end
+echo "mismatch sensor: $&mismatch A"
+tran 2p 16n
+let idd = -i(vdd)
+let dp = v(xdut.xanalog.dp)
+let dn = v(xdut.xanalog.dn)
+let release = v(xdut.release)
+let clkdiv = v(xdut.clkdiv)
+let amp_ok = v(xdut.amp_ok)
+let vbn = v(xdut.xanalog.vbn)
+write wake.raw en ready release dp dn ckp ckn clkdiv amp_ok vbn vdd idd
+.endc
+.end

@@ -1,0 +1,222 @@
+"""Trim search: oscillator frequency at the codes that a binary search toward 10 GHz visits."""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import sys
+import time as clock
+
+from jelwake import ngspice
+from jelwake.measure import MeasureError, cycles, frequency, half_cycles, settled_swing, trim_choice
+from jelwake.raw import RawError, read_raw, vector
+
+ROOT = ngspice.ROOT
+CELLS = ("core", "bias", "buf", "gate", "cml_latch", "c2c", "det", "cmp")
+TARGET = 10e9
+CODES = 16
+DEFAULT_CODE = 8
+STOP = 5e-9
+WINDOW = 2e-9
+LEAST_SWING = 0.1
+NS = 1e-9
+SOURCEPATH = f"setcs sourcepath = ( $sourcepath {ROOT} )"
+
+DECK = """jelwake trim code {code}
+.include {header}
+.include {netlist}
+.include {top}
+.include {load}
+
+* supplies: the next stage has its own
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vload vdd_load 0 {{vdd}}
+
+* bias_en high from the start through a 30 ps edge, release held low
+ven en_src 0 pwl(0 0 30p {{vdd}})
+ren en_src bias_en 200
+rrelease release vss 1k
+
+* static trim pins through 1 kohm
+{pins}
+
+xosc bias_en release trim0 trim1 trim2 trim3 ckp ckn clkdiv amp_ok vdd vss jelwake_analog
+xload ckp ckn vdd_load vss load
+
+* start from a few mV between the gates
+.ic v(xosc.gp)=5m v(xosc.gn)=0
+
+.options method=gear reltol=1e-4
+.tran 2p {stop}
+.control
+run
+let dp = v(xosc.dp)
+let dn = v(xosc.dn)
+write trim.raw dp dn
+.endc
+.end
+"""
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def pins(code):
+    lines = []
+    for bit in range(4):
+        if (code >> bit) & 1:
+            lines += [f"vtrim{bit} trim{bit}_src 0 {{vdd}}", f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
+        else:
+            lines.append(f"rtrim{bit} trim{bit} vss 1k")
+    return "\n".join(lines)
+
+
+def deck(code, header, netlist, stop=STOP):
+    return DECK.format(code=code, header=header, netlist=netlist, top=ROOT / "spice/jelwake.spice",
+                       load=ROOT / "spice/load.spice", pins=pins(code), stop=f"{stop / NS:g}n")
+
+
+def check_monotonic(found):
+    """Frequency must fall as the code rises, among the codes simulated so far."""
+    codes = sorted(found)
+    for lower, higher in zip(codes, codes[1:]):
+        if found[higher] >= found[lower]:
+            raise TrimError(f"frequency is not monotonic in code: code {lower} {found[lower] / 1e9:.4f} GHz, "
+                            f"code {higher} {found[higher] / 1e9:.4f} GHz")
+
+
+def search(measure, target=TARGET, jobs=2):
+    """Codes chosen round by round; measure(codes) returns {code: frequency} for a list of codes.
+
+    Returns (best code, error in %, largest step in %, {code: frequency}).
+    """
+    found = {}
+
+    def add(codes):
+        codes = [code for code in codes if 0 <= code < CODES and code not in found]
+        if codes:
+            found.update(measure(codes))
+            check_monotonic(found)
+
+    add([DEFAULT_CODE])
+
+    # bracket: low is the highest code at or above target, high the lowest below it
+    while True:
+        low = max((code for code, value in found.items() if value >= target), default=-1)
+        high = min((code for code, value in found.items() if value < target), default=CODES)
+        between = list(range(low + 1, high))
+        if not between:
+            break
+        if len(between) <= jobs:
+            add(between)
+        else:
+            add([(low + high) // 2])
+
+    best = min(found, key=lambda code: abs(found[code] - target))
+    add([best - 1, best + 1])
+    best, error, step = trim_choice(found, target)
+    return best, error, step, found
+
+
+def measure_run(folder):
+    """Frequency and settled swing of dp - dn over the last part of the run."""
+    raw = read_raw(pathlib.Path(folder) / "trim.raw")
+    time = vector(raw, "time")
+    swing = vector(raw, "dp") - vector(raw, "dn")
+    window = (float(time[-1]) - WINDOW, float(time[-1]))
+    peak_to_peak = settled_swing(cycles(half_cycles(time, swing)), *window, "dp - dn")
+    if peak_to_peak < LEAST_SWING:
+        raise MeasureError(f"{folder}: swing {peak_to_peak:.4f} V is under {LEAST_SWING} V, no oscillation")
+    return frequency(time, swing, window), peak_to_peak
+
+
+class Simulator:
+    """Runs one deck per code in its own folder, up to jobs at once."""
+
+    def __init__(self, folder, header, netlist, jobs=2):
+        self.folder = pathlib.Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.jobs = jobs
+
+    def one(self, code):
+        where = self.folder / f"code{code:02d}"
+        start = clock.monotonic()
+        # jelwake.spice includes its parts relative to the project root
+        ngspice.run(deck(code, self.header, self.netlist), where, "trim", init=[SOURCEPATH])
+        value, swing = measure_run(where)
+        print(f"code {code:2d}: {value / 1e9:.4f} GHz, swing {swing:.3f} V, "
+              f"{clock.monotonic() - start:.0f} s", file=sys.stderr, flush=True)
+        return code, value
+
+    def __call__(self, codes):
+        with concurrent.futures.ThreadPoolExecutor(min(self.jobs, len(codes))) as pool:
+            return dict(pool.map(self.one, codes))
+
+
+def standalone_inputs(corner, folder, netlists):
+    """Header and netlist files for a run outside signoff."""
+    cells = []
+    for cell in CELLS:
+        path = pathlib.Path(netlists) / f"{cell}.spice"
+        if not path.is_file():
+            raise TrimError(f"{path} is missing: run make netlists")
+        cells.append(path.read_text())
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    netlist = folder / "cells.spice"
+    header.write_text(ngspice.header(corner))
+    netlist.write_text("\n".join(cells))
+    return header, netlist
+
+
+def signoff_inputs():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise TrimError(f"{', '.join(missing)} not set: run under signoff or give --corner")
+    header, netlist, folder = (pathlib.Path(os.environ[name]).resolve() for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise TrimError(f"{path} is missing")
+    return header, netlist, folder
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--out", default=str(ROOT / "build/trim"), help="work folder with --corner")
+    parser.add_argument("--netlists", default=str(ROOT / "build/xschem"),
+                        help="leaf cell netlists with --corner")
+    parser.add_argument("--jobs", type=int, default=2)
+    options = parser.parse_args(argv)
+
+    start = clock.monotonic()
+    try:
+        for path in (ROOT / "spice/jelwake.spice", ROOT / "spice/load.spice"):
+            if not path.is_file():
+                raise TrimError(f"{path} is missing")
+        if options.corner:
+            ngspice.corner(options.corner)
+            folder = pathlib.Path(options.out).resolve() / options.corner
+            header, netlist = standalone_inputs(options.corner, folder, options.netlists)
+        else:
+            header, netlist, folder = signoff_inputs()
+        simulate = Simulator(folder, header, netlist, options.jobs)
+        best, error, step, found = search(simulate, jobs=options.jobs)
+    except (TrimError, ngspice.SimulationError, MeasureError, RawError, OSError) as problem:
+        print(f"trim: {problem}", file=sys.stderr)
+        return 1
+
+    print(f"error_pct = {error:.4f}")
+    print(f"best_code = {best}")
+    print(f"step_pct = {step:.4f}")
+    print(f"f_code8_ghz = {found[DEFAULT_CODE] / 1e9:.5f}")
+    print(f"{len(found)} codes in {clock.monotonic() - start:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

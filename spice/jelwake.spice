@@ -1,0 +1,35 @@
+* jelwake top level: 10 GHz burst-mode clock source
+.include spice/ind.spice
+.include spice/div8.spice
+.include build/ctrl/ctrl.spice
+
+.subckt jelwake en trim0 trim1 trim2 trim3 ckp ckn ready vdd vss
+xctrl clkdiv en amp_ok bias_en release ready vdd vss ctrl
+xanalog bias_en release trim0 trim1 trim2 trim3 ckp ckn clkdiv amp_ok vdd vss jelwake_analog
+.ends jelwake
+
+* every analog block, without the controller
+.subckt jelwake_analog bias_en release trim0 trim1 trim2 trim3 ckp ckn clkdiv amp_ok vdd vss
+xbias bias_en sp sn vg vbn pon vdd vss bias
+
+* oscillator: core, drain inductor centre-tapped at vdd, gate inductor fed from vg through r_ct
+xcore gp gn dp dn sp sn trim0 trim1 trim2 trim3 vdd vss core
+xld dp dn vdd ind l=2n
+xlg gp gn gc ind l=4n
+* r_ct about 100 ohm: no differential current, damps the common mode
+xrct vg gc vss rppd w=4e-6 l=1.5e-6 m=1 b=0
+
+* clock path
+xbufg dp dn ckgp ckgn vbn vdd vss buf
+xgate ckgp ckgn release pon ckp ckn vbn vdd vss gate
+
+* divided clock: buf_d's loads hang from vddd so that its output common mode sits lower
+xbufd dp dn ckdp ckdn vbn vddd vss buf
+xrshift vdd vddd vss rppd w=4e-6 l=3.5e-6 m=1 b=0
+xdiv ckdp ckdn divp divn vbn vdd vss div8
+xc2c divp divn clkdiv vbn pon vdd vss c2c
+
+* amplitude qualification
+xdet dp dn vrect vref vbn pon vdd vss det
+xcmp vrect vref clkdiv pon amp_ok vdd vss cmp
+.ends jelwake_analog

@@ -1,0 +1,141 @@
+import numpy as np
+import pytest
+
+from jelwake import trim
+from jelwake.measure import MeasureError
+from jelwake.raw import RawError
+
+GHZ = 1e9
+
+
+class Fake:
+    """A made-up frequency for each code, with a record of the rounds asked for."""
+
+    def __init__(self, table):
+        self.table = table
+        self.rounds = []
+
+    def __call__(self, codes):
+        self.rounds.append(list(codes))
+        return {code: self.table[code] for code in codes}
+
+
+def linear(top, fall):
+    return {code: top * (1 - fall * code) for code in range(16)}
+
+
+def test_best_code_of_a_falling_response():
+    fake = Fake(linear(10.4 * GHZ, 0.01))
+    best, error, step, found = trim.search(fake)
+    assert best == 4
+    assert error == pytest.approx(0.16, abs=1e-6)
+    assert step == pytest.approx(100 * 0.104 / 9.88, rel=1e-6)
+    assert fake.rounds[0] == [8]
+    assert all(len(codes) <= 2 for codes in fake.rounds)
+    assert {3, 4, 5} <= set(found)
+    assert len(found) < 8
+
+
+def test_best_code_near_the_top():
+    fake = Fake(linear(10.1 * GHZ, 0.004))
+    best, error, _, found = trim.search(fake)
+    assert best == 2
+    assert error == pytest.approx(100 * abs(10.1 * 0.992 - 10) / 10, rel=1e-6)
+    assert {1, 2, 3} <= set(found)
+
+
+def test_target_below_the_range():
+    best, error, _, found = trim.search(Fake(linear(11.5 * GHZ, 0.005)))
+    assert best == 15
+    assert error == pytest.approx(100 * (11.5 * 0.925 - 10) / 10, rel=1e-6)
+    assert 14 in found
+
+
+def test_target_above_the_range():
+    best, error, _, found = trim.search(Fake(linear(9.5 * GHZ, 0.005)))
+    assert best == 0
+    assert error == pytest.approx(5.0, rel=1e-6)
+    assert 1 in found
+
+
+def test_rising_response_fails():
+    table = linear(10.4 * GHZ, 0.01)
+    table[3] = table[8] - 0.05 * GHZ
+    with pytest.raises(trim.TrimError, match="not monotonic"):
+        trim.search(Fake(table))
+
+
+def test_flat_response_fails():
+    table = linear(10.4 * GHZ, 0.01)
+    table[3] = table[8]
+    with pytest.raises(trim.TrimError, match="not monotonic"):
+        trim.search(Fake(table))
+
+
+@pytest.mark.parametrize("below, above, expected", [
+    (10.2, 9.9, 2.0),
+    (10.1, 9.8, 100 * 0.2 / 9.8),
+])
+def test_largest_step_in_either_order(below, above, expected):
+    table = {4: below * GHZ, 5: 10.0 * GHZ, 6: above * GHZ}
+    for code in range(4):
+        table[code] = table[4] * 1.005 ** (4 - code)
+    for code in range(7, 16):
+        table[code] = table[6] / 1.005 ** (code - 6)
+    best, error, step, found = trim.search(Fake(table))
+    assert best == 5
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert {4, 5, 6} <= set(found)
+    assert step == pytest.approx(expected, rel=1e-6)
+
+
+def test_pins_follow_the_code():
+    text = trim.pins(9)
+    assert "vtrim0 trim0_src 0 {vdd}" in text
+    assert "vtrim3 trim3_src 0 {vdd}" in text
+    assert "rtrim1 trim1 vss 1k" in text
+    assert "vtrim1" not in text and "vtrim2" not in text
+
+
+def test_deck_includes_by_absolute_path():
+    text = trim.deck(8, "/abs/header.spice", "/abs/cells.spice")
+    assert text.splitlines()[0] == "jelwake trim code 8"
+    assert f".include {trim.ROOT / 'spice/jelwake.spice'}" in text
+    assert ".include /abs/header.spice" in text
+    assert ".tran 2p 5n" in text
+
+
+def clock_run(raw_file, amplitude, frequency=10 * GHZ):
+    time = np.arange(0, 5e-9, 1e-12)
+    half = amplitude / 2 * np.sin(2 * np.pi * frequency * time)
+    raw_file("trim.raw", {"time": time, "dp": 0.9 + half, "dn": 0.9 - half})
+
+
+def test_measure_run(raw_file, tmp_path):
+    clock_run(raw_file, 0.5, 9.8 * GHZ)
+    value, swing = trim.measure_run(tmp_path)
+    assert value == pytest.approx(9.8 * GHZ, rel=1e-4)
+    assert swing == pytest.approx(1.0, rel=1e-3)
+
+
+def test_no_oscillation_fails(raw_file, tmp_path):
+    clock_run(raw_file, 0.01)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        trim.measure_run(tmp_path)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(RawError):
+        trim.measure_run(tmp_path)
+
+
+def test_outside_signoff_needs_a_corner(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim.main([]) == 1
+    assert "--corner" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert trim.main(["--corner", "tt", "--out", str(tmp_path), "--netlists", str(tmp_path / "none")]) == 1
+    assert "make netlists" in capsys.readouterr().err
