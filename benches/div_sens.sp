@@ -1,7 +1,6 @@
 divider input sensitivity: buf_d, div8 and c2c from a sine at the oscillator's common mode
 .param fin=10e9
 .param amp=0.15
-.param lshift=0.9e-6
 
 vsup vdd 0 {vdd}
 
@@ -22,11 +21,13 @@ vinn srcn 0 sin({vdd} {amp} {fin} 0 0 180)
 rsp srcp inp 50
 rsn srcn inn 50
 
-* buf_d with its supply shift resistor, about 75 ohm
-xshift vdd vddd 0 rppd w=4e-6 l={lshift} m=1 b=0
-xbufd inp inn ckp ckn vbn vddd 0 buf
+* buf_d loads at vdd: the clock pairs are ac-coupled
+xbufd inp inn ckp ckn vbn vdd 0 buf
 
-xdiv ckp ckn divp divn vbn vdd 0 div8
+* divider supply through an ammeter
+vmeas vdd vdiv 0
+xdiv ckp ckn divp divn 0 0 0 vbn vdiv 0 div8
+* the start pulses are replaced here by the initial condition below
 .include spice/div8.spice
 
 * the symmetric divider needs a push out of its balanced state
@@ -38,7 +39,7 @@ cload clkdiv 0 35f
 
 .options method=gear reltol=1e-4
 .control
-save v(vdd) v(fnode) v(clkdiv) v(ckp) v(ckn) i(vsup) v(xdiv.xstage1.xmaster.tail) v(xdiv.xstage1.xmaster.track) v(xdiv.xstage1.xmaster.hold) v(xdiv.xstage1.xslave.tail) v(xdiv.xstage1.xslave.track) v(xdiv.xstage1.xslave.hold) @n.xdiv.xstage1.xmaster.xm5.nsg13_lv_nmos[vdss] @n.xdiv.xstage1.xmaster.xm6.nsg13_lv_nmos[vdss] @n.xdiv.xstage1.xslave.xm5.nsg13_lv_nmos[vdss] @n.xdiv.xstage1.xslave.xm6.nsg13_lv_nmos[vdss]
+save v(vdd) v(fnode) v(clkdiv) v(ckp) v(ckn) i(vsup) i(vmeas) v(xdiv.xstage1.xmaster.track) v(xdiv.xstage1.xmaster.hold) v(xdiv.xstage1.xslave.track) v(xdiv.xstage1.xslave.hold) @n.xdiv.xstage1.xmaster.xm5.nsg13_lv_nmos[vdss] @n.xdiv.xstage1.xmaster.xm6.nsg13_lv_nmos[vdss] @n.xdiv.xstage1.xslave.xm5.nsg13_lv_nmos[vdss] @n.xdiv.xstage1.xslave.xm6.nsg13_lv_nmos[vdss]
 tran 0.5p 16n 0 2p
 let vth = v(vdd)[0] / 2
 meas tran tr1 when v(clkdiv)=vth rise=4
@@ -53,12 +54,14 @@ echo "duty_pct = $&duty_pct"
 meas tran idd avg i(vsup) from=$&tr1 to=$&tr2
 let idd_ma = -1000 * idd
 echo "idd_ma = $&idd_ma"
+meas tran idiv avg i(vmeas) from=$&tr1 to=$&tr2
+let idd_div_ma = 1000 * idiv
+echo "idd_div_ma = $&idd_div_ma"
 
 * first-stage clock pairs at the clock crossings, where both halves conduct
 let margin_mv = 1e6
-let tail = v(xdiv.xstage1.xmaster.tail)
-let m5 = v(xdiv.xstage1.xmaster.track) - tail - @n.xdiv.xstage1.xmaster.xm5.nsg13_lv_nmos[vdss]
-let m6 = v(xdiv.xstage1.xmaster.hold) - tail - @n.xdiv.xstage1.xmaster.xm6.nsg13_lv_nmos[vdss]
+let m5 = v(xdiv.xstage1.xmaster.track) - @n.xdiv.xstage1.xmaster.xm5.nsg13_lv_nmos[vdss]
+let m6 = v(xdiv.xstage1.xmaster.hold) - @n.xdiv.xstage1.xmaster.xm6.nsg13_lv_nmos[vdss]
 foreach edge 20 21 22 23
   meas tran tcross when v(ckp)=v(ckn) cross=$edge
   meas tran a5 find m5 at=$&tcross
@@ -70,9 +73,8 @@ foreach edge 20 21 22 23
     let margin_mv = 1000 * a6
   end
 end
-let tail = v(xdiv.xstage1.xslave.tail)
-let m5 = v(xdiv.xstage1.xslave.track) - tail - @n.xdiv.xstage1.xslave.xm5.nsg13_lv_nmos[vdss]
-let m6 = v(xdiv.xstage1.xslave.hold) - tail - @n.xdiv.xstage1.xslave.xm6.nsg13_lv_nmos[vdss]
+let m5 = v(xdiv.xstage1.xslave.track) - @n.xdiv.xstage1.xslave.xm5.nsg13_lv_nmos[vdss]
+let m6 = v(xdiv.xstage1.xslave.hold) - @n.xdiv.xstage1.xslave.xm6.nsg13_lv_nmos[vdss]
 foreach edge 20 21 22 23
   meas tran tcross when v(ckp)=v(ckn) cross=$edge
   meas tran a5 find m5 at=$&tcross
@@ -84,6 +86,6 @@ foreach edge 20 21 22 23
     let margin_mv = 1000 * a6
   end
 end
-echo "tail_vds_margin_mv = $&margin_mv"
+echo "clock_vds_margin_mv = $&margin_mv"
 .endc
 .end

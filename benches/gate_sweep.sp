@@ -1,7 +1,8 @@
 gate with release swept against the clock
 .param release_delay=0p
 .param release_rise=1
-.param t_release={1.5n + release_delay}
+* falls start from a clock that has run 2 ns, so that the slow corners have settled
+.param t_release={1.5n + release_delay + 1n * (1 - release_rise)}
 .param t_off={t_release + 2n + 10n * release_rise}
 .options method=gear reltol=1e-4
 .include spice/load.spice
@@ -31,11 +32,10 @@ xi2n release release_b 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xi2p release release_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * device under test
-xbuf_g dp dn ckp_in ckn_in vbn vdd 0 buf
-xgate ckp_in ckn_in release pon ckp ckn vbn vdd 0 gate
+xgate dp dn release pon ckp ckn vbn vdd 0 gate
 xload ckp ckn vdd_load 0 load
 
-.tran 0.5p 4.2n
+.tran 0.5p 5.4n
 .control
 run
 write gate_sweep.raw v(ckp) v(ckn) v(release) v(pon) i(vdd)

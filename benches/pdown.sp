@@ -23,7 +23,7 @@ xload ckp ckn vdd_load 0 load
 tran 2p 1.01u 0 50p
 let idd = -i(vdd)
 let cmos_clkdiv = v(xdut.clkdiv)
-let cmos_ready = v(xdut.ready)
+let cmos_ready = v(ready)
 let cmos_release = v(xdut.release)
 let cmos_bias_en = v(xdut.bias_en)
 let cmos_amp_ok = v(xdut.amp_ok)

@@ -17,9 +17,11 @@ xload ckp ckn vdd_load 0 load
 .options method=gear reltol=1e-4
 .control
 tran 20p 400n 0 100p
-meas tran ramp_bias_en_v max v(xdut.bias_en) from=1n to=400n
-meas tran ramp_ready_v max v(ready) from=1n to=400n
-meas tran ramp_release_v max v(xdut.release) from=1n to=400n
+
+* the cells' outputs are only defined once the supply passes about 0.7 V, near 125 ns
+meas tran ramp_bias_en_v max v(xdut.bias_en) from=125n to=400n
+meas tran ramp_ready_v max v(ready) from=125n to=400n
+meas tran ramp_release_v max v(xdut.release) from=125n to=400n
 let idd = -i(vdd)
 meas tran ramp_idd avg idd from=380n to=400n
 let ramp_idd_ua = ramp_idd * 1e6

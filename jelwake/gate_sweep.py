@@ -37,6 +37,21 @@ def deck_text(netlists, corner, delay, rising):
     return "\n".join([title, ngspice.header(corner), *cells, body])
 
 
+def settled_window(t_release, rising, start, stop):
+    """Stretch of the running clock that sets the settled swing and period.
+
+    A rise is settled 1.2 ns after release; a fall takes the last nanosecond before release.
+    """
+    if rising:
+        window = (t_release + 1.2 * NS, stop)
+    else:
+        window = (t_release - 1.0 * NS, t_release)
+    if window[0] < start or window[1] > stop or window[1] - window[0] < 0.5 * NS:
+        raise MeasureError(f"release at {t_release / NS:.3f} ns leaves no settled window in "
+                           f"{start / NS:.3f} to {stop / NS:.3f} ns")
+    return window
+
+
 def measure(raw_path, supply, rising):
     """Runts, the narrowest half-cycle and the lowest half-cycle peak of one run."""
     raw = read_raw(raw_path)
@@ -48,11 +63,7 @@ def measure(raw_path, supply, rising):
         raise MeasureError(f"{raw_path}: {edges.size} release edges")
     t_release = float(edges[0])
 
-    # settled clock: after the start, or before the stop
-    if rising:
-        window = (t_release + 1.2 * NS, float(time[-1]))
-    else:
-        window = (0.9 * NS, t_release)
+    window = settled_window(t_release, rising, float(time[0]), float(time[-1]))
     halves = half_cycles(time, clock)
     swing = settled_swing(cycles(halves), *window, "the gated clock")
     if swing < 0.1:

@@ -17,6 +17,7 @@ osdi {osdi}/mosvar.osdi
 osdi {osdi}/psp103.osdi
 osdi {osdi}/psp103_nqs.osdi
 osdi {osdi}/r3_cmc.osdi
+setcs sourcepath = ( $sourcepath {root} )
 """
 
 
@@ -60,7 +61,7 @@ def run(deck, folder, name="run", timeout=1800, init=()):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     extra = "".join(f"{line}\n" for line in init)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=MODELS / "osdi") + extra)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=MODELS / "osdi", root=ROOT) + extra)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:

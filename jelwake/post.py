@@ -86,6 +86,7 @@ def wake(raw, supply, threshold):
         "t_amp_ok_ns": (t_amp_ok - t_en) / NS,
         "t_release_ns": (t_release - t_en) / NS,
         "edges_to_release": edges,
+        "amp_ok_after_threshold_ns": (t_amp_ok - t_threshold) / NS,
     }
 
 

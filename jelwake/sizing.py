@@ -1,8 +1,8 @@
 """Core sizing from Y-parameters.
 
-The core is cut at its gates: the Y-parameters of the two-port gp/gn, with the drain inductor, the
-source capacitors, the tail sinks and the drain loads in place, give the differential admittance that
-the gate inductor sees. Its real part is the negative conductance, its imaginary part the capacitance
+The core is cut at its gates: the Y-parameters of the two-port gp/gn, taken on the whole analog top
+level with only the gate inductor removed, give the differential admittance that the gate inductor
+sees, with the real bias, drain inductor, trim bank and loads in place. Its real part is the negative conductance, its imaginary part the capacitance
 that sets the frequency.
 """
 
@@ -20,22 +20,15 @@ from jelwake import ngspice
 ROOT = ngspice.ROOT
 F0 = 10e9
 Q_IND = 12.0
-L_GATE = 4.4e-9
-L_DRAIN = 2.0e-9
-CORE_BIAS = {"vg": 1.0, "itail": 1.0e-3}
-LOADS = """xbufg dp dn bgp bgn vbn vdd vss buf
-xbufd dp dn bdp bdn vbn vdd vss buf
-xdet dp dn vrect vref vbn vdd vdd vss det
-cbg1 bgp vss 20f
-cbg2 bgn vss 20f
-cbd1 bdp vss 20f
-cbd2 bdn vss 20f
-"""
+L_GATE = 4.0e-9
+CELLS = ["core", "bias", "buf", "gate", "cml_latch", "c2c", "det", "cmp"]
 
 
 def resize(netlist, width=None, source_cap=None):
-    """The core netlist with another pair width or source capacitance (for the sweep)."""
-    text = netlist
+    """The cells with another pair width or source capacitance in the core (for the sweep)."""
+    first = netlist.index(".subckt core ")
+    last = netlist.index(".ends", first)
+    text = netlist[first:last]
     if width is not None:
         fingers = max(1, round(width / 5e-6))
         text = re.sub(r"^(XM[12] .*? sg13_lv_nmos) w=\S+ l=(\S+) ng=\d+",
@@ -45,31 +38,44 @@ def resize(netlist, width=None, source_cap=None):
         side = math.sqrt(source_cap / 1.5e-3)
         text = re.sub(r"^(XC[12] \S+ \S+ cap_cmim) w=\S+ l=\S+",
                       lambda m: f"{m.group(1)} w={side:.4g} l={side:.4g}", text, flags=re.M)
-    return text
+    return netlist[:first] + text + netlist[last:]
 
 
-def deck(corner, core, code, loads, fstart, fstop, points):
+def open_top():
+    """The analog top level with its gate inductor taken out: gp and gn become the analysis port."""
+    text = (ROOT / "spice/jelwake.spice").read_text()
+    first = text.index(".subckt jelwake_analog")
+    last = text.index(".ends jelwake_analog") + len(".ends jelwake_analog")
+    body = text[first:last].replace("jelwake_analog", "jelwake_open")
+    body, count = re.subn(r"^xlg .*\n", "", body, flags=re.M)
+    if count != 1:
+        raise ngspice.SimulationError("the gate inductor xlg is not found once in spice/jelwake.spice")
+    return body
+
+
+def deck(corner, cells_text, code, fstart, fstop, points):
     bits = [f"{{vdd*{(code >> k) & 1}}}" for k in range(4)]
-    return f"""core y-parameters
+    return f"""core y-parameters with every block as its load
 {ngspice.header(corner)}
-{(ROOT / 'spice/ind.spice').read_text()}
-{core}
-{loads}
+.include spice/ind.spice
+.include spice/div8.spice
+.include spice/load.spice
+{cells_text}
+{open_top()}
 vdd vdd 0 {{vdd}}
-vss vss 0 0
-vbias gb 0 {CORE_BIAS['vg']}
-vp gp gb dc 0 ac 1
-vn gn gb dc 0 ac 0
-xcore gp gn dp dn sp sn c0 c1 c2 c3 vdd vss core
+vload vdd_load 0 {{vdd}}
+vben bias_en 0 {{vdd}}
+rrelease release 0 1k
 vc0 c0 0 {bits[0]}
 vc1 c1 0 {bits[1]}
 vc2 c2 0 {bits[2]}
 vc3 c3 0 {bits[3]}
-isp sp vss {CORE_BIAS['itail']}
-isn sn vss {CORE_BIAS['itail']}
-xld dp dn vdd ind l={L_DRAIN}
-ivbn vdd vbn 100u
-xvbn vbn vbn vss vss sg13_lv_nmos w=2u l=0.26u ng=1
+xosc bias_en release c0 c1 c2 c3 ckp ckn clkdiv amp_ok vdd 0 jelwake_open
+xload ckp ckn vdd_load 0 load
+* ac ground at the centre tap for the port sources; the dc level is the bias cell's own
+cport xosc.gc 0 1
+vp xosc.gp xosc.gc dc 0 ac 1
+vn xosc.gn xosc.gc dc 0 ac 0
 .control
 ac lin {points} {fstart} {fstop}
 let y11 = -i(vp)
@@ -131,10 +137,39 @@ def figures(ntw, l_gate=L_GATE, q=Q_IND):
     }
 
 
-def measure(corner, core, code=8, loads=LOADS, folder=None, fstart=6e9, fstop=14e9, points=161):
+def pole(ntw, l_gate=L_GATE, q=Q_IND, span=1.5e9, order=3):
+    """The oscillation's pole: frequency and envelope growth rate of the closed gate tank.
+
+    The core's negative conductance changes fast with frequency, so the pole sits well below the
+    frequency where the susceptance crosses zero. The core's admittance is fitted by a polynomial P
+    in x = (omega - omega_0) / (2 pi 1 GHz) around that crossing; along the jw axis
+    s = j (omega_0 + 2 pi 1 GHz x), so the same polynomial continued to complex x, closed by the gate
+    inductor's exact (r + s L), has its zero where (r + s L) P(x) + 1 = 0.
+    """
+    f = ntw.frequency.f
+    f_zero = figures(ntw, l_gate, q)["f_ghz"] * 1e9
+    near = np.abs(f - f_zero) <= span
+    if np.count_nonzero(near) < 2 * order + 1:
+        raise ngspice.SimulationError("too few frequency points around the resonance for the pole fit")
+    scale = 2 * np.pi * 1e9
+    omega_0 = 2 * np.pi * f_zero
+    x = (2 * np.pi * f[near] - omega_0) / scale
+    core = np.poly1d(np.polyfit(x, differential(ntw)[near], order))
+    r_series = 2 * np.pi * F0 * l_gate / q
+    impedance = np.poly1d([1j * l_gate * scale, r_series + 1j * l_gate * omega_0])
+    roots = (impedance * core + 1).roots
+    root = roots[np.argmin(np.abs(roots))]
+    return {
+        "f_pole_ghz": (omega_0 + root.real * scale) / (2 * np.pi * 1e9),
+        "growth_per_ns": -root.imag * scale * 1e-9,
+    }
+
+
+def measure(corner, cells_text, code=8, folder=None, fstart=6e9, fstop=14e9, points=161):
     folder = pathlib.Path(folder or ROOT / "build/sizing" / corner)
-    ngspice.run(deck(corner, core, code, loads, fstart, fstop, points), folder, "yparam")
-    return figures(network(folder))
+    ngspice.run(deck(corner, cells_text, code, fstart, fstop, points), folder, "yparam")
+    ntw = network(folder)
+    return {**figures(ntw), **pole(ntw)}
 
 
 def cells(*names):
@@ -153,14 +188,13 @@ def main(argv=None):
     parser.add_argument("--code", type=int, default=8)
     parser.add_argument("--sweep", action="store_true", help="pair width and source capacitance")
     args = parser.parse_args(argv)
-    core = cells("core")
-    loads = cells("buf", "det") + LOADS
+    netlist = cells(*CELLS)
     if args.sweep:
         print("width_um source_ff gneg_ms cgate_ff excess f_ghz")
         for width in (40e-6, 60e-6, 100e-6, 140e-6):
             for source_cap in (100e-15, 200e-15, 400e-15, 600e-15):
                 folder = ROOT / "build/sizing/sweep"
-                ngspice.run(deck(args.corner, resize(core, width, source_cap), args.code, loads,
+                ngspice.run(deck(args.corner, resize(netlist, width, source_cap), args.code,
                                  F0, F0, 1), folder, "yparam")
                 y = differential(network(folder))[0]
                 cgate = y.imag / (2 * np.pi * F0)
@@ -168,7 +202,7 @@ def main(argv=None):
                 print(f"{width * 1e6:8.0f} {source_cap * 1e15:9.0f} {-y.real * 1e3:7.3f} "
                       f"{cgate * 1e15:8.2f} {excess:6.2f} {1 / (2 * np.pi * math.sqrt(L_GATE * cgate)) / 1e9:5.2f}")
         return 0
-    result = measure(args.corner, core, args.code, loads)
+    result = measure(args.corner, netlist, args.code)
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -87,6 +87,18 @@ def check_monotonic(found):
                             f"code {higher} {found[higher] / 1e9:.4f} GHz")
 
 
+def likely_neighbour(found, low, high, target):
+    """The outer neighbour that the last bracket will want, from a straight line through its ends.
+
+    It runs beside the last code of the bracket, which saves a round when the guess is right.
+    """
+    if low not in found or high not in found:
+        return []
+    middle = (found[low] + found[high]) / 2
+    best = min((low, high, low + 1), key=lambda code: abs(found.get(code, middle) - target))
+    return {low: [low - 1], high: [high + 1]}.get(best, [])
+
+
 def search(measure, target=TARGET, jobs=2):
     """Codes chosen round by round; measure(codes) returns {code: frequency} for a list of codes.
 
@@ -109,7 +121,9 @@ def search(measure, target=TARGET, jobs=2):
         between = list(range(low + 1, high))
         if not between:
             break
-        if len(between) <= jobs:
+        if len(between) == 1 and jobs > 1:
+            add(between + likely_neighbour(found, low, high, target))
+        elif len(between) <= jobs:
             add(between)
         else:
             add([(low + high) // 2])

@@ -10,7 +10,7 @@ xanalog bias_en release trim0 trim1 trim2 trim3 ckp ckn clkdiv amp_ok vdd vss je
 
 * every analog block, without the controller
 .subckt jelwake_analog bias_en release trim0 trim1 trim2 trim3 ckp ckn clkdiv amp_ok vdd vss
-xbias bias_en sp sn vg vbn pon vdd vss bias
+xbias bias_en sp sn vg vbn pon start1 start2 start3 vdd vss bias
 
 * oscillator: core, drain inductor centre-tapped at vdd, gate inductor fed from vg through r_ct
 xcore gp gn dp dn sp sn trim0 trim1 trim2 trim3 vdd vss core
@@ -19,14 +19,12 @@ xlg gp gn gc ind l=4n
 * r_ct about 100 ohm: no differential current, damps the common mode
 xrct vg gc vss rppd w=4e-6 l=1.5e-6 m=1 b=0
 
-* clock path
-xbufg dp dn ckgp ckgn vbn vdd vss buf
-xgate ckgp ckgn release pon ckp ckn vbn vdd vss gate
+* gated clock, straight from the drains
+xgate dp dn release pon ckp ckn vbn vdd vss gate
 
-* divided clock: buf_d's loads hang from vddd so that its output common mode sits lower
-xbufd dp dn ckdp ckdn vbn vddd vss buf
-xrshift vdd vddd vss rppd w=4e-6 l=3.5e-6 m=1 b=0
-xdiv ckdp ckdn divp divn vbn vdd vss div8
+* divided clock: the divider's latches take their clock through capacitors, so buf_d needs no level shift
+xbufd dp dn ckdp ckdn vbn vdd vss buf
+xdiv ckdp ckdn divp divn start1 start2 start3 vbn vdd vss div8
 xc2c divp divn clkdiv vbn pon vdd vss c2c
 
 * amplitude qualification

@@ -133,6 +133,15 @@ def test_wake_known_answers(raw_file, tmp_path, monkeypatch, capsys):
     assert figures["t_amp_ok_ns"] == pytest.approx(0.5, abs=1e-3)
     assert figures["t_release_ns"] == pytest.approx(2.6, abs=1e-3)
     assert figures["edges_to_release"] == 3
+    expected = 0.5 + 0.3 * math.log(1 - 0.35 / 0.8)
+    assert figures["amp_ok_after_threshold_ns"] == pytest.approx(expected, abs=0.01)
+
+
+def test_amp_ok_before_threshold_is_negative(raw_file, tmp_path, monkeypatch, capsys):
+    code, figures, _ = wake(raw_file, tmp_path, monkeypatch, capsys, "--threshold", "0.7")
+    assert code == 0
+    assert figures["amp_ok_after_threshold_ns"] == pytest.approx(0.5 + 0.3 * math.log(1 - 0.7 / 0.8), abs=0.01)
+    assert figures["amp_ok_after_threshold_ns"] < 0
 
 
 def test_growing_start_clipped(raw_file, tmp_path, monkeypatch, capsys):

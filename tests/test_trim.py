@@ -139,3 +139,23 @@ def test_outside_signoff_needs_a_corner(monkeypatch, capsys):
 def test_missing_netlist_fails(tmp_path, capsys):
     assert trim.main(["--corner", "tt", "--out", str(tmp_path), "--netlists", str(tmp_path / "none")]) == 1
     assert "make netlists" in capsys.readouterr().err
+
+
+def test_missing_top_level_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    assert trim.main(["--corner", "tt", "--out", str(tmp_path / "out")]) == 1
+    assert "jelwake.spice is missing" in capsys.readouterr().err
+
+
+def test_likely_neighbour_runs_beside_the_last_code():
+    fake = Fake(linear(10.01 / 0.97 * GHZ, 0.01))
+    best, _, _, found = trim.search(fake)
+    assert best == 3
+    assert fake.rounds == [[8], [3], [5], [4, 2]]
+
+
+def test_one_job_runs_one_code_a_round():
+    fake = Fake(linear(10.01 / 0.97 * GHZ, 0.01))
+    assert trim.search(fake, jobs=1)[0] == 3
+    assert all(len(codes) == 1 for codes in fake.rounds)
+    assert fake.rounds[-1] == [2]

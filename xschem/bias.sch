@@ -10,8 +10,11 @@ C {iopin.sym} 240 -200 0 0 {name=p_sn lab=sn}
 C {opin.sym} 360 -200 0 0 {name=p_vg lab=vg}
 C {opin.sym} 480 -200 0 0 {name=p_vbn lab=vbn}
 C {opin.sym} 600 -200 0 0 {name=p_pon lab=pon}
-C {iopin.sym} 720 -200 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} 840 -200 0 0 {name=p_vss lab=vss}
+C {opin.sym} 720 -200 0 0 {name=p_start1 lab=start1}
+C {opin.sym} 840 -200 0 0 {name=p_start2 lab=start2}
+C {opin.sym} 960 -200 0 0 {name=p_start3 lab=start3}
+C {iopin.sym} 1080 -200 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} 1200 -200 0 0 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MH1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=bias_en}
@@ -159,57 +162,181 @@ C {lab_pin.sym} 760 800 0 0 {name=l104 sig_type=std_logic lab=kick_b}
 C {lab_pin.sym} 800 830 0 1 {name=l105 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 800 800 0 1 {name=l106 sig_type=std_logic lab=vdd}
 T {vg gets its share of the start-up charge} 810 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=MT1 l=0.26u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 770 0 1 {name=l107 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1020 800 0 0 {name=l108 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1060 830 0 1 {name=l109 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 800 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {1 mA sink, 20 units} 1070 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MT2 l=0.26u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 770 0 1 {name=l111 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1280 800 0 0 {name=l112 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MKA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 800 0 0 {name=l108 sig_type=std_logic lab=pon}
+C {lab_pin.sym} 1060 830 0 1 {name=l109 sig_type=std_logic lab=ka}
+C {lab_pin.sym} 1060 800 0 1 {name=l110 sig_type=std_logic lab=vdd}
+T {start pulses} 1070 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MKAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 770 0 1 {name=l111 sig_type=std_logic lab=ka}
+C {lab_pin.sym} 1280 800 0 0 {name=l112 sig_type=std_logic lab=pon}
 C {lab_pin.sym} 1320 830 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 800 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MVS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l115 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1000 0 0 {name=l116 sig_type=std_logic lab=pon_b}
-C {lab_pin.sym} 20 1030 0 1 {name=l117 sig_type=std_logic lab=vgtop}
-C {lab_pin.sym} 20 1000 0 1 {name=l118 sig_type=std_logic lab=vdd}
-T {divider enable} 30 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 1000 0 0 {name=RVG1 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 970 0 1 {name=l119 sig_type=std_logic lab=vgtop}
-C {lab_pin.sym} 260 1030 0 1 {name=l120 sig_type=std_logic lab=vg}
-T {vg near 1.0 V at 1.2 V} 290 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1000 0 0 {name=RVG2 w=1e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 970 0 1 {name=l121 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 520 1030 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {about 200 uA, 0.8 kohm source for a fast start} 550 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1000 0 0 {name=MCLG l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 970 0 1 {name=l123 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 760 1000 0 0 {name=l124 sig_type=std_logic lab=pon_b}
-C {lab_pin.sym} 800 1030 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 1000 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {vg clamp while off} 810 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1000 0 0 {name=CVG model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 970 0 1 {name=l127 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1040 1030 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {200 fF: the core common mode at 2f returns through r_ct} 1070 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 1000 0 0 {name=CVB model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 970 0 1 {name=l129 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1300 1030 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {200 fF against tail drain coupling} 1330 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CWVBN model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l131 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 0 1230 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {wire estimate} 30 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1200 0 0 {name=CWVG model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 260 1170 0 1 {name=l133 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 260 1230 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {wire estimate} 290 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1200 0 0 {name=CWPON model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 520 1170 0 1 {name=l135 sig_type=std_logic lab=pon}
-C {lab_pin.sym} 520 1230 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {wire estimate} 550 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=RST1 w=0.5e-6 l=8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 970 0 1 {name=l115 sig_type=std_logic lab=ka}
+C {lab_pin.sym} 0 1030 0 1 {name=l116 sig_type=std_logic lab=kb1}
+T {about 22 kohm} 30 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1000 0 0 {name=CST1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 970 0 1 {name=l117 sig_type=std_logic lab=kb1}
+C {lab_pin.sym} 260 1030 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {20 fF, with the taps about 1.5 ns to the first trip point} 290 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 520 1000 0 0 {name=RST2 w=0.5e-6 l=4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 970 0 1 {name=l119 sig_type=std_logic lab=kb1}
+C {lab_pin.sym} 520 1030 0 1 {name=l120 sig_type=std_logic lab=kb2}
+T {11 kohm} 550 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 1000 0 0 {name=CST2 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 780 970 0 1 {name=l121 sig_type=std_logic lab=kb2}
+C {lab_pin.sym} 780 1030 0 1 {name=l122 sig_type=std_logic lab=vss}
+T {about 0.5 ns later} 810 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 1000 0 0 {name=RST3 w=0.5e-6 l=4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 970 0 1 {name=l123 sig_type=std_logic lab=kb2}
+C {lab_pin.sym} 1040 1030 0 1 {name=l124 sig_type=std_logic lab=kb3}
+C {sg13g2_pr/cap_cmim.sym} 1300 1000 0 0 {name=CST3 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 970 0 1 {name=l125 sig_type=std_logic lab=kb3}
+C {lab_pin.sym} 1300 1030 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MKB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1200 0 0 {name=l128 sig_type=std_logic lab=kb1}
+C {lab_pin.sym} 20 1230 0 1 {name=l129 sig_type=std_logic lab=kc1}
+C {lab_pin.sym} 20 1200 0 1 {name=l130 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1200 0 0 {name=MKB1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1170 0 1 {name=l131 sig_type=std_logic lab=kc1}
+C {lab_pin.sym} 240 1200 0 0 {name=l132 sig_type=std_logic lab=kb1}
+C {lab_pin.sym} 280 1230 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 1200 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1200 0 0 {name=MKS1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1170 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 1200 0 0 {name=l136 sig_type=std_logic lab=pon_b}
+C {lab_pin.sym} 540 1230 0 1 {name=l137 sig_type=std_logic lab=ks1}
+C {lab_pin.sym} 540 1200 0 1 {name=l138 sig_type=std_logic lab=vdd}
+T {start = nor(pon_b, kc)} 550 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1200 0 0 {name=MKS1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 1 {name=l139 sig_type=std_logic lab=ks1}
+C {lab_pin.sym} 760 1200 0 0 {name=l140 sig_type=std_logic lab=kc1}
+C {lab_pin.sym} 800 1230 0 1 {name=l141 sig_type=std_logic lab=start1}
+C {lab_pin.sym} 800 1200 0 1 {name=l142 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=MKS1C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1170 0 1 {name=l143 sig_type=std_logic lab=start1}
+C {lab_pin.sym} 1020 1200 0 0 {name=l144 sig_type=std_logic lab=pon_b}
+C {lab_pin.sym} 1060 1230 0 1 {name=l145 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1200 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=MKS1D l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1170 0 1 {name=l147 sig_type=std_logic lab=start1}
+C {lab_pin.sym} 1280 1200 0 0 {name=l148 sig_type=std_logic lab=kc1}
+C {lab_pin.sym} 1320 1230 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1200 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MKB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1400 0 0 {name=l152 sig_type=std_logic lab=kb2}
+C {lab_pin.sym} 20 1430 0 1 {name=l153 sig_type=std_logic lab=kc2}
+C {lab_pin.sym} 20 1400 0 1 {name=l154 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1400 0 0 {name=MKB2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1370 0 1 {name=l155 sig_type=std_logic lab=kc2}
+C {lab_pin.sym} 240 1400 0 0 {name=l156 sig_type=std_logic lab=kb2}
+C {lab_pin.sym} 280 1430 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 1400 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=MKS2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1370 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 1400 0 0 {name=l160 sig_type=std_logic lab=pon_b}
+C {lab_pin.sym} 540 1430 0 1 {name=l161 sig_type=std_logic lab=ks2}
+C {lab_pin.sym} 540 1400 0 1 {name=l162 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1400 0 0 {name=MKS2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1370 0 1 {name=l163 sig_type=std_logic lab=ks2}
+C {lab_pin.sym} 760 1400 0 0 {name=l164 sig_type=std_logic lab=kc2}
+C {lab_pin.sym} 800 1430 0 1 {name=l165 sig_type=std_logic lab=start2}
+C {lab_pin.sym} 800 1400 0 1 {name=l166 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=MKS2C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1370 0 1 {name=l167 sig_type=std_logic lab=start2}
+C {lab_pin.sym} 1020 1400 0 0 {name=l168 sig_type=std_logic lab=pon_b}
+C {lab_pin.sym} 1060 1430 0 1 {name=l169 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1400 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1400 0 0 {name=MKS2D l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1370 0 1 {name=l171 sig_type=std_logic lab=start2}
+C {lab_pin.sym} 1280 1400 0 0 {name=l172 sig_type=std_logic lab=kc2}
+C {lab_pin.sym} 1320 1430 0 1 {name=l173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1400 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MKB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l175 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1600 0 0 {name=l176 sig_type=std_logic lab=kb3}
+C {lab_pin.sym} 20 1630 0 1 {name=l177 sig_type=std_logic lab=kc3}
+C {lab_pin.sym} 20 1600 0 1 {name=l178 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1600 0 0 {name=MKB3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1570 0 1 {name=l179 sig_type=std_logic lab=kc3}
+C {lab_pin.sym} 240 1600 0 0 {name=l180 sig_type=std_logic lab=kb3}
+C {lab_pin.sym} 280 1630 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 1600 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1600 0 0 {name=MKS3A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1570 0 1 {name=l183 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 1600 0 0 {name=l184 sig_type=std_logic lab=pon_b}
+C {lab_pin.sym} 540 1630 0 1 {name=l185 sig_type=std_logic lab=ks3}
+C {lab_pin.sym} 540 1600 0 1 {name=l186 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1600 0 0 {name=MKS3B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1570 0 1 {name=l187 sig_type=std_logic lab=ks3}
+C {lab_pin.sym} 760 1600 0 0 {name=l188 sig_type=std_logic lab=kc3}
+C {lab_pin.sym} 800 1630 0 1 {name=l189 sig_type=std_logic lab=start3}
+C {lab_pin.sym} 800 1600 0 1 {name=l190 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1600 0 0 {name=MKS3C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1570 0 1 {name=l191 sig_type=std_logic lab=start3}
+C {lab_pin.sym} 1020 1600 0 0 {name=l192 sig_type=std_logic lab=pon_b}
+C {lab_pin.sym} 1060 1630 0 1 {name=l193 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1600 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1600 0 0 {name=MKS3D l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1570 0 1 {name=l195 sig_type=std_logic lab=start3}
+C {lab_pin.sym} 1280 1600 0 0 {name=l196 sig_type=std_logic lab=kc3}
+C {lab_pin.sym} 1320 1630 0 1 {name=l197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1600 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MT1 l=0.26u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l199 sig_type=std_logic lab=sp}
+C {lab_pin.sym} -20 1800 0 0 {name=l200 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 1830 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1800 0 1 {name=l202 sig_type=std_logic lab=vss}
+T {1 mA sink, 20 units} 30 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=MT2 l=0.26u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1770 0 1 {name=l203 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 240 1800 0 0 {name=l204 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 280 1830 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 1800 0 1 {name=l206 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1800 0 0 {name=MVS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1770 0 1 {name=l207 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 1800 0 0 {name=l208 sig_type=std_logic lab=pon_b}
+C {lab_pin.sym} 540 1830 0 1 {name=l209 sig_type=std_logic lab=vgtop}
+C {lab_pin.sym} 540 1800 0 1 {name=l210 sig_type=std_logic lab=vdd}
+T {divider enable} 550 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 1800 0 0 {name=RVG1 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 1770 0 1 {name=l211 sig_type=std_logic lab=vgtop}
+C {lab_pin.sym} 780 1830 0 1 {name=l212 sig_type=std_logic lab=vg}
+T {vg near 1.0 V at 1.2 V} 810 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 1800 0 0 {name=RVG2 w=1e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 1770 0 1 {name=l213 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1040 1830 0 1 {name=l214 sig_type=std_logic lab=vss}
+T {about 200 uA, 0.8 kohm source for a fast start} 1070 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1800 0 0 {name=MCLG l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1770 0 1 {name=l215 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1280 1800 0 0 {name=l216 sig_type=std_logic lab=pon_b}
+C {lab_pin.sym} 1320 1830 0 1 {name=l217 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1800 0 1 {name=l218 sig_type=std_logic lab=vss}
+T {vg clamp while off} 1330 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CVG model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 1 {name=l219 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 0 2030 0 1 {name=l220 sig_type=std_logic lab=vss}
+T {200 fF: the core common mode at 2f returns through r_ct} 30 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 2000 0 0 {name=CVB model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1970 0 1 {name=l221 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 260 2030 0 1 {name=l222 sig_type=std_logic lab=vss}
+T {200 fF against tail drain coupling} 290 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 2000 0 0 {name=CWVBN model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 520 1970 0 1 {name=l223 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 520 2030 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {wire estimate} 550 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 780 2000 0 0 {name=CWVG model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 780 1970 0 1 {name=l225 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 780 2030 0 1 {name=l226 sig_type=std_logic lab=vss}
+T {wire estimate} 810 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 2000 0 0 {name=CWPON model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1040 1970 0 1 {name=l227 sig_type=std_logic lab=pon}
+C {lab_pin.sym} 1040 2030 0 1 {name=l228 sig_type=std_logic lab=vss}
+T {wire estimate} 1070 2040 0 0 0.2 0.2 {}
 T {bias: resistor-referenced mirror with a start-up leg and a power-on hold-off} 0 -320 0 0 0.3 0.3 {}
 T {every block follows pon, which stays high about 2 ns after bias_en falls} 0 -350 0 0 0.3 0.3 {}
 T {as, ad, ps and pd are left at 0 so that the kit derives them from w and ng} 0 -380 0 0 0.3 0.3 {}

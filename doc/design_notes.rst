@@ -1,0 +1,142 @@
+Design notes
+============
+
+Each design failure met while building jelwake, with its cause and its fix. Figures are from
+schematic simulations (ngspice 45, IHP SG13G2 models) of the run named in each note.
+
+Core swing far past the device ratings
+--------------------------------------
+The first core (pair 100 um, 400 fF source capacitors, 3 nH drain inductor, 2 mA a side) had an
+excess ratio of 18 and settled at 3 V peak-to-peak on the drains and 5 V on the gates (tt, transient
+of the core with ideal tail sinks). The drain tank resonated near 14 GHz, so the drain impedance at
+10 GHz was high and Miller feedback through Cgd multiplied the negative conductance. The drain
+inductor was cut to 2 nH, which moves the drain resonance well above the oscillation, and the tail to
+1 mA a side. The excess ratio is now 4.8 to 5.9 at code 8 over the five corners (``make sizing``),
+the settled drain swing is about 1 V peak-to-peak at tt, and the gates still swing about 2.6 V
+peak-to-peak differential around 1.0 V, which takes a gate above 1.6 V at its peak. The gate
+voltage against the kit's oxide rating is still to be checked.
+
+Bias too slow to start
+----------------------
+With a 200 uA reference and a start-up leg tripping at 0.5 V, vbn took 1.0 to 1.3 ns and the tail
+sinks 1.1 to 1.8 ns to settle within 5% (bias with a 350 fF stand-in load). The diode's own time
+constant, C/gm, dominated the tail end. The reference was doubled to 400 uA, the start-up leg now also
+feeds vg, pon_b is taken from the hold node rather than from the heavily loaded pon, and the sense
+inverter trips near 0.45 V. The bias bench (every block as its load) then settles in 0.56 to 1.07 ns
+over the five corners.
+
+Ripple on the gate bias
+-----------------------
+The gate bias vg feeds the gate inductor's centre tap through R_ct. The core's common mode at twice
+the oscillation frequency returned through it and put 0.19 V peak-to-peak of 20 GHz ripple on vg, so
+the bias never settled within 5%. A 200 fF capacitor on vg and a divider of half the resistance (0.8
+kohm source) bring the ripple to about 0.07 V peak-to-peak. The bias bench measures each output after
+a one-period (0.1 ns) running mean, because the outputs are dc levels and the ripple is not settling.
+
+Detector threshold near the final swing
+---------------------------------------
+The first detector (4 um followers, 50 uA bleed, 50 fF hold) rectified only about half of the drain
+amplitude and its replica did not match the followers, so amp_ok rose at about 1 V peak-to-peak, above
+the settled swing at some corners. The followers are now 16 um with a matched replica, the hold nodes
+200 fF with a 25 uA bleed, and the threshold is the drop of the bleed current in a 1 kohm rppd
+resistor, which tracks the reference resistor. The static threshold is about 0.35 V peak-to-peak; on
+a slow amplitude ramp amp_ok rises at 0.48 to 0.62 V peak-to-peak (det and cmp bench at tt and
+ss_hot).
+
+Comparator at low input common mode
+-----------------------------------
+The StrongARM with 4 um inputs did not regenerate at ss_cold, where vrect and vref sit near 0.62 V,
+and at ff_hot an unequal load on its two outputs gave it an offset of more than 20 mV. The input pair
+and tail are now 16 um, both outputs drive equal inverters, and the output latch is a NOR SR latch
+cleared while pon is low. It resolves 5 mV at every corner.
+
+Comparator kickback on the hold node
+------------------------------------
+vref was driven by its followers directly while vrect was driven through the threshold resistor, so
+each comparator decision pulled vrect down more than vref and delayed amp_ok. The replica now drives
+vref through an equal resistor that carries no dc current.
+
+Detector current in power-down
+------------------------------
+The supply-ramp bench with en low drew 1.05 mA at ff_hot: the detector's followers, whose gates sit
+at vdd, fed the clamps that hold vrect and vref at vss. A PMOS header gated by pon now supplies the
+followers and the replica.
+
+Controller setup slack
+----------------------
+At a 0.625 ns clock the routed controller missed setup by 0.106 ns at the flow's slow corner
+(1.08 V, 125 C). The clock period is now 0.75 ns: once amp_ok can rise, clkdiv is the oscillator
+divided by 8, 0.8 ns at 10 GHz, and 0.75 ns covers 10.7 GHz. While the divider free-runs before that,
+the registers are in reset or sample a cleared amp_ok.
+
+Start-up model too fast
+-----------------------
+The first model took its growth rate as (G_neg - G_tank) / 2C at the frequency where the gate tank's
+susceptance crosses zero (9.83 GHz at tt). It predicted 0.99 ns from 100 uV to 90% of the final
+swing, against 1.58 ns on transistors, an error of 38%, and the transistor start-up grew at 9.35 GHz
+with a time constant of 0.147 ns, not 0.096 ns. A closed-loop AC run peaked at 9.35 GHz too, so the
+transient was right. The core's negative conductance falls steeply with frequency (the drain tank's
+Miller feedback), which moves the closed tank's pole well below the susceptance crossing and slows
+it. The model now takes the pole itself: the core's differential admittance is fitted by a cubic
+around the crossing, continued to complex frequency and closed by the inductor's exact impedance.
+That gives 9.38 GHz and a time constant of 0.146 ns, and the model's start-up is within 5% of the
+transistors at tt (``python3 -m jelwake.model --corner tt``).
+
+Trim bank switches slow to turn on
+----------------------------------
+The bank nodes of an enabled bit were held at vss only through 55 kohm rhigh resistors, while the
+gates step from 0 V to vg at every enable and couple that step onto them, so an enabled switch would
+stay partly off for about 1.5 ns. Each bank node now also has a 0.5 um pull-down gated by its trim
+bit. The start-up above was unchanged by it, so this was not what slowed the growth.
+
+Divider stack does not fit 1.14 V
+---------------------------------
+The first CML latch stacked a vbn tail, a clock pair and the data and cross pairs. At 0.15 V a side of
+input it divided by 8 only at tt at 8 and 10 GHz; at ss_cold and ff_hot it failed at every frequency
+(divider sensitivity bench). The tail and the clock pair both sat in triode, and the latch gain was
+too low at the swing its loads allowed. The clock pair now goes straight to vss, and its gates take
+the clock through cap_cmim capacitors biased at vbn through rhigh resistors, so the clock pair both
+switches and sets the current. buf_d's level shift, which the old stack needed (DR8), is gone. The
+chain divides by exactly 8 with a duty of 46 to 49% at 28 of 30 points (five corners, 8, 10 and
+12 GHz, 0.15 and 0.4 V a side); it fails at ss_hot at 12 GHz, above the oscillator's range. The six
+latches draw 2.1 to 3.4 mA, above the 1.6 mA of the budget.
+
+Clock gate: weak clocking and a slow gating latch
+--------------------------------------------------
+The first gate hung every clock pair of its flip-flops, gating latch and AND on buf_g, whose output
+fell to about 0.14 V a side at 10 GHz; the latches did not sample cleanly, the release edge leaked
+through, and the sweep of the release phase at tt gave 73 runts in 32 runs. A clock buffer inside
+the gate, stacked under a level-shifted AND, still left 0.3 V peak-to-peak at the load, because the
+AND's clock pair could not switch from the buffer's swing at 1.14 V. The gate now takes its clock
+from the oscillator drains: the AND's clock pair sits on the drains (common mode at vdd, full swing)
+above the en pair, and the latches take the drains through capacitors. buf_g is gone. The output is
+0.61 V peak-to-peak at the load at tt. The gating latch must settle within the half period in which
+ck is low; at 0.3 mA it took about 60 ps, so the first pulse after release was a runt. At 1.5 mA with
+350 ohm loads it is faster, and while gated 7/8 of the AND's current goes to ckp, so the rest level
+matches the running trough. The first pulse is still at 66% of the settled peak at tt.
+
+Output hold at power-down
+-------------------------
+A pull-down on ckp alone drew 0.85 mA in power-down: the AND's pairs, all on with their gates at vdd,
+joined ckn to ckp through the tail node. The gating latch now hangs from a header gated by pon and
+its outputs are pulled low while pon is low, so the en pair is off and ckn stays at vdd while ckp is
+pulled to vss through its own header and pull-down.
+
+Divider resting balanced
+------------------------
+In the whole circuit the divider never toggled, where the divider bench had started it from an
+initial condition. With identical halves and its clock running, each tail-less latch pair rests in a
+balanced state from which it does not leave: no noise breaks the symmetry in simulation, and a
+static 8% load imbalance or a deliberate 2 fF wire imbalance did not start it either. The bias now
+gives three start pulses, released about 1.4, 2.2 and 2.6 ns after pon rises at tt (1.0 to 2.3 ns
+at ff_hot, 2.2 to 3.9 ns at ss_cold); each holds the qn of its stage's master low, so the stage is
+released out of balance once the stage before it toggles. The first set of pulses lasted 5 to 8 ns,
+because the tapped RC was loaded by its own later taps, and held the divider for the whole run.
+
+Clock pair joining the outputs in power-down
+--------------------------------------------
+The first power-down bench of the whole circuit drew 2.3 mA at ff_hot. The AND's clock pair sat
+straight on the drains, which rest at vdd in power-down, so both devices were on and joined ckn to
+ckp through their common source while the hold pulled ckp to vss. The clock pair now takes the
+drains through capacitors and is biased from pon through 1 kohm, so it is off in power-down; idd in
+power-down is then 1.40 uA at ff_hot after 1 us (pdown bench).

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who worked concrete cases through it. A
+second reading of the plan and the specification added the last two cases. Each finding is kept here
+with the run or test that holds it. Rows named in the last column are rows of ``signoff run`` (the
+specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The CML-to-CMOS stage had no bias or enable input, so it kept drawing current in power-down and
+       clkdiv could rest mid-rail in the controller's cells.
+     - serious
+     - c2c takes its tail from vbn and parks clkdiv at vss while pon is low.
+     - rows ``idd_powerdown`` and ``powerdown_rails`` (pdown at ff_hot), ``c2c_parked`` and
+       ``c2c_parked_level`` (c2c with the bias off), planted fault ``c2c_no_park``
+   * - DR2
+     - The controller's reset came from its own register, so a power-up with the register set kept the
+       bias on with en low.
+     - serious
+     - en is the asynchronous reset, released through a two-flop synchroniser on clkdiv; bias_en
+       follows en; the bias holds every block on about 2 ns after en falls.
+     - row ``logic_reset`` (Icarus reset test with en low and no clock, on the RTL and on the
+       synthesised cells), rows ``ramp_bias_off``, ``ramp_ready_low`` and ``ramp_idd`` (supply ramp with
+       en low); the re-enable across the hold-off is not yet swept
+   * - DR3
+     - The detector could report amplitude before any swing: the divider free-runs as soon as its tails
+       are on, and vrect started above vref.
+     - serious
+     - vrect and vref are clamped to vss and to each other while pon is low; the replica node has the
+       hold node's C/I and series resistance; a run with no settled swing fails.
+     - row ``quiet_detector`` (det and cmp with dp = dn = vdd and a running clkdiv, every corner), row
+       ``amp_ok_after_threshold`` (wake), the measurement's test of a run under 0.1 V
+   * - DR4
+     - Release reached the gating latch at an uncontrolled phase of the 10 GHz clock.
+     - serious
+     - a CML flip-flop on ck retimes release ahead of the gating latch, which is open while ck is
+       low; the gate takes ck from the oscillator drains
+     - rows ``no_runt`` and ``no_runt_mismatch``; the phase sweep ``make gate-sweep`` at tt
+   * - DR5
+     - The wake-up budget did not close at the slow corner.
+     - serious
+     - release at the third clkdiv edge after the decision, the reset synchroniser off the wake-up
+       path, excess ratio of at least 3 at the slow corners.
+     - rows ``wakeup``, ``wakeup_mismatch`` and ``edges_to_release``; the step times printed by wake
+   * - DR6
+     - Controller power was under-budgeted.
+     - minor
+     - budgeted at 0.6 mW.
+     - row ``power_enabled``
+   * - DR7
+     - The trim targets contradicted each other.
+     - minor
+     - the bank covers the simulated untrimmed spread with 2% to spare and steps at most 1.8% at cap
+       wcs.
+     - row ``trim_error`` and the figures ``best_code`` and ``step_pct`` of the trim bench
+   * - DR8
+     - The divider's clock pairs were always in triode.
+     - minor
+     - the divider's latches have no tail: their clock pairs go to vss and take the clock through
+       capacitors biased at vbn, so buf_d needs no level shift; each stage is started by a pulse
+       after enable, because a balanced stage can rest with its clock running
+     - the divider sensitivity bench ``make div-sens`` (8, 10 and 12 GHz at ss_cold and ff_hot)
+   * - DR9
+     - The trim bench could not oscillate without ideal sources.
+     - minor
+     - the trim bench holds the whole analog part with its real bias and loads.
+     - the trim bench's netlist
+   * - DR10
+     - A short power-down idle reads relaxation current.
+     - minor
+     - 1 us idle, mean over the last 10 ns.
+     - pdown prints idd at 20 ns, 100 ns and 1 us
+   * - R2.1
+     - In power-down both outputs went to vdd, so a next stage with an input offset could read a false
+       edge after every burst.
+     - serious
+     - ckp is held low and ckn high while pon is low, overlapping the tails' turn-off and turn-on.
+     - the runt count of wake, which counts any move of ckp - ckn toward zero while gated or powered
+       down
+   * - R2.2
+     - One retiming flip-flop cannot synchronise an asynchronous disable at 10 GHz.
+     - serious
+     - open: see the design notes for the regeneration time constants and the failure rate
+     - listed in ``signoff/pending``
