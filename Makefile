@@ -1,9 +1,9 @@
-CELLS := core bias buf gate cml_latch c2c det cmp
+CELLS := core bias gate cml_latch c2c det cmp
 PDK_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/jelwake.toml
 
-.PHONY: all netlists ctrl wake test sizing gate-sweep clean
+.PHONY: all netlists ctrl wake test sizing gate-sweep div-sens clean
 .DELETE_ON_ERROR:
 
 all: wake
@@ -35,6 +35,14 @@ wake: netlists ctrl
 sizing: netlists
 	python3 -m jelwake.sizing --corner tt
 	python3 -m jelwake.sizing --corner ss_hot
+
+# release edge swept over 120 ps in 2 ps steps, rising and falling, at tt (DR4)
+gate-sweep: netlists
+	python3 -m jelwake.gate_sweep --corner tt --span 120 --step 2 --jobs 4
+
+# divider from 8 to 12 GHz at the slow and fast corners (DR8)
+div-sens: netlists
+	python3 -m jelwake.div_sens --corners ss_cold,ff_hot
 
 test: netlists ctrl
 	python3 -m pytest -q tests

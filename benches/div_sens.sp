@@ -1,6 +1,6 @@
-divider input sensitivity: buf_d, div8 and c2c from a sine at the oscillator's common mode
+divider input sensitivity: div8 and c2c from a sine at the oscillator drains' common mode
 .param fin=10e9
-.param amp=0.15
+.param amp=0.2
 
 vsup vdd 0 {vdd}
 
@@ -18,16 +18,13 @@ vpon pon 0 pwl(0 0 0.1n 0 0.12n {vdd})
 * differential drive, 50 ohm per side, common mode at vdd
 vinp srcp 0 sin({vdd} {amp} {fin} 0 0 0)
 vinn srcn 0 sin({vdd} {amp} {fin} 0 0 180)
-rsp srcp inp 50
-rsn srcn inn 50
-
-* buf_d loads at vdd: the clock pairs are ac-coupled
-xbufd inp inn ckp ckn vbn vdd 0 buf
+rsp srcp ckp 50
+rsn srcn ckn 50
 
 * divider supply through an ammeter
 vmeas vdd vdiv 0
 xdiv ckp ckn divp divn 0 0 0 vbn vdiv 0 div8
-* the start pulses are replaced here by the initial condition below
+* the start pulses of the bias are replaced here by the initial condition below
 .include spice/div8.spice
 
 * the symmetric divider needs a push out of its balanced state

@@ -6,8 +6,9 @@ jelwake wake-up at the default trim code
 vdd vdd 0 {vdd}
 vload vdd_load 0 {vdd}
 
-* en from a driver with 30 ps edges through 200 ohm; it falls well after any ready within 8 ns
-ven en_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 12n {vdd} 12.03n 0)
+* en from a driver with 30 ps edges through 200 ohm; it falls late enough that a slow corner's ready
+* is measured too
+ven en_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 14n {vdd} 14.03n 0)
 ren en_src en 200
 
 * code 8, static pins through 1 kohm
@@ -41,7 +42,7 @@ if mismatch > 1e-12
   reset
 end
 echo "mismatch sensor: $&mismatch A"
-tran 2p 16n
+tran 2p 18n
 let idd = -i(vdd)
 let dp = v(xdut.xanalog.dp)
 let dn = v(xdut.xanalog.dn)

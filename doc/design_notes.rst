@@ -108,8 +108,9 @@ fell to about 0.14 V a side at 10 GHz; the latches did not sample cleanly, the r
 through, and the sweep of the release phase at tt gave 73 runts in 32 runs. A clock buffer inside
 the gate, stacked under a level-shifted AND, still left 0.3 V peak-to-peak at the load, because the
 AND's clock pair could not switch from the buffer's swing at 1.14 V. The gate now takes its clock
-from the oscillator drains: the AND's clock pair sits on the drains (common mode at vdd, full swing)
-above the en pair, and the latches take the drains through capacitors. buf_g is gone. The output is
+from the oscillator drains: the AND's clock pair takes the drains through capacitors (full swing)
+above the en pair, and the latches take the drains through capacitors too. buf_g is gone, and with
+buf_d gone from the divider the CML buffer cell is no longer used. The output is
 0.61 V peak-to-peak at the load at tt. The gating latch must settle within the half period in which
 ck is low; at 0.3 mA it took about 60 ps, so the first pulse after release was a runt. At 1.5 mA with
 350 ohm loads it is faster, and while gated 7/8 of the AND's current goes to ckp, so the rest level
@@ -128,10 +129,15 @@ In the whole circuit the divider never toggled, where the divider bench had star
 initial condition. With identical halves and its clock running, each tail-less latch pair rests in a
 balanced state from which it does not leave: no noise breaks the symmetry in simulation, and a
 static 8% load imbalance or a deliberate 2 fF wire imbalance did not start it either. The bias now
-gives three start pulses, released about 1.4, 2.2 and 2.6 ns after pon rises at tt (1.0 to 2.3 ns
-at ff_hot, 2.2 to 3.9 ns at ss_cold); each holds the qn of its stage's master low, so the stage is
-released out of balance once the stage before it toggles. The first set of pulses lasted 5 to 8 ns,
-because the tapped RC was loaded by its own later taps, and held the divider for the whole run.
+gives three start pulses, one for each stage, that hold the qn of the stage's master low until the
+stage before it toggles (at tt about 1.1, 3.4 and 4.7 ns after pon rises). The first set of pulses
+lasted 5 to 8 ns, because the tapped RC was loaded by its own later taps, and held the divider for
+the whole run; the next set released the stages 0.4 ns apart, before the stage feeding each one was
+toggling, so the last stage fell back to balance. buf_d gave the first stage only 0.15 V a side;
+the divider now takes the drains directly (about 0.25 V a side at tt), and the latch loads went
+from 1.5 to 2.2 kohm so that each stage clocks the next one hard enough to leave its balanced state.
+The release times follow the rhigh resistors and the inverter thresholds, so they spread by about
+2.3 times from ff_hot to ss_cold, and at ss_cold the last stage starts late.
 
 Clock pair joining the outputs in power-down
 --------------------------------------------

@@ -85,9 +85,13 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
      - serious
      - ckp is held low and ckn high while pon is low, overlapping the tails' turn-off and turn-on.
      - the runt count of wake, which counts any move of ckp - ckn toward zero while gated or powered
-       down
+       down; the power-down hold and its current are in the pdown bench
    * - R2.2
-     - One retiming flip-flop cannot synchronise an asynchronous disable at 10 GHz.
+     - One retiming flip-flop cannot synchronise an asynchronous disable at 10 GHz. With the
+       regeneration time constants simulated for the gate's first latches (34 to 72 ps over the
+       corners) and 50 to 140 ps to resolve, a possible runt remains for a few disables in a hundred.
+       The present latches were not characterised.
      - serious
-     - open: see the design notes for the regeneration time constants and the failure rate
-     - listed in ``signoff/pending``
+     - open; the disable is to be resolved in the divided-clock domain, where a stage has 0.8 ns to
+       settle, and the gate's flip-flop then only meets a fixed phase
+     - listed in ``signoff/pending`` as ``async_disable``

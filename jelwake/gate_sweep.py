@@ -15,7 +15,7 @@ from jelwake.raw import RawError, read_raw, vector
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/gate_sweep.sp"
-CELLS = ("buf", "gate")
+CELLS = ("gate",)
 NS = 1e-9
 PS = 1e-12
 

@@ -30,6 +30,7 @@ from jelwake.raw import read_raw, vector
 NS = 1e-9
 KICK_END = 1.45 * NS
 START = 100e-6
+SHARE = 0.5
 CELLS = sizing.CELLS
 
 
@@ -82,11 +83,13 @@ write startup.raw dp dn gate
 """
 
 
-def transistor_startup(folder):
-    """Final gate amplitude and the time from 100 uV to 90% of it, from the raw file.
+def transistor_startup(folder, share_of_final=SHARE):
+    """Final gate amplitude and the time from 100 uV to a share of it, from the raw file.
 
     The start is where the gate envelope passes 100 uV, interpolated on its logarithm, so the
-    figure does not depend on what gave the imbalance.
+    figure does not depend on what gave the imbalance. The end is half the final amplitude: past
+    it the amplitude creeps for some nanoseconds while the divider and the gate start loading the
+    drains, which is not start-up.
     """
     raw = read_raw(folder / "startup.raw")
     time = vector(raw, "time")
@@ -101,13 +104,13 @@ def transistor_startup(folder):
     low, high = peaks[over[0] - 1], peaks[over[0]]
     share = math.log(START / low[1]) / math.log(high[1] / low[1])
     t_start = low[0] + share * (high[0] - low[0])
-    below = np.flatnonzero(peaks[:, 1] < 0.9 * final)
+    below = np.flatnonzero(peaks[:, 1] < share_of_final * final)
     if below[-1] + 1 >= len(peaks):
-        raise ModelError("the gate envelope does not settle above 90%")
+        raise ModelError("the gate envelope does not settle above the share of its final value")
     low, high = peaks[below[-1]], peaks[below[-1] + 1]
-    share = (0.9 * final - low[1]) / (high[1] - low[1])
-    t_90 = low[0] + share * (high[0] - low[0])
-    return final, t_90 - t_start
+    share = (share_of_final * final - low[1]) / (high[1] - low[1])
+    t_end = low[0] + share * (high[0] - low[0])
+    return final, t_end - t_start
 
 
 def main(argv=None):
@@ -130,7 +133,7 @@ def main(argv=None):
         rate = tank["growth_per_ns"] / NS
         if rate <= 0:
             raise ModelError(f"the core's pole does not grow ({tank['growth_per_ns']:.3g} per ns)")
-        t_model = time_to_share(rate, START, final)
+        t_model = time_to_share(rate, START, final, SHARE)
     except (ngspice.SimulationError, ModelError, measure.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -20,8 +20,8 @@ from jelwake import ngspice
 ROOT = ngspice.ROOT
 F0 = 10e9
 Q_IND = 12.0
-L_GATE = 4.0e-9
-CELLS = ["core", "bias", "buf", "gate", "cml_latch", "c2c", "det", "cmp"]
+L_GATE = 3.6e-9
+CELLS = ["core", "bias", "gate", "cml_latch", "c2c", "det", "cmp"]
 
 
 def resize(netlist, width=None, source_cap=None):

@@ -15,16 +15,15 @@ xbias bias_en sp sn vg vbn pon start1 start2 start3 vdd vss bias
 * oscillator: core, drain inductor centre-tapped at vdd, gate inductor fed from vg through r_ct
 xcore gp gn dp dn sp sn trim0 trim1 trim2 trim3 vdd vss core
 xld dp dn vdd ind l=2n
-xlg gp gn gc ind l=4n
+xlg gp gn gc ind l=3.6n
 * r_ct about 100 ohm: no differential current, damps the common mode
 xrct vg gc vss rppd w=4e-6 l=1.5e-6 m=1 b=0
 
 * gated clock, straight from the drains
 xgate dp dn release pon ckp ckn vbn vdd vss gate
 
-* divided clock: the divider's latches take their clock through capacitors, so buf_d needs no level shift
-xbufd dp dn ckdp ckdn vbn vdd vss buf
-xdiv ckdp ckdn divp divn start1 start2 start3 vbn vdd vss div8
+* divided clock: the divider's latches take the drains through capacitors, with no buffer between
+xdiv dp dn divp divn start1 start2 start3 vbn vdd vss div8
 xc2c divp divn clkdiv vbn pon vdd vss c2c
 
 * amplitude qualification

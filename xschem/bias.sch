@@ -173,25 +173,26 @@ C {lab_pin.sym} 1320 770 0 1 {name=l111 sig_type=std_logic lab=ka}
 C {lab_pin.sym} 1280 800 0 0 {name=l112 sig_type=std_logic lab=pon}
 C {lab_pin.sym} 1320 830 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 800 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=RST1 w=0.5e-6 l=8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RST1 w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 970 0 1 {name=l115 sig_type=std_logic lab=ka}
 C {lab_pin.sym} 0 1030 0 1 {name=l116 sig_type=std_logic lab=kb1}
-T {about 22 kohm} 30 1040 0 0 0.2 0.2 {}
+T {about 26 kohm, rppd for a tighter spread than rhigh} 30 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 1000 0 0 {name=CST1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 970 0 1 {name=l117 sig_type=std_logic lab=kb1}
 C {lab_pin.sym} 260 1030 0 1 {name=l118 sig_type=std_logic lab=vss}
 T {20 fF, with the taps about 1.5 ns to the first trip point} 290 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 520 1000 0 0 {name=RST2 w=0.5e-6 l=4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1000 0 0 {name=RST2 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 970 0 1 {name=l119 sig_type=std_logic lab=kb1}
 C {lab_pin.sym} 520 1030 0 1 {name=l120 sig_type=std_logic lab=kb2}
-T {11 kohm} 550 1040 0 0 0.2 0.2 {}
+T {19 kohm: each stage toggles within about 0.7 ns of its release} 550 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 1000 0 0 {name=CST2 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 970 0 1 {name=l121 sig_type=std_logic lab=kb2}
 C {lab_pin.sym} 780 1030 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {about 0.5 ns later} 810 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1040 1000 0 0 {name=RST3 w=0.5e-6 l=4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 1000 0 0 {name=RST3 w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 970 0 1 {name=l123 sig_type=std_logic lab=kb2}
 C {lab_pin.sym} 1040 1030 0 1 {name=l124 sig_type=std_logic lab=kb3}
+T {37 kohm} 1070 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 1000 0 0 {name=CST3 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 970 0 1 {name=l125 sig_type=std_logic lab=kb3}
 C {lab_pin.sym} 1300 1030 0 1 {name=l126 sig_type=std_logic lab=vss}

@@ -29,19 +29,19 @@ C {lab_pin.sym} 740 70 0 1 {name=l17 lab=qn}
 C {lab_pin.sym} 700 100 0 0 {name=l18 lab=q}
 C {lab_pin.sym} 740 130 0 1 {name=l19 lab=hold}
 C {lab_pin.sym} 740 100 0 1 {name=l20 lab=vss}
-T {cross pair, loop gain above 1 so the divider free-runs} 750 150 0 0 0.2 0.2 {}
+T {cross pair} 750 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 100 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l21 lab=q}
 C {lab_pin.sym} 960 100 0 0 {name=l22 lab=qn}
 C {lab_pin.sym} 1000 130 0 1 {name=l23 lab=hold}
 C {lab_pin.sym} 1000 100 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 100 0 0 {name=M5 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 100 0 0 {name=M5 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 70 0 1 {name=l25 lab=track}
 C {lab_pin.sym} 1220 100 0 0 {name=l26 lab=ckg}
 C {lab_pin.sym} 1260 130 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1260 100 0 1 {name=l28 lab=vss}
 T {no tail, the clock pair sets about 0.45 mA at tt} 1270 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M6 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l29 lab=hold}
 C {lab_pin.sym} 1480 100 0 0 {name=l30 lab=ckng}
 C {lab_pin.sym} 1520 130 0 1 {name=l31 lab=vss}
@@ -49,23 +49,23 @@ C {lab_pin.sym} 1520 100 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 320 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 290 0 1 {name=l33 lab=ck}
 C {lab_pin.sym} 200 350 0 1 {name=l34 lab=ckg}
-T {37 fF, about 8 times the clock gate} 230 370 0 0 0.2 0.2 {}
+T {37 fF, about 5 times the clock gate} 230 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 460 320 0 0 {name=C2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 290 0 1 {name=l35 lab=ckn}
 C {lab_pin.sym} 460 350 0 1 {name=l36 lab=ckng}
-C {sg13g2_pr/rhigh.sym} 720 320 0 0 {name=R3 w=0.5e-6 l=8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 720 320 0 0 {name=R3 w=0.5e-6 l=3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 290 0 1 {name=l37 lab=vbn}
 C {lab_pin.sym} 720 350 0 1 {name=l38 lab=ckg}
-T {about 24 kohm, corner near 0.15 GHz} 750 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 980 320 0 0 {name=R4 w=0.5e-6 l=8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {about 9 kohm: settles in about 1 ns after vbn rises, corner near 0.5 GHz} 750 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 980 320 0 0 {name=R4 w=0.5e-6 l=3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 290 0 1 {name=l39 lab=vbn}
 C {lab_pin.sym} 980 350 0 1 {name=l40 lab=ckng}
-C {sg13g2_pr/rppd.sym} 1240 320 0 0 {name=R1 w=0.5e-6 l=2.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 320 0 0 {name=R1 w=0.5e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 290 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1240 350 0 1 {name=l42 lab=qn}
-T {about 1.5 kohm} 1270 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 320 0 0 {name=R2 w=0.5e-6 l=2.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 1.8 kohm: enough swing to clock the next stage out of its balanced state} 1270 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 320 0 0 {name=R2 w=0.5e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 290 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1500 350 0 1 {name=l44 lab=q}
 T {junction areas and perimeters left 0, computed by the kit from w and ng} -200 -100 0 0 0.3 0.3 {}
-T {clock gates ac-coupled and biased from vbn, so buf_d needs no common-mode shift} -200 -130 0 0 0.3 0.3 {}
+T {clock gates ac-coupled and biased from vbn, so the oscillator drains can clock the first stage directly} -200 -130 0 0 0.3 0.3 {}

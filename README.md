@@ -8,16 +8,14 @@ inductor, source capacitor on each half) sized for the largest negative conducta
 Y-parameters, which starts faster than a cross-coupled pair near its limit.
 
 ```
- en ──► ctrl ──bias_en──► bias ──vg, vbn, pon, tail sinks──► core ◄── trim[3:0] (static)
-         ▲  │                                                  │ dp/dn
- clkdiv ─┘  │release                                ┌──────────┼──────────┐
-         ▲  │ready                                  ▼          ▼          ▼
-         │  ▼                                      det       buf_g      buf_d
-        c2c ◄── div8 ◄── buf_d                      │ vrect    │ ck
-         │                                          ▼ vref     ▼
-         └──────────── clkdiv ─────────────────►   cmp      gate: retiming flops, gating latch, AND
-                                                    │ amp_ok    └──ckp/ckn──► next stage
-                                                    └──► ctrl
+                                           trim[3:0]
+                                               │
+ en ──► ctrl ──bias_en──► bias ──vg, vbn──► core (gp/gn, sp/sn) ──dp/dn──┬──► gate ──ckp/ckn──► next stage
+        ▲  │ │             │  └─pon, start──────────────────────┐       ├──► det ──vrect/vref──► cmp ──┐
+        │  │ └── release ──┼────────────────────────────────────│──►gate│                              │
+        │  └──► ready      │                                    └──►div8◄┘──► c2c ──clkdiv──┬──► cmp  │
+        │                  └── pon to gate, c2c, det, cmp                                    │         │
+        └──── clkdiv, amp_ok ◄───────────────────────────────────────────────────────────────┴─────────┘
 ```
 
 ## Results
@@ -36,11 +34,11 @@ RESULTS_TABLE
 
 ## Building and testing
 
-The project needs the tools of the machine it was built on: ngspice 45, xschem, Yosys (with
-read_slang), Icarus Verilog, OpenROAD with its flow in `$FLOW_HOME`, the IHP SG13G2 kit in
-`$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`, which runs every bench at its corners
-and judges each figure against the specification's locked limits. Python packages are listed in
-`requirements.txt`.
+The project needs ngspice 45, xschem, Yosys (with read_slang), Icarus Verilog, OpenROAD with its
+flow in `$FLOW_HOME`, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3.11 with the packages of
+`requirements.txt` (scikit-rf is the Y-parameter package), and the sign-off command `signoff`, which
+runs every bench at its corners and mismatch samples and judges each figure against the
+specification's locked limits in `signoff/jelwake.limits.toml`.
 
     make            # netlists, controller synthesis, the wake bench at typical, doc/wake_tt.png
     make test       # pytest, then signoff run signoff/jelwake.toml
@@ -49,14 +47,15 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 failure is on the list of open items in `signoff/pending`, which the run prints.
 
 Longer runs that CI does not make are make targets: `make sizing` (Y-parameter figures of the core at
-tt and ss_hot), `make gate-sweep` (the gate with its release edge swept over 120 ps at tt) and
-`make div-sens` (the divider from 8 to 12 GHz at ss_cold and ff_hot).
+tt and ss_hot), `make gate-sweep` (the gate with its release edge swept over 120 ps in 2 ps steps at
+tt) and `make div-sens` (the divider from 8 to 12 GHz at ss_cold and ff_hot). Their results are kept
+in `doc/design_notes.rst`.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: core, bias, buf, gate, cml_latch, c2c, det, cmp |
+| xschem/ | leaf cells: core, bias, gate, cml_latch, c2c, det, cmp |
 | spice/ | levels above the leaves (div2, div8, jelwake), the inductor model and the next-stage load |
 | benches/ | ngspice decks and the controller's bench scripts |
 | jelwake/ | Python: raw reader, measurement, Y-parameter sizing, start-up model, trim search |
