@@ -37,9 +37,9 @@ def startup_vectors(tau, final=1.2, start=1e-5, stop=7 * NS):
 @pytest.mark.parametrize("tau", [0.1 * NS, 0.2 * NS])
 def test_transistor_startup_known_answer(raw_file, tmp_path, tau):
     raw_file("startup.raw", startup_vectors(tau))
-    final, t90 = model.transistor_startup(tmp_path)
+    final, t_end = model.transistor_startup(tmp_path)
     assert final == pytest.approx(1.2, rel=0.01)
-    assert t90 == pytest.approx(model.time_to_share(1 / tau, model.START, 1.2), rel=0.03)
+    assert t_end == pytest.approx(model.time_to_share(1 / tau, model.START, 1.2, model.SHARE), rel=0.03)
 
 
 def test_transistor_startup_missing_short_or_late(raw_file, tmp_path):
