@@ -29,7 +29,7 @@ ctrl: build/ctrl/ctrl.spice
 
 # wake-up at typical, its figures and its waveform plot
 wake: netlists ctrl
-	signoff sim $(CONFIG) wake --corner tt
+	signoff sim $(CONFIG) wake --corner tt --samples 0
 	python3 -m jelwake.plot build/signoff/jelwake.sim.wake/spec/wake/tt/wake.raw doc/wake_tt.png
 
 sizing: netlists

@@ -30,6 +30,13 @@ ready. The gate retimes release on the 10 GHz clock and opens its CML AND while 
 While gated and in power-down, ckp sits below ckn, so a next stage with an input offset of either
 sign reads a steady 0.
 
+Results
+-------
+
+The table of results, with the run that made each figure, is in the project's README. At tt the
+wake-up is 7.46 ns, the settled drain swing 1.36 V peak-to-peak, the gated clock at the next-stage
+load 0.65 V peak-to-peak and the enabled power 14.3 mW; the power-down current at ff_hot is 1.33 uA.
+
 Plots
 -----
 

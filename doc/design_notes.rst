@@ -146,3 +146,46 @@ straight on the drains, which rest at vdd in power-down, so both devices were on
 ckp through their common source while the hold pulled ckp to vss. The clock pair now takes the
 drains through capacitors and is biased from pon through 1 kohm, so it is off in power-down; idd in
 power-down is then 1.40 uA at ff_hot after 1 us (pdown bench).
+
+Divider latches too weak at the slow corners
+--------------------------------------------
+With 6 um clock devices and 2.2 kohm loads, the divider's later stages started only about 10 ns
+after enable at ss_cold and ss_hot (wake bench), so ready came after en had fallen. The clock devices
+are now 10 um and the loads 1.8 kohm: the stages start within about 1 ns of their release and the
+wake bench gives ready at every corner (9.57 ns at ss_cold, 9.40 ns at ss_hot, 7.46 ns at tt;
+``signoff sim signoff/jelwake.toml wake --samples 0``). The divider then draws more, and enabled
+power at tt rose from 13.2 to 14.3 mW.
+
+Open rows and their attempts
+----------------------------
+Wake-up at the slow corners (8 ns): the wake bench gave no ready at ss_cold and ss_hot with the
+first start pulses, 12.3 ns at ss_cold with pulses 0.4 ns apart, and 9.57 and 9.40 ns with stronger
+divider latches. The time goes to the divider: its last stage starts about 5 ns after enable at the
+slow corners, and the controller's reset synchroniser then waits for two more divided-clock edges,
+where the plan had the divider running during the oscillator's growth. A divider that starts on its
+own, without the balanced state, would give back about 3 ns.
+
+Runts (0): the first pulse after release is 58 to 66% of the settled peak at tt in the gate's phase
+sweep, and low at ss_cold and ss_hot in the wake bench (2 runts each). Three attempts: a 1.5 mA gating
+latch with 350 ohm loads (first pulse 66%), gated current split 7:1 between ckp and ckn so that the
+rest level equals the running trough (66%), a small AND with an output buffer (first pulse 31%,
+output 0.46 V). The gating latch is open only while ck is low and does not settle within that half
+period.
+
+Bias start (1.5 ns): 0.56 to 1.07 ns over the corners with the first gate and divider, 2.33 to
+3.14 ns in the last CI run. vg moves with the oscillator's common mode while the divider and the gate
+start loading the drains.
+
+Model start-up (15%): 38% with the growth rate taken at the susceptance crossing, 53.7% between
+100 uV and 90% of the final amplitude with the growth rate of the closed tank's pole, because the
+amplitude creeps for nanoseconds while the divider starts, and 15.1% (16.1% in the last CI run)
+between 100 uV and half the final amplitude.
+The transistor growth slows from the pole's 0.165 ns to about 0.3 ns once the gate swing passes
+about 20 mV, which the model's saturation law does not follow.
+
+Edges to release (exactly 3): 4 at tt, ss_cold and ff_cold in the last CI run, because the reset
+synchroniser leaves reset only once the divider runs, after the comparator has already decided.
+
+Turn-on dip: when en rises, ckp - ckn moves from -vdd to about -0.1 V within 0.5 ns before the gate's
+current flows. The runt count starts at release, so it does not see this; a next stage with an
+offset above 0.1 V would.

@@ -28,13 +28,11 @@ def deck_text(netlists, corner, delay, rising):
         if found != 1:
             raise SystemExit(f"{DECK}: no single '.param {name}=' line")
     body = body.replace(".include spice/load.spice", f".include {ROOT / 'spice/load.spice'}")
-    cells = []
-    for cell in CELLS:
-        path = pathlib.Path(netlists) / f"{cell}.spice"
-        if not path.is_file():
-            raise SystemExit(f"{path} is missing: run make netlists")
-        cells.append(path.read_text())
-    return "\n".join([title, ngspice.header(corner), *cells, body])
+    try:
+        cells = ngspice.cells(CELLS, netlists)
+    except ngspice.SimulationError as error:
+        raise SystemExit(str(error)) from error
+    return "\n".join([title, ngspice.header(corner), cells, body])
 
 
 def settled_window(t_release, rising, start, stop):

@@ -53,6 +53,17 @@ def header(name):
     ])
 
 
+def cells(names, folder=ROOT / "build/xschem"):
+    """The leaf cells' netlists written by xschem, in one text."""
+    text = []
+    for name in names:
+        path = pathlib.Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing: run make netlists")
+        text.append(path.read_text())
+    return "\n".join(text)
+
+
 def run(deck, folder, name="run", timeout=1800, init=()):
     """Write deck into folder and run ngspice in batch mode there; returns the log text.
 

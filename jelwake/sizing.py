@@ -173,13 +173,7 @@ def measure(corner, cells_text, code=8, folder=None, fstart=6e9, fstop=14e9, poi
 
 
 def cells(*names):
-    text = []
-    for name in names:
-        path = ROOT / "build/xschem" / f"{name}.spice"
-        if not path.exists():
-            raise SystemExit(f"{path} is missing: run make netlists")
-        text.append(path.read_text())
-    return "\n".join(text)
+    return ngspice.cells(names)
 
 
 def main(argv=None):

@@ -172,17 +172,15 @@ class Simulator:
 
 def standalone_inputs(corner, folder, netlists):
     """Header and netlist files for a run outside signoff."""
-    cells = []
-    for cell in CELLS:
-        path = pathlib.Path(netlists) / f"{cell}.spice"
-        if not path.is_file():
-            raise TrimError(f"{path} is missing: run make netlists")
-        cells.append(path.read_text())
+    try:
+        cells = ngspice.cells(CELLS, netlists)
+    except ngspice.SimulationError as error:
+        raise TrimError(str(error)) from error
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     netlist = folder / "cells.spice"
     header.write_text(ngspice.header(corner))
-    netlist.write_text("\n".join(cells))
+    netlist.write_text(cells)
     return header, netlist
 
 

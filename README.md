@@ -20,7 +20,31 @@ Y-parameters, which starts faster than a cross-coupled pair near its limit.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from a schematic simulation (ngspice 45, the kit's models, estimated wire loads) in
+the whole `signoff run signoff/jelwake.toml` of CI on this revision; no layout is drawn yet. A
+worst figure is given with its corner; "open" rows stand in `signoff/pending`.
+
+| row | limit | figure | status |
+|---|---|---|---|
+| wake-up, enable to ready with 90% swing | at most 8 ns | 7.46 ns at tt, 6.29 and 6.25 ns at ff_cold and ff_hot; 9.57 and 9.40 ns at ss_cold and ss_hot | open at the slow corners |
+| wake-up, 10 mismatch samples at tt | at most 8 ns | 7.14 to 7.50 ns | met |
+| wake-up at typical (stretch) | at most 5 ns | 7.46 ns | missed, stretch |
+| trim error at the best code | at most 1% | 0.26% (ff_cold) | met |
+| core swing at the slow corners | at least 0.6 V | 0.92 V (ss_hot) | met |
+| enabled power at tt | at most 16 mW | 14.3 mW | met |
+| power-down current at ff_hot | at most 2 uA | 1.33 uA | met |
+| swing at ready, share of final | at least 80% | 97.3% (tt); 96.7% over mismatch | met |
+| runts of the gated clock | 0 | 0 at tt, 1 at ff_cold and ff_hot, 2 at ss_cold and ss_hot; 1 in 4 of 10 mismatch samples | open |
+| gated clock at the next stage, tt | at least 0.4 V | 0.65 V | met |
+| gated clock at the next stage, every corner | at least 0.4 V | 0.42 V (ss_hot) | met |
+| bias start-up | at most 1.5 ns | 2.33 to 3.14 ns (worst at ss_hot) | open |
+| model start-up against transistors, tt | at most 15% | 16.1% | open |
+| phase noise at 1 MHz (stretch, model) | -100 dBc/Hz | not built | open |
+| controller bench failures, reset unknowns | 0 | 0, 0 | met |
+| controller flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.014 ns, 0.073 ns | met |
+
+The project's own rows (design-review cases) are met but one: release comes 4 divided-clock edges
+after the comparator's decision at tt, ss_cold and ff_cold, not 3.
 
 ## Ports
 
