@@ -189,3 +189,10 @@ synchroniser leaves reset only once the divider runs, after the comparator has a
 Turn-on dip: when en rises, ckp - ckn moves from -vdd to about -0.1 V within 0.5 ns before the gate's
 current flows. The runt count starts at release, so it does not see this; a next stage with an
 offset above 0.1 V would.
+
+Review runs
+-----------
+``make div-sens`` (divider alone, 0.2 V a side, started from an initial condition) divides by exactly
+8 at ss_cold at 8 and 10 GHz (duty 47.4% and 46.9%) and at ff_hot at 8, 10 and 12 GHz (duty 48.6 to
+49.0%); at ss_cold at 12 GHz it fails. The divider draws 2.7 to 2.8 mA at ss_cold and 4.1 to 4.2 mA
+at ff_hot.

@@ -65,9 +65,9 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
    * - DR8
      - The divider's clock pairs were always in triode.
      - minor
-     - the divider's latches have no tail: their clock pairs go to vss and take the clock through
-       capacitors biased at vbn, so buf_d needs no level shift; each stage is started by a pulse
-       after enable, because a balanced stage can rest with its clock running
+     - the divider's latches have no tail: their clock pairs go to vss and take the clock from the
+       oscillator drains through capacitors biased at vbn, so no level shift is needed; each stage
+       is started by a pulse after enable, because a balanced stage can rest with its clock running
      - the divider sensitivity bench ``make div-sens`` (8, 10 and 12 GHz at ss_cold and ff_hot)
    * - DR9
      - The trim bench could not oscillate without ideal sources.
