@@ -196,3 +196,11 @@ Review runs
 8 at ss_cold at 8 and 10 GHz (duty 47.4% and 46.9%) and at ff_hot at 8, 10 and 12 GHz (duty 48.6 to
 49.0%); at ss_cold at 12 GHz it fails. The divider draws 2.7 to 2.8 mA at ss_cold and 4.1 to 4.2 mA
 at ff_hot.
+
+``make gate-sweep`` (the gate alone at tt, release swept over 120 ps in 2 ps steps, rising and
+falling, 122 runs in 8 minutes on 4 cores) gives a runt in every run: 175 in all. In the rising runs
+it is the first pulse after release, 10 to 83% of the settled peak and down to 0.18 of the period
+wide; in the falling runs the pulses are at least 0.47 of the period wide and 82% of the settled
+peak, and the runts are the bench's own power-down, where its ideal drain source keeps running and
+vbn drops at once. The output swing is 0.58 to 0.61 V peak-to-peak and the first full pulse comes
+0.37 to 0.39 ns after release. The runt rows stay open.
