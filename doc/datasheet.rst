@@ -17,7 +17,8 @@ and a source capacitor, and the halves are coupled by the centre-tapped inductor
 gate, the capacitive source turns the transistor into a negative resistance, and the gate inductor
 resonates with Cgs and Cs. The pair (100 um, 5 um fingers) and the source capacitors (400 fF) were
 chosen from the Y-parameters of the core cut at its gates, with every other block as its load
-(``python3 -m jelwake.sizing``). A 4-bit bank of MIM capacitors with NMOS switches across the gates
+(``python3 -m jelwake.sizing``): at code 8 the negative conductance is 1.86 mS against a tank loss of
+0.39 mS at tt, an excess ratio of 4.8, and 3.5 to 6.6 over the corners. A 4-bit bank of MIM capacitors with NMOS switches across the gates
 sets the frequency; code 8 is the default and code 0 the highest frequency.
 
 When en rises, the bias starts at once and gives the core's tail sinks, the gate bias vg, the CML

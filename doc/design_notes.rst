@@ -11,8 +11,10 @@ excess ratio of 18 and settled at 3 V peak-to-peak on the drains and 5 V on the 
 of the core with ideal tail sinks). The drain tank resonated near 14 GHz, so the drain impedance at
 10 GHz was high and Miller feedback through Cgd multiplied the negative conductance. The drain
 inductor was cut to 2 nH, which moves the drain resonance well above the oscillation, and the tail to
-1 mA a side. The excess ratio is now 4.8 to 5.9 at code 8 over the five corners (``make sizing``),
-the settled drain swing is about 1 V peak-to-peak at tt, and the gates still swing about 2.6 V
+1 mA a side. With the final loads and a 3.6 nH gate inductor the excess ratio is 3.5 (ss_hot) to 6.6
+(ff_cold) at code 8 (``python3 -m jelwake.sizing`` at each corner, the core cut at its gates with
+every other block as its load), the settled drain swing is 1.36 V peak-to-peak at tt (CI run), and
+the gates still swing about 2.6 V
 peak-to-peak differential around 1.0 V, which takes a gate above 1.6 V at its peak. The gate
 voltage against the kit's oxide rating is still to be checked.
 
