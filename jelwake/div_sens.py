@@ -4,7 +4,7 @@ import argparse
 import re
 import sys
 
-from jelwake import ngspice, sizing
+from jelwake import ngspice
 
 FIGURES = ("fdiv_ratio", "duty_pct", "idd_div_ma")
 
@@ -15,7 +15,7 @@ def main(argv=None):
     parser.add_argument("--frequencies", default="8e9,10e9,12e9")
     args = parser.parse_args(argv)
     body = (ngspice.ROOT / "benches/div_sens.sp").read_text()
-    cells = sizing.cells("cml_latch", "c2c")
+    cells = ngspice.cells(("cml_latch", "c2c"))
     failed = 0
     for corner in args.corners.split(","):
         for fin in args.frequencies.split(","):

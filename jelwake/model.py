@@ -124,7 +124,7 @@ def main(argv=None):
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     else:
         netlist = folder / "cells.spice"
-        netlist.write_text(sizing.cells(*CELLS))
+        netlist.write_text(ngspice.cells(CELLS))
     header = ngspice.header(args.corner)
     try:
         tank = sizing.measure(args.corner, netlist.read_text(), 8, folder=folder / "yparam")

@@ -64,15 +64,14 @@ def cells(names, folder=ROOT / "build/xschem"):
     return "\n".join(text)
 
 
-def run(deck, folder, name="run", timeout=1800, init=()):
+def run(deck, folder, name="run", timeout=1800):
     """Write deck into folder and run ngspice in batch mode there; returns the log text.
 
-    init holds more .spiceinit lines, such as a sourcepath for relative includes.
+    The .spiceinit puts the project root on the sourcepath, for the decks' relative includes.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    extra = "".join(f"{line}\n" for line in init)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=MODELS / "osdi", root=ROOT) + extra)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=MODELS / "osdi", root=ROOT))
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:

@@ -2,8 +2,8 @@
 
 The core is cut at its gates: the Y-parameters of the two-port gp/gn, taken on the whole analog top
 level with only the gate inductor removed, give the differential admittance that the gate inductor
-sees, with the real bias, drain inductor, trim bank and loads in place. Its real part is the negative conductance, its imaginary part the capacitance
-that sets the frequency.
+sees, with the real bias, drain inductor, trim bank and loads in place. Its real part is the
+negative conductance, its imaginary part the capacitance that sets the frequency.
 """
 
 import argparse
@@ -172,17 +172,13 @@ def measure(corner, cells_text, code=8, folder=None, fstart=6e9, fstop=14e9, poi
     return {**figures(ntw), **pole(ntw)}
 
 
-def cells(*names):
-    return ngspice.cells(names)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--code", type=int, default=8)
     parser.add_argument("--sweep", action="store_true", help="pair width and source capacitance")
     args = parser.parse_args(argv)
-    netlist = cells(*CELLS)
+    netlist = ngspice.cells(CELLS)
     if args.sweep:
         print("width_um source_ff gneg_ms cgate_ff excess f_ghz")
         for width in (40e-6, 60e-6, 100e-6, 140e-6):

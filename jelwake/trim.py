@@ -20,7 +20,6 @@ STOP = 5e-9
 WINDOW = 2e-9
 LEAST_SWING = 0.1
 NS = 1e-9
-SOURCEPATH = f"setcs sourcepath = ( $sourcepath {ROOT} )"
 
 DECK = """jelwake trim code {code}
 .include {header}
@@ -159,7 +158,7 @@ class Simulator:
         where = self.folder / f"code{code:02d}"
         start = clock.monotonic()
         # jelwake.spice includes its parts relative to the project root
-        ngspice.run(deck(code, self.header, self.netlist), where, "trim", init=[SOURCEPATH])
+        ngspice.run(deck(code, self.header, self.netlist), where, "trim")
         value, swing = measure_run(where)
         print(f"code {code:2d}: {value / 1e9:.4f} GHz, swing {swing:.3f} V, "
               f"{clock.monotonic() - start:.0f} s", file=sys.stderr, flush=True)
