@@ -2,24 +2,25 @@
 module ctrl (
     input  logic clk,
     input  logic en,
+    input  logic pon,
     input  logic amp_ok,
     output logic bias_en,
-    output logic \release ,
-    output logic ready
+    output logic \release
 );
 
     logic reset_meta;
     logic reset_n;
-    logic clear_n;
-    logic amp_sync;
-    logic busy;
+    logic en_meta;
+    logic en_sync;
     logic count;
+    logic arm;
+    logic hold;
 
     assign bias_en = en;
 
     // reset synchroniser
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
+    always_ff @(posedge clk or negedge pon) begin
+        if (!pon) begin
             reset_meta <= 1'b0;
             reset_n    <= 1'b0;
         end else begin
@@ -28,30 +29,32 @@ module ctrl (
         end
     end
 
-    // en clears the outputs through one gate rather than through the synchroniser's clock-to-reset
-    // delay. Their reset release is a two-cycle path, because amp_sync leaves reset at the same
-    // edge and holds them in WAIT for one more edge.
-    assign clear_n = en & reset_n;
-
-    // the comparator's output latch is the first stage, so amp_ok takes one flop only
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) amp_sync <= 1'b0;
-        else          amp_sync <= amp_ok;
+    // en synchroniser, released with pon so that it fills while the reset is still held
+    always_ff @(posedge clk or negedge pon) begin
+        if (!pon) begin
+            en_meta <= 1'b0;
+            en_sync <= 1'b0;
+        end else begin
+            en_meta <= en;
+            en_sync <= en_meta;
+        end
     end
 
-    // wake-up sequence, one gate ahead of each register: WAIT has busy low, COUNT has count high and
-    // RUN has release high. busy follows amp_sync everywhere but in RUN, which only en leaves.
-    always_ff @(posedge clk or negedge clear_n) begin
-        if (!clear_n) begin
-            busy     <= 1'b0;
+    // wake-up sequence: WAIT has count and release low, COUNT has count high, RUN has release
+    // high. amp_ok comes from the comparator's output latch, which is clocked by clk, so count is
+    // its only flop; count stays high in RUN, where it is not used. Every step needs en_sync, and
+    // en_sync low returns to WAIT from any state.
+    // amp_ok arrives late in the cycle, so it enters the last gate before the flop
+    assign arm  = en_sync & count;
+    assign hold = en_sync & \release ;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             count    <= 1'b0;
             \release <= 1'b0;
-            ready    <= 1'b0;
         end else begin
-            busy     <= amp_sync | \release ;
-            count    <= amp_sync & !busy;
-            \release <= \release  | (count & amp_sync);
-            ready    <= \release  | (count & amp_sync);
+            count    <= en_sync & amp_ok;
+            \release <= hold | (arm & amp_ok);
         end
     end
 

@@ -4,13 +4,13 @@
 .include build/ctrl/ctrl.spice
 
 .subckt jelwake en trim0 trim1 trim2 trim3 ckp ckn ready vdd vss
-xctrl clkdiv en amp_ok bias_en release ready vdd vss ctrl
-xanalog bias_en release trim0 trim1 trim2 trim3 ckp ckn clkdiv amp_ok vdd vss jelwake_analog
+xctrl clkdiv en pon amp_ok bias_en release vdd vss ctrl
+xanalog bias_en en release trim0 trim1 trim2 trim3 ckp ckn ready clkdiv amp_ok pon vdd vss jelwake_analog
 .ends jelwake
 
 * every analog block, without the controller
-.subckt jelwake_analog bias_en release trim0 trim1 trim2 trim3 ckp ckn clkdiv amp_ok vdd vss
-xbias bias_en sp sn vg vbn pon start1 start2 start3 vdd vss bias
+.subckt jelwake_analog bias_en en release trim0 trim1 trim2 trim3 ckp ckn ready clkdiv amp_ok pon vdd vss
+xbias bias_en sp sn vg vbn pon vbc vdd vss bias
 
 * oscillator: core, drain inductor centre-tapped at vdd, gate inductor fed from vg through r_ct
 xcore gp gn dp dn sp sn trim0 trim1 trim2 trim3 vdd vss core
@@ -19,12 +19,12 @@ xlg gp gn gc ind l=3.6n
 * r_ct about 100 ohm: no differential current, damps the common mode
 xrct vg gc vss rppd w=4e-6 l=1.5e-6 m=1 b=0
 
-* gated clock, straight from the drains
-xgate dp dn release pon ckp ckn vbn vdd vss gate
+* gated clock from the drains, retimed through the divider's phases
+xgate dp dn release en q8p q8n q4p q4n q2p q2n pon ckp ckn ready vbc vdd vss gate
 
 * divided clock: the divider's latches take the drains through capacitors, with no buffer between
-xdiv dp dn divp divn start1 start2 start3 vbn vdd vss div8
-xc2c divp divn clkdiv vbn pon vdd vss c2c
+xdiv dp dn q8p q8n q2p q2n q4p q4n vbc pon vdd vss div8
+xc2c q8p q8n clkdiv vbn pon vdd vss c2c
 
 * amplitude qualification
 xdet dp dn vrect vref vbn pon vdd vss det

@@ -4,25 +4,28 @@ module ctrl_tb;
 
     localparam real HALF_PERIOD = 0.4;
     localparam real SETTLE = 0.1;
+    localparam real PON_DELAY = 0.1;
+    localparam real HOLD_OFF = 6.0;
 
     logic clk = 1'b0;
     logic clk_on = 1'b0;
-    logic en;
-    logic amp_ok;
+    logic en = 1'b0;
+    logic pon = 1'b0;
+    logic amp_ok = 1'b0;
     logic bias_en;
     logic release_out;
-    logic ready;
 
     int   failures = 0;
     realtime last_edge = -1.0;
+    realtime last_pon_fall = -1.0;
 
     ctrl dut (
         .clk      (clk),
         .en       (en),
+        .pon      (pon),
         .amp_ok   (amp_ok),
         .bias_en  (bias_en),
-        .\release (release_out),
-        .ready    (ready)
+        .\release (release_out)
     );
 
     initial forever begin
@@ -32,54 +35,80 @@ module ctrl_tb;
 
     always @(posedge clk) last_edge = $realtime;
 
+    // the bias: pon rises with en and falls a hold-off after en falls, unless en rises again
+    always @(posedge en) #PON_DELAY if (en) pon = 1'b1;
+    always @(negedge en) begin
+        #HOLD_OFF;
+        if (!en) begin
+            pon = 1'b0;
+            last_pon_fall = $realtime;
+        end
+    end
+
     task automatic check(input bit condition, input string what);
         if (!condition) begin
             failures++;
-            $display("FAIL at %0.3f ns: %s (en %b amp_ok %b bias_en %b release %b ready %b)",
-                     $realtime, what, en, amp_ok, bias_en, release_out, ready);
+            $display("FAIL at %0.3f ns: %s (en %b pon %b amp_ok %b bias_en %b release %b)",
+                     $realtime, what, en, pon, amp_ok, bias_en, release_out);
         end
     endtask
 
-    task automatic check_outputs(input bit expected, input string what);
-        check(release_out === expected && ready === expected, what);
+    task automatic check_release(input bit expected, input string what);
+        check(release_out === expected, what);
         check(bias_en === en, {what, ": bias_en follows en"});
     endtask
 
-    // outputs move only on a clock edge or on the reset
-    always @(release_out or ready) begin
-        if (en === 1'b1 && $realtime != last_edge)
-            check(1'b0, "output changed away from a clock edge");
+    // release moves only on a clock edge or when pon falls
+    always @(release_out) begin
+        if ($realtime != last_edge && $realtime != last_pon_fall)
+            check(1'b0, "release changed away from a clock edge and from pon falling");
     end
 
     task automatic edges(input int count);
         repeat (count) @(posedge clk);
     endtask
 
-    // en rises between edges, then the synchroniser takes two edges (R1, R2)
+    // en rises between edges; the reset and en synchronisers then take two edges
     task automatic enable();
         @(negedge clk);
         en = 1'b1;
-        #SETTLE check_outputs(1'b0, "enable: outputs low");
+        #SETTLE check_release(1'b0, "enable: release low");
         edges(2);
     endtask
 
-    task automatic disable_now(input string state);
-        #(SETTLE);
+    // en falls between edges: release falls at the third edge, F1 and F2 fill the synchroniser
+    task automatic disable_in_run(input string what);
+        @(negedge clk);
         en = 1'b0;
-        #0.01 check_outputs(1'b0, {"en falls in ", state, ": outputs drop at once"});
+        edges(2);
+        #SETTLE check_release(1'b1, {what, ": release still high after F2"});
+        edges(1);
+        #SETTLE check_release(1'b0, {what, ": release low after F3"});
+    endtask
+
+    task automatic power_down(input string what);
+        wait (pon === 1'b0);
+        #SETTLE check_release(1'b0, {what, ": release low in power-down"});
+        amp_ok = 1'b0;
+        edges(2);
     endtask
 
     // called right after the comparator's decision edge E0
     task automatic wake_from_decision(input string what);
         #SETTLE amp_ok = 1'b1;
         edges(1);
-        #SETTLE check_outputs(1'b0, {what, ": low after E1"});
+        #SETTLE check_release(1'b0, {what, ": low after E1"});
         edges(1);
-        #SETTLE check_outputs(1'b0, {what, ": low after E2"});
-        edges(1);
-        #SETTLE check_outputs(1'b1, {what, ": high after E3"});
+        #SETTLE check_release(1'b1, {what, ": high after E2"});
         edges(4);
-        #SETTLE check_outputs(1'b1, {what, ": stays high"});
+        #SETTLE check_release(1'b1, {what, ": stays high"});
+    endtask
+
+    task automatic stays_low(input int count, input string what);
+        repeat (count) begin
+            @(posedge clk);
+            #SETTLE check_release(1'b0, what);
+        end
     endtask
 
     initial begin
@@ -90,110 +119,126 @@ module ctrl_tb;
     end
 
     initial begin
-        en = 1'b0;
-        amp_ok = 1'b0;
         #1 clk_on = 1'b1;
         edges(3);
-        #SETTLE check_outputs(1'b0, "disabled with a clock");
+        #SETTLE check_release(1'b0, "powered down with a clock");
 
-        // normal wake
+        // normal wake, disable in RUN
         enable();
         edges(2);
+        @(posedge clk);
         wake_from_decision("normal wake");
-        disable_now("RUN");
-        amp_ok = 1'b0;
-        edges(3);
+        disable_in_run("RUN");
+        power_down("after RUN");
 
         // clock running long before amp_ok
         enable();
         edges(200);
-        #SETTLE check_outputs(1'b0, "long wait");
+        #SETTLE check_release(1'b0, "long wait");
         @(posedge clk);
         wake_from_decision("long wait");
-        disable_now("RUN");
-        amp_ok = 1'b0;
-        edges(2);
+        disable_in_run("RUN after a long wait");
+        power_down("after a long wait");
 
-        // amp_ok falls before E2, so the flop is low in COUNT
+        // amp_ok falls in COUNT, so the sequence goes back to WAIT
         enable();
         edges(3);
         #SETTLE amp_ok = 1'b1;
         edges(1);
         #SETTLE amp_ok = 1'b0;
-        edges(1);
-        #SETTLE check_outputs(1'b0, "amp_ok drop: low after E2");
-        edges(1);
-        #SETTLE check_outputs(1'b0, "amp_ok drop: low after E3");
-        edges(10);
-        #SETTLE check_outputs(1'b0, "amp_ok drop: back in WAIT");
+        stays_low(10, "amp_ok drop: back in WAIT");
         @(posedge clk);
         wake_from_decision("wake after amp_ok drop");
-        disable_now("RUN");
-        amp_ok = 1'b0;
-        edges(2);
+        disable_in_run("RUN after amp_ok drop");
+        power_down("after amp_ok drop");
 
-        // en falls during the synchroniser, in WAIT and in COUNT, then a clean wake from WAIT
+        // en falls during the synchronisers
         @(negedge clk) en = 1'b1;
         edges(1);
-        disable_now("the synchroniser");
-        edges(2);
+        @(negedge clk) en = 1'b0;
+        stays_low(3, "disable in the synchroniser");
+        power_down("after a disable in the synchroniser");
+
+        // en falls in WAIT; amp_ok rising after it may only count on en_sync up to F2
         enable();
         edges(2);
-        disable_now("WAIT");
+        stays_low(2, "WAIT before a disable");
+        @(negedge clk) en = 1'b0;
+        #SETTLE amp_ok = 1'b1;
         edges(2);
+        stays_low(4, "disable in WAIT: low from F3");
+        power_down("after a disable in WAIT");
+
+        // en falls in COUNT: release may follow en_sync for the two edges of the synchroniser
         enable();
         edges(1);
         #SETTLE amp_ok = 1'b1;
-        edges(2);
-        disable_now("COUNT");
-        amp_ok = 1'b0;
-        edges(2);
-        enable();
-        edges(20);
-        #SETTLE check_outputs(1'b0, "after a disable in COUNT: WAIT");
-        @(posedge clk);
-        wake_from_decision("after a disable in COUNT");
+        edges(1);
+        @(negedge clk) en = 1'b0;
+        edges(3);
+        stays_low(4, "disable in COUNT: low from F3");
+        power_down("after a disable in COUNT");
 
-        // en falls in RUN with the clock stopped
+        // amp_ok stays high through a disable and the hold-off
+        enable();
+        edges(1);
+        @(posedge clk);
+        wake_from_decision("before a disable with amp_ok high");
+        disable_in_run("RUN with amp_ok high");
+        stays_low(5, "hold-off with amp_ok high");
+        power_down("after the hold-off with amp_ok high");
+
+        // en rises again inside the hold-off, amp_ok still high: a fresh count from WAIT
+        enable();
+        edges(1);
+        @(posedge clk);
+        wake_from_decision("before a re-enable");
+        disable_in_run("RUN before a re-enable");
+        edges(1);
+        @(negedge clk) en = 1'b1;
+        check(pon === 1'b1, "re-enable lands inside the hold-off");
+        edges(2);
+        #SETTLE check_release(1'b0, "re-enable: low after R2");
+        edges(1);
+        #SETTLE check_release(1'b0, "re-enable: low after R3");
+        edges(1);
+        #SETTLE check_release(1'b1, "re-enable: high after R4");
+        disable_in_run("RUN after a re-enable");
+        power_down("after a re-enable");
+
+        // enable pulses of one to four clock periods from power-down, before any swing
+        for (int periods = 1; periods <= 4; periods++) begin
+            @(negedge clk) en = 1'b1;
+            edges(periods);
+            @(negedge clk) en = 1'b0;
+            stays_low(4, $sformatf("enable pulse of %0d periods", periods));
+            power_down($sformatf("after an enable pulse of %0d periods", periods));
+        end
+
+        // amp_ok already high when the reset is released
+        amp_ok = 1'b1;
+        enable();
+        #SETTLE check_release(1'b0, "amp_ok at reset release: low after R2");
+        edges(1);
+        #SETTLE check_release(1'b0, "amp_ok at reset release: low after R3");
+        edges(1);
+        #SETTLE check_release(1'b1, "amp_ok at reset release: high after R4");
+        disable_in_run("RUN from amp_ok at reset release");
+        power_down("after amp_ok at reset release");
+
+        // en falls in RUN with the clock stopped: pon clears release at the end of the hold-off
+        enable();
+        @(posedge clk);
+        wake_from_decision("before the clock stops");
         clk_on = 1'b0;
-        #2 disable_now("RUN with no clock");
-        #2 check_outputs(1'b0, "RUN with no clock: stays low");
+        #2 en = 1'b0;
+        #2 check_release(1'b1, "no clock: release holds until pon falls");
+        wait (pon === 1'b0);
+        #0.01 check_release(1'b0, "no clock: pon clears release");
         amp_ok = 1'b0;
         clk_on = 1'b1;
         edges(3);
 
-        // re-enable right after a disable, amp_ok still high from the last wake
-        enable();
-        edges(1);
-        wake_from_decision("before the short disable");
-        en = 1'b0;
-        #0.01 check_outputs(1'b0, "short disable: outputs drop at once");
-        #0.2 en = 1'b1;
-        @(posedge clk);
-        #SETTLE check_outputs(1'b0, "short disable: low after R1");
-        edges(1);
-        #SETTLE check_outputs(1'b0, "short disable: low after R2");
-        edges(2);
-        #SETTLE check_outputs(1'b0, "short disable: low after R4");
-        edges(1);
-        #SETTLE check_outputs(1'b1, "short disable: high after R5");
-        disable_now("RUN");
-        amp_ok = 1'b0;
-        edges(3);
-
-        // amp_ok already high when the reset is released: R2 counts as the decision
-        amp_ok = 1'b1;
-        enable();
-        #SETTLE check_outputs(1'b0, "amp_ok at reset release: low after R2");
-        edges(1);
-        #SETTLE check_outputs(1'b0, "amp_ok at reset release: low after R3");
-        edges(1);
-        #SETTLE check_outputs(1'b0, "amp_ok at reset release: low after R4");
-        edges(1);
-        #SETTLE check_outputs(1'b1, "amp_ok at reset release: high after R5");
-        disable_now("RUN");
-
-        edges(2);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -10,12 +10,10 @@ C {iopin.sym} 240 -200 0 0 {name=p_sn lab=sn}
 C {opin.sym} 360 -200 0 0 {name=p_vg lab=vg}
 C {opin.sym} 480 -200 0 0 {name=p_vbn lab=vbn}
 C {opin.sym} 600 -200 0 0 {name=p_pon lab=pon}
-C {opin.sym} 720 -200 0 0 {name=p_start1 lab=start1}
-C {opin.sym} 840 -200 0 0 {name=p_start2 lab=start2}
-C {opin.sym} 960 -200 0 0 {name=p_start3 lab=start3}
+C {opin.sym} 720 -200 0 0 {name=p_vbc lab=vbc}
 C {iopin.sym} 1080 -200 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} 1200 -200 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MH1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MH1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=bias_en}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
@@ -30,28 +28,28 @@ C {sg13g2_pr/rhigh.sym} 520 0 0 0 {name=RH w=0.5e-6 l=22e-6 model=rhigh body=vss
 C {lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=hrise}
 C {lab_pin.sym} 520 30 0 1 {name=l10 sig_type=std_logic lab=hold}
 T {about 60 kohm} 550 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CH model=cap_cmim w=4.6e-6 l=4.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CH model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l11 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 780 30 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {32 fF, pon falls about 2 ns after bias_en} 810 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {100 fF: the hold-off outlasts the disable path, four clkdiv periods and the retiming} 810 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l14 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1060 30 0 1 {name=l15 sig_type=std_logic lab=pon}
 C {lab_pin.sym} 1060 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {pon = not hold, drives every block} 1070 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MN1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l17 sig_type=std_logic lab=pon}
 C {lab_pin.sym} 1280 0 0 0 {name=l18 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1320 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l22 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=hold_b}
 C {lab_pin.sym} 20 200 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {pon_b from hold, not through the loaded pon} 30 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 170 0 1 {name=l25 sig_type=std_logic lab=hold_b}
 C {lab_pin.sym} 240 200 0 0 {name=l26 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 280 230 0 1 {name=l27 sig_type=std_logic lab=vss}
@@ -162,131 +160,6 @@ C {lab_pin.sym} 760 800 0 0 {name=l104 sig_type=std_logic lab=kick_b}
 C {lab_pin.sym} 800 830 0 1 {name=l105 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 800 800 0 1 {name=l106 sig_type=std_logic lab=vdd}
 T {vg gets its share of the start-up charge} 810 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MKA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 770 0 1 {name=l107 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 800 0 0 {name=l108 sig_type=std_logic lab=pon}
-C {lab_pin.sym} 1060 830 0 1 {name=l109 sig_type=std_logic lab=ka}
-C {lab_pin.sym} 1060 800 0 1 {name=l110 sig_type=std_logic lab=vdd}
-T {start pulses} 1070 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MKAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 770 0 1 {name=l111 sig_type=std_logic lab=ka}
-C {lab_pin.sym} 1280 800 0 0 {name=l112 sig_type=std_logic lab=pon}
-C {lab_pin.sym} 1320 830 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 800 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RST1 w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 970 0 1 {name=l115 sig_type=std_logic lab=ka}
-C {lab_pin.sym} 0 1030 0 1 {name=l116 sig_type=std_logic lab=kb1}
-T {about 26 kohm, rppd for a tighter spread than rhigh} 30 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 1000 0 0 {name=CST1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 970 0 1 {name=l117 sig_type=std_logic lab=kb1}
-C {lab_pin.sym} 260 1030 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {20 fF, with the taps about 1.5 ns to the first trip point} 290 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1000 0 0 {name=RST2 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 970 0 1 {name=l119 sig_type=std_logic lab=kb1}
-C {lab_pin.sym} 520 1030 0 1 {name=l120 sig_type=std_logic lab=kb2}
-T {19 kohm: each stage toggles within about 0.7 ns of its release} 550 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1000 0 0 {name=CST2 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 970 0 1 {name=l121 sig_type=std_logic lab=kb2}
-C {lab_pin.sym} 780 1030 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {about 0.5 ns later} 810 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 1000 0 0 {name=RST3 w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 970 0 1 {name=l123 sig_type=std_logic lab=kb2}
-C {lab_pin.sym} 1040 1030 0 1 {name=l124 sig_type=std_logic lab=kb3}
-T {37 kohm} 1070 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 1000 0 0 {name=CST3 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 970 0 1 {name=l125 sig_type=std_logic lab=kb3}
-C {lab_pin.sym} 1300 1030 0 1 {name=l126 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MKB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l127 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=l128 sig_type=std_logic lab=kb1}
-C {lab_pin.sym} 20 1230 0 1 {name=l129 sig_type=std_logic lab=kc1}
-C {lab_pin.sym} 20 1200 0 1 {name=l130 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1200 0 0 {name=MKB1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1170 0 1 {name=l131 sig_type=std_logic lab=kc1}
-C {lab_pin.sym} 240 1200 0 0 {name=l132 sig_type=std_logic lab=kb1}
-C {lab_pin.sym} 280 1230 0 1 {name=l133 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 1200 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1200 0 0 {name=MKS1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1170 0 1 {name=l135 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 1200 0 0 {name=l136 sig_type=std_logic lab=pon_b}
-C {lab_pin.sym} 540 1230 0 1 {name=l137 sig_type=std_logic lab=ks1}
-C {lab_pin.sym} 540 1200 0 1 {name=l138 sig_type=std_logic lab=vdd}
-T {start = nor(pon_b, kc)} 550 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1200 0 0 {name=MKS1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 1 {name=l139 sig_type=std_logic lab=ks1}
-C {lab_pin.sym} 760 1200 0 0 {name=l140 sig_type=std_logic lab=kc1}
-C {lab_pin.sym} 800 1230 0 1 {name=l141 sig_type=std_logic lab=start1}
-C {lab_pin.sym} 800 1200 0 1 {name=l142 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=MKS1C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1170 0 1 {name=l143 sig_type=std_logic lab=start1}
-C {lab_pin.sym} 1020 1200 0 0 {name=l144 sig_type=std_logic lab=pon_b}
-C {lab_pin.sym} 1060 1230 0 1 {name=l145 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1200 0 1 {name=l146 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=MKS1D l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1170 0 1 {name=l147 sig_type=std_logic lab=start1}
-C {lab_pin.sym} 1280 1200 0 0 {name=l148 sig_type=std_logic lab=kc1}
-C {lab_pin.sym} 1320 1230 0 1 {name=l149 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 1200 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MKB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l151 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1400 0 0 {name=l152 sig_type=std_logic lab=kb2}
-C {lab_pin.sym} 20 1430 0 1 {name=l153 sig_type=std_logic lab=kc2}
-C {lab_pin.sym} 20 1400 0 1 {name=l154 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1400 0 0 {name=MKB2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1370 0 1 {name=l155 sig_type=std_logic lab=kc2}
-C {lab_pin.sym} 240 1400 0 0 {name=l156 sig_type=std_logic lab=kb2}
-C {lab_pin.sym} 280 1430 0 1 {name=l157 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 1400 0 1 {name=l158 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=MKS2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1370 0 1 {name=l159 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 1400 0 0 {name=l160 sig_type=std_logic lab=pon_b}
-C {lab_pin.sym} 540 1430 0 1 {name=l161 sig_type=std_logic lab=ks2}
-C {lab_pin.sym} 540 1400 0 1 {name=l162 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1400 0 0 {name=MKS2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1370 0 1 {name=l163 sig_type=std_logic lab=ks2}
-C {lab_pin.sym} 760 1400 0 0 {name=l164 sig_type=std_logic lab=kc2}
-C {lab_pin.sym} 800 1430 0 1 {name=l165 sig_type=std_logic lab=start2}
-C {lab_pin.sym} 800 1400 0 1 {name=l166 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=MKS2C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1370 0 1 {name=l167 sig_type=std_logic lab=start2}
-C {lab_pin.sym} 1020 1400 0 0 {name=l168 sig_type=std_logic lab=pon_b}
-C {lab_pin.sym} 1060 1430 0 1 {name=l169 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1400 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1400 0 0 {name=MKS2D l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1370 0 1 {name=l171 sig_type=std_logic lab=start2}
-C {lab_pin.sym} 1280 1400 0 0 {name=l172 sig_type=std_logic lab=kc2}
-C {lab_pin.sym} 1320 1430 0 1 {name=l173 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 1400 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MKB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l175 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1600 0 0 {name=l176 sig_type=std_logic lab=kb3}
-C {lab_pin.sym} 20 1630 0 1 {name=l177 sig_type=std_logic lab=kc3}
-C {lab_pin.sym} 20 1600 0 1 {name=l178 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1600 0 0 {name=MKB3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1570 0 1 {name=l179 sig_type=std_logic lab=kc3}
-C {lab_pin.sym} 240 1600 0 0 {name=l180 sig_type=std_logic lab=kb3}
-C {lab_pin.sym} 280 1630 0 1 {name=l181 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 1600 0 1 {name=l182 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1600 0 0 {name=MKS3A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1570 0 1 {name=l183 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 1600 0 0 {name=l184 sig_type=std_logic lab=pon_b}
-C {lab_pin.sym} 540 1630 0 1 {name=l185 sig_type=std_logic lab=ks3}
-C {lab_pin.sym} 540 1600 0 1 {name=l186 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1600 0 0 {name=MKS3B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1570 0 1 {name=l187 sig_type=std_logic lab=ks3}
-C {lab_pin.sym} 760 1600 0 0 {name=l188 sig_type=std_logic lab=kc3}
-C {lab_pin.sym} 800 1630 0 1 {name=l189 sig_type=std_logic lab=start3}
-C {lab_pin.sym} 800 1600 0 1 {name=l190 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1600 0 0 {name=MKS3C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1570 0 1 {name=l191 sig_type=std_logic lab=start3}
-C {lab_pin.sym} 1020 1600 0 0 {name=l192 sig_type=std_logic lab=pon_b}
-C {lab_pin.sym} 1060 1630 0 1 {name=l193 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1600 0 1 {name=l194 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1600 0 0 {name=MKS3D l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1570 0 1 {name=l195 sig_type=std_logic lab=start3}
-C {lab_pin.sym} 1280 1600 0 0 {name=l196 sig_type=std_logic lab=kc3}
-C {lab_pin.sym} 1320 1630 0 1 {name=l197 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 1600 0 1 {name=l198 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MT1 l=0.26u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l199 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 1800 0 0 {name=l200 sig_type=std_logic lab=vbn}
@@ -338,6 +211,175 @@ C {sg13g2_pr/cap_cpara.sym} 1040 2000 0 0 {name=CWPON model=cparasitic C=20f spi
 C {lab_pin.sym} 1040 1970 0 1 {name=l227 sig_type=std_logic lab=pon}
 C {lab_pin.sym} 1040 2030 0 1 {name=l228 sig_type=std_logic lab=vss}
 T {wire estimate} 1070 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MCS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l900 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2200 0 0 {name=l901 sig_type=std_logic lab=pon_b}
+C {lab_pin.sym} 20 2230 0 1 {name=l902 sig_type=std_logic lab=ctop}
+C {lab_pin.sym} 20 2200 0 1 {name=l903 sig_type=std_logic lab=vdd}
+T {clock bias branch enable} 30 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 2200 0 0 {name=RCB w=1e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 2170 0 1 {name=l904 sig_type=std_logic lab=ctop}
+C {lab_pin.sym} 260 2230 0 1 {name=l905 sig_type=std_logic lab=vbc}
+T {200 uA, the reference's current density} 290 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=MCB1 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2170 0 1 {name=l906 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 500 2200 0 0 {name=l907 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 540 2230 0 1 {name=l908 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2200 0 1 {name=l909 sig_type=std_logic lab=vss}
+T {vbc: its own diode, so the coupled clock gates never pull the mirror} 550 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2200 0 0 {name=MCB2 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 2170 0 1 {name=l910 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 760 2200 0 0 {name=l911 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 800 2230 0 1 {name=l912 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 2200 0 1 {name=l913 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2200 0 0 {name=MCB3 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2170 0 1 {name=l914 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1020 2200 0 0 {name=l915 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1060 2230 0 1 {name=l916 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 2200 0 1 {name=l917 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2200 0 0 {name=MCB4 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2170 0 1 {name=l918 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1280 2200 0 0 {name=l919 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1320 2230 0 1 {name=l920 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 2200 0 1 {name=l921 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MCLC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l922 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} -20 2400 0 0 {name=l923 sig_type=std_logic lab=pon_b}
+C {lab_pin.sym} 20 2430 0 1 {name=l924 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2400 0 1 {name=l925 sig_type=std_logic lab=vss}
+T {vbc clamp while off} 30 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2400 0 0 {name=MKC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2370 0 1 {name=l926 sig_type=std_logic lab=kmid}
+C {lab_pin.sym} 240 2400 0 0 {name=l927 sig_type=std_logic lab=kick_b}
+C {lab_pin.sym} 280 2430 0 1 {name=l928 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 280 2400 0 1 {name=l929 sig_type=std_logic lab=vdd}
+T {vbc shares the start-up charge} 290 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 2400 0 0 {name=CVC model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 2370 0 1 {name=l930 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 520 2430 0 1 {name=l931 sig_type=std_logic lab=vss}
+T {100 fF holds vbc against the clock gates' kick} 550 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 780 2400 0 0 {name=CWVBC model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 780 2370 0 1 {name=l932 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 780 2430 0 1 {name=l933 sig_type=std_logic lab=vss}
+T {wire estimate} 810 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=RBD w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2570 0 1 {name=l1001 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 0 2630 0 1 {name=l1002 sig_type=std_logic lab=pdly}
+T {about 20 kohm} 30 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 2600 0 0 {name=CBD model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 2570 0 1 {name=l1003 sig_type=std_logic lab=pdly}
+C {lab_pin.sym} 260 2630 0 1 {name=l1004 sig_type=std_logic lab=vss}
+T {200 fF: the boost lasts about 3 ns after pon rises, through the core's growth} 290 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2600 0 0 {name=MBI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2570 0 1 {name=l1005 sig_type=std_logic lab=pdly_b}
+C {lab_pin.sym} 500 2600 0 0 {name=l1006 sig_type=std_logic lab=pdly}
+C {lab_pin.sym} 540 2630 0 1 {name=l1007 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 2600 0 1 {name=l1008 sig_type=std_logic lab=vdd}
+T {boost timer} 550 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2600 0 0 {name=MBI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 2570 0 1 {name=l1009 sig_type=std_logic lab=pdly_b}
+C {lab_pin.sym} 760 2600 0 0 {name=l1010 sig_type=std_logic lab=pdly}
+C {lab_pin.sym} 800 2630 0 1 {name=l1011 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 2600 0 1 {name=l1012 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2600 0 0 {name=MBNP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2570 0 1 {name=l1013 sig_type=std_logic lab=boost_b}
+C {lab_pin.sym} 1020 2600 0 0 {name=l1014 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 1060 2630 0 1 {name=l1015 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 2600 0 1 {name=l1016 sig_type=std_logic lab=vdd}
+T {boost_b = nand(hold_b, pdly_b), ahead of the loaded pon} 1070 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2600 0 0 {name=MBNP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 2570 0 1 {name=l1017 sig_type=std_logic lab=boost_b}
+C {lab_pin.sym} 1280 2600 0 0 {name=l1018 sig_type=std_logic lab=pdly_b}
+C {lab_pin.sym} 1320 2630 0 1 {name=l1019 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 2600 0 1 {name=l1020 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MBNN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=l1021 sig_type=std_logic lab=boost_b}
+C {lab_pin.sym} -20 2800 0 0 {name=l1022 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 20 2830 0 1 {name=l1023 sig_type=std_logic lab=nbm}
+C {lab_pin.sym} 20 2800 0 1 {name=l1024 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2800 0 0 {name=MBNN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 2770 0 1 {name=l1025 sig_type=std_logic lab=nbm}
+C {lab_pin.sym} 240 2800 0 0 {name=l1026 sig_type=std_logic lab=pdly_b}
+C {lab_pin.sym} 280 2830 0 1 {name=l1027 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 2800 0 1 {name=l1028 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2800 0 0 {name=MBI2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2770 0 1 {name=l1029 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 500 2800 0 0 {name=l1030 sig_type=std_logic lab=boost_b}
+C {lab_pin.sym} 540 2830 0 1 {name=l1031 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 2800 0 1 {name=l1032 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2800 0 0 {name=MBI2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 2770 0 1 {name=l1033 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 760 2800 0 0 {name=l1034 sig_type=std_logic lab=boost_b}
+C {lab_pin.sym} 800 2830 0 1 {name=l1035 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 2800 0 1 {name=l1036 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=MVB l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4170 0 1 {name=l1301 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 4200 0 0 {name=l1302 sig_type=std_logic lab=soft_b}
+C {lab_pin.sym} 20 4230 0 1 {name=l1303 sig_type=std_logic lab=vgtb}
+C {lab_pin.sym} 20 4200 0 1 {name=l1304 sig_type=std_logic lab=vdd}
+T {vg boost divider} 30 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 4200 0 0 {name=RVB1 w=8e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 4170 0 1 {name=l1305 sig_type=std_logic lab=vgtb}
+C {lab_pin.sym} 260 4230 0 1 {name=l1306 sig_type=std_logic lab=vgtap}
+T {the vg divider at an eighth of its resistance, switches eight times wider, so the same level} 290 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 4200 0 0 {name=RVB2 w=8e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 4170 0 1 {name=l1307 sig_type=std_logic lab=vgtap}
+C {lab_pin.sym} 520 4230 0 1 {name=l1308 sig_type=std_logic lab=vgbb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 4200 0 0 {name=MVBN l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 4170 0 1 {name=l1309 sig_type=std_logic lab=vgbb}
+C {lab_pin.sym} 760 4200 0 0 {name=l1310 sig_type=std_logic lab=soft}
+C {lab_pin.sym} 800 4230 0 1 {name=l1311 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 4200 0 1 {name=l1312 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 4200 0 0 {name=MVM l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 4170 0 1 {name=l1313 sig_type=std_logic lab=vgtap}
+C {lab_pin.sym} 1020 4200 0 0 {name=l1314 sig_type=std_logic lab=boost_b}
+C {lab_pin.sym} 1060 4230 0 1 {name=l1315 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1060 4200 0 1 {name=l1316 sig_type=std_logic lab=vdd}
+T {the tap leaves vg first, at its own level, so the end of the boost moves nothing} 1070 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 4200 0 0 {name=MCBB l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 4170 0 1 {name=l1317 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 4200 0 0 {name=l1318 sig_type=std_logic lab=soft_b}
+C {lab_pin.sym} 1320 4230 0 1 {name=l1319 sig_type=std_logic lab=cbtop}
+C {lab_pin.sym} 1320 4200 0 1 {name=l1320 sig_type=std_logic lab=vdd}
+T {vbc boost branch} 1330 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 4400 0 0 {name=RCBB w=4e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4370 0 1 {name=l1321 sig_type=std_logic lab=cbtop}
+C {lab_pin.sym} 0 4430 0 1 {name=l1322 sig_type=std_logic lab=cbtap}
+T {800 uA while the boost lasts} 30 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4400 0 0 {name=MCBD l=0.26u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 4370 0 1 {name=l1323 sig_type=std_logic lab=cbtap}
+C {lab_pin.sym} 240 4400 0 0 {name=l1324 sig_type=std_logic lab=cbtap}
+C {lab_pin.sym} 280 4430 0 1 {name=l1325 sig_type=std_logic lab=cbs}
+C {lab_pin.sym} 280 4400 0 1 {name=l1326 sig_type=std_logic lab=vss}
+T {boost diode at the reference current density, so the tap sits at vbc} 290 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4400 0 0 {name=MCBS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4370 0 1 {name=l1327 sig_type=std_logic lab=cbs}
+C {lab_pin.sym} 500 4400 0 0 {name=l1328 sig_type=std_logic lab=soft}
+C {lab_pin.sym} 540 4430 0 1 {name=l1329 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 4400 0 1 {name=l1330 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 4400 0 0 {name=MCBM l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 4370 0 1 {name=l1331 sig_type=std_logic lab=cbtap}
+C {lab_pin.sym} 760 4400 0 0 {name=l1332 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 800 4430 0 1 {name=l1333 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 800 4400 0 1 {name=l1334 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1040 4400 0 0 {name=RSB w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 4370 0 1 {name=l1335 sig_type=std_logic lab=boost_b}
+C {lab_pin.sym} 1040 4430 0 1 {name=l1336 sig_type=std_logic lab=soft_b}
+T {about 20 kohm: the branches switch off after their taps have left} 1070 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 4400 0 0 {name=RSN w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 4370 0 1 {name=l1337 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 1300 4430 0 1 {name=l1338 sig_type=std_logic lab=soft}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4600 0 0 {name=MSBF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4570 0 1 {name=l1339 sig_type=std_logic lab=soft_b}
+C {lab_pin.sym} -20 4600 0 0 {name=l1340 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 20 4630 0 1 {name=l1341 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 4600 0 1 {name=l1342 sig_type=std_logic lab=vss}
+T {fast turn-on} 30 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 4600 0 0 {name=MSNF l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 4570 0 1 {name=l1343 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 4600 0 0 {name=l1344 sig_type=std_logic lab=boost_b}
+C {lab_pin.sym} 280 4630 0 1 {name=l1345 sig_type=std_logic lab=soft}
+C {lab_pin.sym} 280 4600 0 1 {name=l1346 sig_type=std_logic lab=vdd}
 T {bias: resistor-referenced mirror with a start-up leg and a power-on hold-off} 0 -320 0 0 0.3 0.3 {}
-T {every block follows pon, which stays high about 2 ns after bias_en falls} 0 -350 0 0 0.3 0.3 {}
+T {every block follows pon, which stays high about 6 ns after bias_en falls} 0 -350 0 0 0.3 0.3 {}
 T {as, ad, ps and pd are left at 0 so that the kit derives them from w and ng} 0 -380 0 0 0.3 0.3 {}
