@@ -3,10 +3,10 @@ PDK_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/jelwake.toml
 
-.PHONY: all netlists ctrl wake test sizing gate-sweep div-sens clean
+.PHONY: all netlists ctrl layout layout-png wake test sizing gate-sweep div-sens clean
 .DELETE_ON_ERROR:
 
-all: wake
+all: layout wake
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,21 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem --netlist_filename $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	@test -s $@ || { echo "no GDS from layout/core.tcl, see build/layout/core.log"; exit 1; }
+	$(PYTHON_EXE) -m jelwake.gds_marks $@
+
+# picture of the drawn core for the notes
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds jelwake/layout_png.py
+	$(PYTHON_EXE) -m jelwake.layout_png $< $@ --width 900
+
 build/ctrl/ctrl_synth.v: rtl/ctrl.sv flow/synth.tcl
 	@mkdir -p build/ctrl
 	yosys -c flow/synth.tcl -- build/ctrl/ctrl_synth.v > build/ctrl/synth.log
@@ -28,13 +43,15 @@ build/ctrl/ctrl.spice: build/ctrl/ctrl_synth.v jelwake/ctrl_spice.py
 ctrl: build/ctrl/ctrl.spice
 
 # wake-up at typical, its figures and its waveform plot
-wake: netlists ctrl
+wake: netlists ctrl layout
 	signoff sim $(CONFIG) wake --corner tt --samples 0
 	python3 -m jelwake.plot build/signoff/jelwake.sim.wake/spec/wake/tt/wake.raw doc/wake_tt.png
 
-sizing: netlists
+sizing: netlists layout
 	python3 -m jelwake.sizing --corner tt
 	python3 -m jelwake.sizing --corner ss_hot
+	signoff extract signoff/core.toml core
+	python3 -m jelwake.sizing --corner tt --netlist build/extracted/core.spice --out build/sizing/extracted_tt
 
 # release edge swept over 120 ps in 2 ps steps, rising and falling, at tt (DR4)
 gate-sweep: netlists
@@ -44,7 +61,7 @@ gate-sweep: netlists
 div-sens: netlists
 	python3 -m jelwake.div_sens --corners ss_cold,ff_hot
 
-test: netlists ctrl
+test: netlists ctrl layout
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 

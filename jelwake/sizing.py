@@ -8,6 +8,7 @@ negative conductance, its imaginary part the capacitance that sets the frequency
 
 import argparse
 import math
+import os
 import pathlib
 import re
 import sys
@@ -39,6 +40,19 @@ def resize(netlist, width=None, source_cap=None):
         text = re.sub(r"^(XC[12] \S+ \S+ cap_cmim) w=\S+ l=\S+",
                       lambda m: f"{m.group(1)} w={side:.4g} l={side:.4g}", text, flags=re.M)
     return netlist[:first] + text + netlist[last:]
+
+
+def netlist_text(names, given=None, folder=ngspice.ROOT / "build/xschem"):
+    """The cells for a run: those that the given netlist defines (the extracted core under signoff),
+    the rest from the schematics."""
+    if given is None:
+        return ngspice.cells(names, folder)
+    text = pathlib.Path(given).read_text()
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, flags=re.M | re.I)}
+    if not defined & set(names):
+        raise ngspice.SimulationError(f"{given} defines none of {', '.join(names)}")
+    rest = [name for name in names if name not in defined]
+    return text + "\n" + ngspice.cells(rest, folder)
 
 
 def open_top():
@@ -174,11 +188,18 @@ def measure(corner, cells_text, code=8, folder=None, fstart=6e9, fstop=14e9, poi
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--code", type=int, default=8)
     parser.add_argument("--sweep", action="store_true", help="pair width and source capacitance")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="cells that replace their schematics, such as the extracted core")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
-    netlist = ngspice.cells(CELLS)
+    try:
+        netlist = netlist_text(CELLS, args.netlist)
+    except (ngspice.SimulationError, OSError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
     if args.sweep:
         print("width_um source_ff gneg_ms cgate_ff excess f_ghz")
         for width in (40e-6, 60e-6, 100e-6, 140e-6):
@@ -192,7 +213,11 @@ def main(argv=None):
                 print(f"{width * 1e6:8.0f} {source_cap * 1e15:9.0f} {-y.real * 1e3:7.3f} "
                       f"{cgate * 1e15:8.2f} {excess:6.2f} {1 / (2 * np.pi * math.sqrt(L_GATE * cgate)) / 1e9:5.2f}")
         return 0
-    result = measure(args.corner, netlist, args.code)
+    try:
+        result = measure(args.corner, netlist, args.code, folder=args.out)
+    except (ngspice.SimulationError, OSError, ValueError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0

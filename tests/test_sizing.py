@@ -57,3 +57,26 @@ def test_pole_moves_down_when_the_conductance_falls_with_frequency():
 def test_no_resonance_fails():
     with pytest.raises(Exception):
         sizing.figures(network(-1.5e-3, 1e-12))
+
+
+def test_netlist_takes_given_cells_and_the_rest_from_schematics(tmp_path):
+    schematics = tmp_path / "xschem"
+    schematics.mkdir()
+    (schematics / "core.spice").write_text(".subckt core a b\nr1 a b 1\n.ends\n")
+    (schematics / "bias.spice").write_text(".subckt bias a\nr1 a 0 1\n.ends\n")
+    extracted = tmp_path / "core.spice"
+    extracted.write_text("* extracted\n.SUBCKT core a b\nCw0 a b 1f\n.ends\n")
+    text = sizing.netlist_text(["core", "bias"], extracted, schematics)
+    assert text.lower().count(".subckt core") == 1
+    assert "Cw0 a b 1f" in text
+    assert ".subckt bias a" in text
+    assert "r1 a b 1" not in text
+
+
+def test_netlist_without_any_wanted_cell_fails(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt load a\n.ends\n")
+    with pytest.raises(Exception):
+        sizing.netlist_text(["core"], other, tmp_path)
+    with pytest.raises(Exception):
+        sizing.netlist_text(["core"], tmp_path / "missing.spice", tmp_path)

@@ -188,25 +188,6 @@ C {lab_pin.sym} 800 1170 0 1 {name=l121 sig_type=std_logic lab=trimb3}
 C {lab_pin.sym} 760 1200 0 0 {name=l122 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 800 1230 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1200 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1200 0 0 {name=CWGP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 1170 0 1 {name=l125 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1040 1230 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {wire estimate} 1070 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 1200 0 0 {name=CWGN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 1170 0 1 {name=l127 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1300 1230 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CWDP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 1 {name=l129 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 0 1430 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 1400 0 0 {name=CWDN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 260 1370 0 1 {name=l131 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 260 1430 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1400 0 0 {name=CWSP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 1370 0 1 {name=l133 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 520 1430 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1400 0 0 {name=CWSN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 780 1370 0 1 {name=l135 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 780 1430 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {fundamental differential oscillator core: drain and gate inductors are outside the cell} 0 -320 0 0 0.3 0.3 {}
 T {as, ad, ps and pd are left at 0 so that the kit derives them from w and ng} 0 -350 0 0 0.3 0.3 {}
 T {code 0 has every bank capacitor off (highest frequency), code 8 is the default} 0 -380 0 0 0.3 0.3 {}
