@@ -206,3 +206,106 @@ wide; in the falling runs the pulses are at least 0.47 of the period wide and 82
 peak, and the runts are the bench's own power-down, where its ideal drain source keeps running and
 vbn drops at once. The output swing is 0.58 to 0.61 V peak-to-peak and the first full pulse comes
 0.37 to 0.39 ns after release. The runt rows stay open.
+
+Drawn core
+----------
+The core is drawn by ``layout/core.tcl``, a Magic script that paints every device and wire itself
+and keeps the sizes as variables at its top. ``make layout`` runs it and writes
+``build/layout/core.gds``, then ``jelwake.gds_marks`` adds the nSD and EXTBlock layers that Magic
+leaves off the rhigh resistors. ``make layout-png`` draws ``doc/core_layout.png`` with KLayout.
+
+.. image:: core_layout.png
+
+Each device of the pair is drawn as two halves of ten 5 um fingers, each half in its own diffusion,
+in the order dummy, A, B, B, A, dummy (A is M1, B is M2). Source strips are shared between fingers,
+and the dummies have every terminal on vss. Four metal2 tracks run over the fingers (sp, dp, dn, sn
+from the bottom), so each drain track sees its own source and the other drain, and the gate tracks
+lie above with 1 um between them. The source capacitors sit below the pair and the trim bank above
+it, the n half mirrored from the p half about the pair's axis, with the four bit inverters in one
+well on the left. A substrate tap ring surrounds the pair, every bank row has a tap strip, and both
+are joined in metal1 to one vss. The drawn core is 68.8 um by 59.7 um (4111 um2).
+
+``signoff run signoff/core.toml`` (the core alone at tt, ss_hot and ff_cold) passes: DRC clean in
+the kit's deck, the layout matches the schematic, and the excess ratio at code 8 on the extracted
+core is 4.54 (tt), 3.29 (ss_hot) and 6.40 (ff_cold) against a least value of 3. The core's
+estimated wire loads have left the schematic, and ``signoff/jelwake.toml`` gives the core its
+layout, so the whole-circuit benches simulate the extracted core.
+
+Extracted wiring capacitance, in fF (``signoff extract signoff/core.toml core``):
+
+==== ===== ========
+net  total to vss
+==== ===== ========
+gp   13.95 6.79
+gn   14.04 7.62
+dp   22.70 1.00
+dn   22.64 0.91
+sp   31.04 8.62
+sn   29.61 6.04
+==== ===== ========
+
+The largest single terms are drain to own source (17.2 fF a side, mostly the interleaved source and
+drain strips of the fingers), gp to gn (1.55 fF) and drain to drain (2.33 fF).
+
+Sizing figures at tt, code 8 (``python3 -m jelwake.sizing``, with ``--netlist
+build/extracted/core.spice`` for the extracted core):
+
+============================ ========= =========
+figure                       schematic extracted
+============================ ========= =========
+excess ratio                 4.97      4.54
+negative conductance (mS)    1.885     2.000
+gate capacitance (fF)        72.4      84.2
+susceptance crossing (GHz)   9.82      9.11
+pole frequency (GHz)         9.55      8.81
+growth rate (1/ns)           6.17      5.31
+============================ ========= =========
+
+The schematic column is the schematic without wire estimates. With its 5 fF estimates the
+datasheet gave an excess ratio of 4.8 at tt.
+
+Bank capacitor under the kit's least MIM area
+---------------------------------------------
+The least significant bank capacitor of the schematic, 1.14 um by 1.14 um, is 1.2996 um2, and the
+kit's DRC deck refuses it (MIM.f, least area 1.30 um2, both bit 0 capacitors). It is drawn 1.145 um
+long, 0.4% larger, which the layout-versus-schematic match accepts. The schematic's size should
+follow when the bank is next changed.
+
+MIM, via and top metal rules
+----------------------------
+The first draw had three rule failures that Magic's own check found before the kit's deck. Via4
+lay within 0.81 um of the source capacitors (MIM.i) where the bottom plates met the tap ring, so
+the capacitors moved 1 um down and a metal5 bridge joins their plates to the ring's via stack. The
+top-plate straps were 1 um wide against the least TopMetal1 width of 1.64 um (TM1.a), and the
+TopVia1 enclosure needs 0.32 um, so every TopMetal1 strap and pad is now 1.64 um. A small MIM takes
+its TopVia1 only where Magic's mimcc covers the whole capacitor, so mimcc is drawn over the full
+MIM area.
+
+rhigh without its marker layers
+-------------------------------
+Magic writes the rhigh bodies with pSD but without nSD (7/0) and EXTBlock (111/0), so the match
+found no resistor at all (0 rhigh in the layout, 8 in the schematic, and every bank net unmatched).
+``jelwake.gds_marks`` copies the pSD shape over each resistor body onto both layers, as the kit's
+PCell draws them, and the layout then matches.
+
+Gate capacitance of the first draw
+----------------------------------
+The first draw had 0.8 um gate tracks 0.3 um apart and 1 um source and drain tracks 0.25 um apart.
+Extracted, gp to gn was 4.37 fF and dp to sp 20.6 fF, and at tt the core's gate capacitance rose
+from 72.4 fF (schematic) to 87.0 fF, the susceptance crossing fell from 9.82 to 8.96 GHz and the
+excess ratio from 4.97 to 4.36. Tracks of 0.5 um (gate) and 0.7 um (source and drain) with wider
+gaps, and 1.64 um top-plate straps, bring gp to gn to 1.55 fF and dp to sp to 17.2 fF, the gate
+capacitance to 84.2 fF, the crossing to 9.11 GHz and the excess ratio to 4.54. Of the 11.8 fF that
+remain, 3.6 fF stay with every wiring capacitor removed. They come from the pair being extracted as
+twenty single-finger devices a side with their own junction areas: with the schematic's two ng=20
+devices put back in that netlist the gate capacitance is 72.3 fF again. The top-plate straps over
+the bank add 2.4 fF a side to vss.
+
+Trim range lost to the extracted core
+-------------------------------------
+The trim search at tt (``signoff sim signoff/jelwake.toml trim --corner tt``) gives 10.047 GHz at
+code 8 and 0.14% error at code 10 on the schematic without wire estimates, but 9.136 GHz at code 8
+and 9.330 GHz at code 0 on the extracted core, an error of 6.7% at the best code. The whole bank
+spans only a few percent, so no code reaches 10 GHz, and the trim row fails until the tank is
+re-centred. About 9.5% more frequency is needed at code 8, which is roughly 17% less capacitance at
+the gates or a gate inductor near 3.0 nH in place of 3.6 nH.
