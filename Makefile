@@ -2,6 +2,7 @@ CELLS := core bias gate cml_latch c2c det cmp
 PDK_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/jelwake.toml
+PYTHON_EXE ?= python3
 
 .PHONY: all netlists ctrl layout layout-png wake test sizing gate-sweep div-sens clean
 .DELETE_ON_ERROR:
