@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/jelwake.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists ctrl layout layout-png wake test sizing gate-sweep div-sens clean
+.PHONY: all netlists ctrl layout layout-png wake test sizing gate-sweep div-sens crossings mismatch30 clean
 .DELETE_ON_ERROR:
 
 all: layout wake
@@ -62,8 +62,17 @@ gate-sweep: netlists
 div-sens: netlists
 	python3 -m jelwake.div_sens --corners ss_cold,ff_hot
 
+# each block's shortest bench and the wake bench at the crossings of the specification's ranges
+crossings: netlists ctrl layout
+	signoff sim benches/review.toml wake bias det_quiet c2c_off -j 4
+
+# wake at ss_cold with 30 mismatch samples of a second seed set
+mismatch30: netlists ctrl layout
+	signoff sim $(CONFIG) wake --corner ss_cold --samples 30 --seed 2 -j 4
+
 test: netlists ctrl layout
 	python3 -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 clean:

@@ -21,7 +21,8 @@ xload ckp ckn vdd_load 0 load
 tran 2p 6n
 let out_vbn = v(xdut.xanalog.vbn)
 let out_vg = v(xdut.xanalog.vg)
-let out_pon = v(xdut.xanalog.pon)
-write bias.raw en out_vbn out_vg out_pon
+let out_pon = v(xdut.pon)
+let out_vbc = v(xdut.xanalog.vbc)
+write bias.raw en out_vbn out_vg out_pon out_vbc
 .endc
 .end

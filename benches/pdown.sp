@@ -27,7 +27,7 @@ let cmos_ready = v(ready)
 let cmos_release = v(xdut.release)
 let cmos_bias_en = v(xdut.bias_en)
 let cmos_amp_ok = v(xdut.amp_ok)
-let cmos_pon = v(xdut.xanalog.pon)
+let cmos_pon = v(xdut.pon)
 write pdown.raw en idd cmos_clkdiv cmos_ready cmos_release cmos_bias_en cmos_amp_ok cmos_pon
 .endc
 .end

@@ -95,3 +95,64 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
      - open; the disable is to be resolved in the divided-clock domain, where a stage has 0.8 ns to
        settle, and the gate's flip-flop then only meets a fixed phase
      - listed in ``signoff/pending`` as ``async_disable``
+   * - R1
+     - The divider's stages rested balanced and started on RC-timed pulses up to 5 ns after enable at
+       the slow corners, so release came 5.2 to 5.7 ns after amp_ok.
+     - serious
+     - stages that free-run from the balanced state and lock to the drains as they grow; no start
+       pulse
+     - rows ``divide_before_threshold`` and ``divide_before_threshold_mismatch`` (wake prints
+       ``t_divide_ns``), ``edges_to_release``, ``wakeup``; the divider on a growing input,
+       ``make div-sens``
+   * - R2
+     - en as the asynchronous reset dropped release at any phase of ck.
+     - serious
+     - pon resets the registers; the reset and en are each taken through two flops on clkdiv.
+     - row ``logic_reset`` (Icarus with pon low and no clock, RTL and synthesised cells) and the
+       disable cases of row ``logic_bench``
+   * - R3
+     - A release edge synchronous to clkdiv still met ck at a corner-dependent phase.
+     - serious
+     - release is retimed through the divider's /8, /4 and /2 phases before the last latch on ck
+     - rows ``retime_setup`` and ``retime_hold`` (at least 25 ps at every corner, over both edges of
+       release); ``make gate-sweep``
+   * - R4
+     - The bias outputs followed the oscillator: coupled clock inputs hung on vbn, and vg moved with
+       the core's common-mode charge.
+     - serious
+     - the coupled clock inputs take their bias from vbc, a branch with its own diode; vg and vbc
+       have a timed low-impedance boost that lasts through the core's growth
+     - row ``bias_start``
+   * - R5
+     - The gating latch was too slow for the half period, so the first pulse was a runt.
+     - serious
+     - a gating latch that settles in the half period before the AND passes ck
+     - rows ``no_runt`` and ``no_runt_mismatch``; ``make gate-sweep``
+   * - R6
+     - The bias hold-off was shorter than the disable path.
+     - serious
+     - the hold-off lasts about 6 ns at tt
+     - row ``holdoff_margin`` (pon falls at least 1 ns after the last pulse, plus one clkdiv
+       period for the phase of en)
+   * - R7
+     - The state table left WAIT on amp_ok alone, so the gate reopened with en low.
+     - serious
+     - every step of the state table needs en_sync.
+     - row ``logic_bench`` (disable in each state, re-enable in the hold-off, enable pulses of one
+       to four clkdiv periods, amp_ok high through a disable)
+   * - R8
+     - The retiming did not fit the budget, and ready rose before the clock.
+     - serious
+     - release after the amp_ok flop and one counted edge, the /8 retiming flop as the second
+       divided cycle; ready from the gating latch through a CML-to-CMOS stage
+     - rows ``edges_to_release``, ``wakeup`` and ``ready_after_first_pulse``
+   * - R9
+     - The power budget did not add up.
+     - minor
+     - rebuilt from the branch currents of the whole-circuit run
+     - row ``power_enabled``
+   * - R10
+     - The outputs met at the end of the hold-off and dipped at turn-on.
+     - serious
+     - the output hold engages before the tails stop and lets go after they start
+     - row ``outputs_outside_burst`` (wake runs through the hold-off and the power-down that follows)

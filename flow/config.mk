@@ -34,3 +34,6 @@ export FASTROUTE_TCL = $(FLOW_SOURCE)/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES = 2
+
+# amp_ok arrives late in the cycle from the comparator's latch, so its port gets no extra buffer
+export DONT_BUFFER_PORTS = 1

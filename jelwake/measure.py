@@ -262,3 +262,32 @@ def trim_choice(codes_to_freq, target=10e9):
     if not steps:
         raise MeasureError("no two adjacent trim codes measured")
     return best, error, max(steps)
+
+
+def first_full_pulse(time, values, start, period, amplitude):
+    """Rising zero crossing of the first positive half-cycle after start that is at least 0.4
+    period wide and reaches 0.8 amplitude."""
+    rising = crossings(time, values, 0.0, "rise")
+    falling = crossings(time, values, 0.0, "fall")
+    for edge in rising[rising >= start]:
+        later = falling[falling > edge]
+        if later.size == 0:
+            break
+        inside = (time >= edge) & (time <= later[0])
+        if later[0] - edge >= 0.4 * period and np.max(values[inside], initial=0.0) >= 0.8 * amplitude:
+            return float(edge)
+    raise MeasureError(f"no full pulse after {start * 1e9:.3f} ns")
+
+
+def last_pulse_end(time, values, closed):
+    """End of the pulse in flight when the gate closed: the falling zero crossing that ends it."""
+    falling = crossings(time, values, 0.0, "fall")
+    if value_at(time, values, closed) >= 0:
+        later = falling[falling >= closed]
+        if later.size == 0:
+            raise MeasureError(f"the clock is still high at the end of the run, closed at {closed * 1e9:.3f} ns")
+        return float(later[0])
+    earlier = falling[falling < closed]
+    if earlier.size == 0:
+        raise MeasureError(f"no pulse before the gate closed at {closed * 1e9:.3f} ns")
+    return float(earlier[-1])

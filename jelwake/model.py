@@ -67,7 +67,7 @@ rt0 trim0 0 1k
 rt1 trim1 0 1k
 rt2 trim2 0 1k
 rt3 t3 trim3 1k
-xosc bias_en release trim0 trim1 trim2 trim3 ckp ckn clkdiv amp_ok vdd 0 jelwake_analog
+xosc bias_en bias_en release trim0 trim1 trim2 trim3 ckp ckn ready clkdiv amp_ok pon vdd 0 jelwake_analog
 xload ckp ckn vdd_load 0 load
 * a small kick once the bias has settled, in case nothing else unbalances the core
 ikick 0 xosc.gp pwl(0 0 1.2n 0 1.25n 0.1u 1.44n 0.1u {KICK_END * 1e9:.2f}n 0)

@@ -9,6 +9,10 @@ from jelwake.measure import (
     count_runts,
     crossings,
     cycles,
+    divide_time,
+    first_full_pulse,
+    last_pulse_end,
+    retiming_margin,
     first_crossing,
     half_cycles,
     last_outside,
@@ -25,6 +29,7 @@ from jelwake.raw import RawError, plain_name, read_raw, vector
 
 NS = 1e-9
 RIPPLE_WINDOW = 0.1 * NS
+RETIME_EDGE = "fall"
 
 
 def wake(raw, supply, threshold):
@@ -38,22 +43,32 @@ def wake(raw, supply, threshold):
     t_off = first_crossing(time, en, middle, "fall", after=t_ready, what="en")
     t_amp_ok = first_crossing(time, vector(raw, "amp_ok"), middle, "rise", after=t_en, what="amp_ok")
     t_release = first_crossing(time, vector(raw, "release"), middle, "rise", after=t_en, what="release")
+    gate = vector(raw, "gate_open")
+    t_open = first_crossing(time, gate, 0.0, "rise", after=t_release, what="the gating latch")
+    t_close = first_crossing(time, gate, 0.0, "fall", after=t_off, what="the gating latch")
+    t_pon_off = first_crossing(time, vector(raw, "pon"), middle, "fall", after=t_off, what="pon")
 
     # core swing
-    core = cycles(half_cycles(time, vector(raw, "dp") - vector(raw, "dn")))
+    drive = vector(raw, "dp") - vector(raw, "dn")
+    core = cycles(half_cycles(time, drive))
     core_vpp = settled_swing(core, t_off - 2.0 * NS, t_off - 0.1 * NS, "the core")
     if core_vpp < 0.1:
         raise MeasureError(f"settled core swing {core_vpp:.4f} V is under 0.1 V")
     t_90 = time_swing_stays(core, 0.9 * core_vpp, t_off)
     ready_swing = swing_before(core, t_ready)
 
-    # gated clock at the load
+    # gated clock at the load, checked from power-down through the burst to the next power-down
     clock = vector(raw, "ckp") - vector(raw, "ckn")
     clock_start = t_ready + 1.0 * NS
     clock_stop = t_off - 0.1 * NS
     clock_vpp = settled_swing(cycles(half_cycles(time, clock)), clock_start, clock_stop, "the gated clock")
     period = settled_period(time, clock, clock_start, clock_stop)
-    runts = count_runts(time, clock, t_release, period, clock_vpp / 2)
+    runts = count_runts(time, clock, t_open, period, clock_vpp / 2)
+    t_full = first_full_pulse(time, clock, t_open, period, clock_vpp / 2)
+    t_last = last_pulse_end(time, clock, t_close)
+    gated = float(np.max(clock[(time >= t_open - 1.0 * NS) & (time <= t_open)]))
+    outside = (time <= t_open) | (time >= t_last + period / 2)
+    outside_rise = float(np.max(clock[outside])) - gated
 
     # supply power
     power = window_mean(time, vector(raw, "vdd") * vector(raw, "idd"), t_off - 1.5 * NS, t_off - 0.1 * NS)
@@ -70,8 +85,22 @@ def wake(raw, supply, threshold):
     else:
         t_bias = first_crossing(time, vbn, vbn_level, "rise", after=t_en, what="vbn")
     t_threshold = time_swing_reaches(core, threshold, t_en)
-    divider = crossings(time, vector(raw, "clkdiv"), middle, "rise")
-    edges = int(np.count_nonzero((divider > t_amp_ok) & (divider <= t_release)))
+    clkdiv = vector(raw, "clkdiv")
+    t_divide = divide_time(time, clkdiv, drive, supply)
+    divider = crossings(time, clkdiv, middle, "rise")
+    edges = int(np.count_nonzero((divider > t_amp_ok) & (divider <= t_open)))
+    clkdiv_period = float(np.median(np.diff(divider[(divider > t_ready) & (divider < t_off)])))
+
+    # retiming into the last flop, over the release edge and the disable edge
+    setup, hold = retiming_margin(time, vector(raw, "rt_data"), vector(raw, "rt_clock"), RETIME_EDGE,
+                                  start=t_release, stop=t_close)
+
+    # core device voltages while running
+    burst = (time >= t_en) & (time <= t_pon_off)
+    terminals = {name: vector(raw, name)[burst] for name in ("gp", "gn", "dp", "dn", "sp", "sn")}
+    vgs = max(np.max(np.abs(terminals["g" + half] - terminals["s" + half])) for half in "pn")
+    vgd = max(np.max(np.abs(terminals["g" + half] - terminals["d" + half])) for half in "pn")
+    vds = max(np.max(np.abs(terminals["d" + half] - terminals["s" + half])) for half in "pn")
 
     return {
         "wakeup_ns": (max(t_ready, t_90) - t_en) / NS,
@@ -82,11 +111,22 @@ def wake(raw, supply, threshold):
         "power_mw": power * 1e3,
         "runts": runts,
         "t_bias_ns": (t_bias - t_en) / NS,
+        "t_divide_ns": (t_divide - t_en) / NS,
         "t_threshold_ns": (t_threshold - t_en) / NS,
         "t_amp_ok_ns": (t_amp_ok - t_en) / NS,
         "t_release_ns": (t_release - t_en) / NS,
+        "t_open_ns": (t_open - t_en) / NS,
         "edges_to_release": edges,
         "amp_ok_after_threshold_ns": (t_amp_ok - t_threshold) / NS,
+        "divide_before_threshold_ns": (t_threshold - t_divide) / NS,
+        "ready_after_pulse_ns": (t_ready - t_full) / NS,
+        "outside_rise_v": outside_rise,
+        "holdoff_margin_ns": (t_pon_off - t_last - clkdiv_period) / NS,
+        "retime_setup_ps": setup * 1e12,
+        "retime_hold_ps": hold * 1e12,
+        "vgs_max_v": vgs,
+        "vgd_max_v": vgd,
+        "vds_max_v": vds,
     }
 
 

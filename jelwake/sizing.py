@@ -84,7 +84,7 @@ vc0 c0 0 {bits[0]}
 vc1 c1 0 {bits[1]}
 vc2 c2 0 {bits[2]}
 vc3 c3 0 {bits[3]}
-xosc bias_en release c0 c1 c2 c3 ckp ckn clkdiv amp_ok vdd 0 jelwake_open
+xosc bias_en bias_en release c0 c1 c2 c3 ckp ckn ready clkdiv amp_ok pon vdd 0 jelwake_open
 xload ckp ckn vdd_load 0 load
 * ac ground at the centre tap for the port sources; the dc level is the bias cell's own
 cport xosc.gc 0 1

@@ -40,7 +40,7 @@ rrelease release vss 1k
 * static trim pins through 1 kohm
 {pins}
 
-xosc bias_en release trim0 trim1 trim2 trim3 ckp ckn clkdiv amp_ok vdd vss jelwake_analog
+xosc bias_en bias_en release trim0 trim1 trim2 trim3 ckp ckn ready clkdiv amp_ok pon vdd vss jelwake_analog
 xload ckp ckn vdd_load vss load
 
 * start from a few mV between the gates

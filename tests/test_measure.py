@@ -76,6 +76,13 @@ def wake_vectors(
     clock = gated_clock(time, start, [PERIOD / 2] * halves, [0.3] * halves, 0.3)
     if equal_after is not None:
         clock *= np.clip(1 - (time - equal_after) / (100 * PS), 0, 1)
+    t_open = start - 40 * PS
+    t_close = start + halves * PERIOD / 2 - 30 * PS
+
+    # last flop: ck falls at T_EN + (k + 1/2) PERIOD; release lands 30 ps before a fall, the
+    # disable 10 ps before one
+    rt_clock = np.sin(2 * np.pi * (time - T_EN) / PERIOD)
+    rt_data = step(time, T_EN + release + 20 * PS, 2.0) - step(time, t_off + 40 * PS, 2.0) - 1.0
 
     en = step(time, T_EN) - step(time, t_off)
     return {
@@ -83,8 +90,16 @@ def wake_vectors(
         "v(en)": en,
         "v(ready)": step(time, t_ready),
         "v(release)": step(time, T_EN + release),
+        "v(pon)": step(time, T_EN + 0.05 * NS) - step(time, t_off + 1.5 * NS),
+        "v(gate_open)": step(time, t_open, 0.4) - step(time, t_close, 0.4) - 0.2,
+        "v(rt_data)": rt_data,
+        "v(rt_clock)": rt_clock,
         "v(dp)": 0.8 + core / 2,
         "v(dn)": 0.8 - core / 2,
+        "v(gp)": 1.0 + core,
+        "v(gn)": 1.0 - core,
+        "v(sp)": np.full(time.size, 0.3),
+        "v(sn)": np.full(time.size, 0.3),
         "v(ckp)": 0.9 + clock / 2,
         "v(ckn)": 0.9 - clock / 2,
         "v(clkdiv)": VDD / 2 * (1 + np.tanh(20 * np.sin(2 * np.pi * 1.25e9 * (time - T_EN - 0.1 * NS)))),
@@ -135,6 +150,17 @@ def test_wake_known_answers(raw_file, tmp_path, monkeypatch, capsys):
     assert figures["edges_to_release"] == 3
     expected = 0.5 + 0.3 * math.log(1 - 0.35 / 0.8)
     assert figures["amp_ok_after_threshold_ns"] == pytest.approx(expected, abs=0.01)
+    assert figures["t_open_ns"] == pytest.approx(2.59, abs=2e-3)
+    assert figures["t_divide_ns"] < 0.9
+    assert figures["divide_before_threshold_ns"] == pytest.approx(
+        figures["t_threshold_ns"] - figures["t_divide_ns"], abs=1e-6)
+    assert figures["ready_after_pulse_ns"] == pytest.approx(3.0 - 2.63, abs=2e-3)
+    assert figures["outside_rise_v"] == pytest.approx(0.0, abs=2e-3)
+    assert figures["retime_setup_ps"] == pytest.approx(10, abs=0.5)
+    assert figures["retime_hold_ps"] == pytest.approx(70, abs=0.5)
+    assert figures["vgs_max_v"] == pytest.approx(1.1, abs=0.01)
+    assert figures["vgd_max_v"] == pytest.approx(0.4, abs=0.01)
+    assert figures["vds_max_v"] == pytest.approx(0.7, abs=0.01)
 
 
 def test_amp_ok_before_threshold_is_negative(raw_file, tmp_path, monkeypatch, capsys):
