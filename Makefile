@@ -40,9 +40,9 @@ sizing: netlists
 gate-sweep: netlists
 	python3 -m jelwake.gate_sweep --corner tt --span 120 --step 2 --jobs 4
 
-# divider from 8 to 12 GHz at the slow and fast corners (DR8)
+# divider on a growing drain swing and free-running, at every corner (R1)
 div-sens: netlists
-	python3 -m jelwake.div_sens --corners ss_cold,ff_hot
+	python3 -m jelwake.div_sens
 
 test: netlists ctrl
 	python3 -m pytest -q tests

@@ -206,3 +206,48 @@ wide; in the falling runs the pulses are at least 0.47 of the period wide and 82
 peak, and the runts are the bench's own power-down, where its ideal drain source keeps running and
 vbn drops at once. The output swing is 0.58 to 0.61 V peak-to-peak and the first full pulse comes
 0.37 to 0.39 ns after release. The runt rows stay open.
+
+Divider that starts by itself
+-----------------------------
+The start pulses are gone. Every latch is one unit of about 0.1 mA (1 um data and cross pairs, a
+2.7 um track clock device against a 1.4 um hold one, 7.4 kohm loads), and the stages take it with
+m = 6, 2 and 1. With the track side twice the hold side, a latch at a balanced clock regenerates
+and its data pair can still flip it, so each stage is a ring that free-runs. The load on qn is 2%
+higher than on q, so that a run with no mismatch and no noise leaves the balanced state. The
+first stage leaves the second cross pair off (gates on vss) to free-run near half the oscillator
+frequency, and the second stage takes the first stage's master outputs, so that the gate's flop
+on q2 and the second stage load different latches. Stages 2 and 3 turn the second cross pair on
+for a stronger hold. pon is not used inside the divider.
+
+====================================  =====  =======  ======  =======  ======
+figure (divider bench, schematic)     tt     ss_cold  ss_hot  ff_cold  ff_hot
+====================================  =====  =======  ======  =======  ======
+clkdiv free-running, no input (GHz)   1.47   1.09     0.99    1.82     1.80
+first clkdiv edge, no input (ns)      4.38   5.69     4.25    4.08     3.25
+divides by 8 from (mV a side)         332    never    never   331      328
+t_divide after 0.09 V a side (ns)     2.83   never    never   2.05     2.54
+divider supply, locked (mA)           1.88   \-       \-      2.21     2.48
+====================================  =====  =======  ======  =======  ======
+
+The bench (``make div-sens``) drives div8 with its c2c and a 15 fF cap_cmim on each side of q2, q4
+and the output through 75 ohm a side, with an envelope that grows from 0.1 mV at 1.5 ns with a
+0.2 ns time constant to 0.35 V a side at 10 GHz, and switches its bias stand-in on with pon.
+
+The divider does not yet lock to a small swing. Every stage leaves the balanced state at every
+corner, but the first stage divides 10 GHz only once the input has saturated at tt and the fast
+corners, and not at all at ss_cold and ss_hot within 10 ns. Attempts, each on the chain with its
+loads at a constant amplitude of 10 GHz unless stated:
+
+- The previous latch with the 2% load imbalance free-ran at 3.5 GHz (one stage with 25 fF a side,
+  tt) and divided at 0.2 V a side but not at 0.1 V.
+- One unit for all three stages at m = 4, 2 and 1 either did not free-run (cross pair gm*R below 1
+  at 0.08 to 0.11 mA a unit) or free-ran the first stage at only 3.1 GHz with 1.4 mA (tt).
+- The first stage without the second cross pair, m = 6, and 12 um rhigh bias resistors locked at
+  40 mV a side at tt (1.79 mA), at 90 mV at ss_cold and ff_hot, and not at 90 mV at ss_hot, where it
+  free-ran at 4.3 GHz against the 5 GHz that the input needs.
+- With the 4 um rhigh resistors of the final cell, and the growing input above, the first stage
+  does not lock before the input saturates. Its clock bias and current settle only about 3 ns after
+  pon, and it divides 10 GHz only at its full current, so its free-running frequency sits too close
+  to its limit. A first stage with more current or less load at its outputs is the next step.
+
+The six latches draw 1.88 mA at tt against 2.1 to 3.4 mA before, and 2.48 mA at ff_hot.

@@ -262,3 +262,37 @@ def trim_choice(codes_to_freq, target=10e9):
     if not steps:
         raise MeasureError("no two adjacent trim codes measured")
     return best, error, max(steps)
+
+
+def divide_time(time, clock, drive, supply, ratio=8, tolerance=0.02, least=3):
+    """Time after which every clock period stays within tolerance of ratio periods of drive.
+
+    clock is the divided CMOS clock, timed by its rising edges at supply/2. The period of drive
+    (dp - dn) is taken from its zero crossings inside the same clock period. The last least
+    periods must all be good, or the division is taken as never settled.
+    """
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    if time.size < 2 or clock.shape != time.shape or drive.shape != time.shape:
+        raise MeasureError("divide time needs time, clock and drive vectors of one length")
+    if not (np.all(np.isfinite(clock)) and np.all(np.isfinite(drive))) or supply <= 0:
+        raise MeasureError("divide time needs finite vectors and a positive supply")
+
+    edges = crossings(time, clock, supply / 2, "rise")
+    zeros = crossings(time, drive, 0.0)
+    if edges.size < least + 1:
+        raise MeasureError(f"{edges.size} rising clock edges, at least {least + 1} needed")
+
+    good = np.zeros(edges.size - 1, dtype=bool)
+    for k in range(edges.size - 1):
+        inside = zeros[(zeros >= edges[k]) & (zeros <= edges[k + 1])]
+        if inside.size < 3:
+            continue
+        drive_period = 2 * (inside[-1] - inside[0]) / (inside.size - 1)
+        good[k] = abs((edges[k + 1] - edges[k]) / drive_period - ratio) <= tolerance * ratio
+
+    if not np.all(good[-least:]):
+        raise MeasureError(f"clock does not settle at 1/{ratio} of the drive by {time[-1] * 1e9:.3f} ns")
+    bad = np.flatnonzero(~good)
+    return float(edges[0] if bad.size == 0 else edges[bad[-1] + 1])

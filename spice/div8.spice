@@ -1,8 +1,13 @@
-* divide-by-8 of three div2 stages; each stage is released from its start after the one before it
+* divide-by-8: a fast first stage, then two div2 stages
 .include spice/div2.spice
 
-.subckt div8 inp inn outp outn start1 start2 start3 vbn vdd vss
-xstage1 inp inn p1 n1 start1 vbn vdd vss div2
-xstage2 p1 n1 p2 n2 start2 vbn vdd vss div2
-xstage3 p2 n2 outp outn start3 vbn vdd vss div2
+.subckt div8 inp inn outp outn q2p q2n q4p q4n vbn pon vdd vss
+* first stage without the second cross pair, so that it free-runs near half the oscillator
+* frequency and locks to small drain swings
+xmaster q2n q2p inp inn midp midn vss vss vbn vdd vss cml_latch m=6
+xslave midp midn inn inp q2p q2n vss vss vbn vdd vss cml_latch m=6
+* the second stage takes the master's outputs, so the gate's flop on q2 and the second stage
+* load different latches
+xstage2 midp midn q4p q4n vbn pon vdd vss div2 m=2
+xstage3 q4p q4n outp outn vbn pon vdd vss div2
 .ends div8
