@@ -1,9 +1,10 @@
 divider on a growing drain swing: div8 with the gate's flop loads and c2c
 .param fin=10e9
 .param amax=0.35
+.param drive=1
 .param start=0.1m
 .param tau=0.2n
-.param tgrow=1.5n
+.param tgrow=3n
 
 vsup vdd 0 {vdd}
 
@@ -13,8 +14,8 @@ xref vbn vbn 0 0 sg13_lv_nmos w=8u l=0.26u ng=8 m=1
 vpon pon 0 pwl(0 0 0.1n 0 0.12n {vdd})
 
 * drains: logistic envelope, exponential from start with tau, saturating at amax a side
-bsrcp srcp 0 v={vdd} + {amax} / (1 + ({amax} / {start} - 1) * exp(-(time - {tgrow}) / {tau})) * sin(2 * pi * {fin} * time)
-bsrcn srcn 0 v={vdd} - {amax} / (1 + ({amax} / {start} - 1) * exp(-(time - {tgrow}) / {tau})) * sin(2 * pi * {fin} * time)
+bsrcp srcp 0 v={vdd} + {drive} * {amax} / (1 + ({amax} / {start} - 1) * exp(-(time - {tgrow}) / {tau})) * sin(2 * pi * {fin} * time)
+bsrcn srcn 0 v={vdd} - {drive} * {amax} / (1 + ({amax} / {start} - 1) * exp(-(time - {tgrow}) / {tau})) * sin(2 * pi * {fin} * time)
 rsp srcp dp 75
 rsn srcn dn 75
 
@@ -38,7 +39,7 @@ cload clkdiv 0 35f
 .options method=gear reltol=1e-4
 .control
 save v(dp) v(dn) v(clkdiv) i(vmeas)
-tran 1p 10n 0 2p
+tran 1p 12n 0 2p
 let idiv = i(vmeas)
 write div_sens.raw v(dp) v(dn) v(clkdiv) idiv
 .endc

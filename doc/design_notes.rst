@@ -211,43 +211,61 @@ Divider that starts by itself
 -----------------------------
 The start pulses are gone. Every latch is one unit of about 0.1 mA (1 um data and cross pairs, a
 2.7 um track clock device against a 1.4 um hold one, 7.4 kohm loads), and the stages take it with
-m = 6, 2 and 1. With the track side twice the hold side, a latch at a balanced clock regenerates
-and its data pair can still flip it, so each stage is a ring that free-runs. The load on qn is 2%
-higher than on q, so that a run with no mismatch and no noise leaves the balanced state. The
-first stage leaves the second cross pair off (gates on vss) to free-run near half the oscillator
-frequency, and the second stage takes the first stage's master outputs, so that the gate's flop
-on q2 and the second stage load different latches. Stages 2 and 3 turn the second cross pair on
-for a stronger hold. pon is not used inside the divider.
+m = 8, 2 and 1. With the track side twice the hold side, the data pair can flip the cross pair at a
+balanced clock, so a stage whose cross pair has gm*R above one is a ring that free-runs. The load on
+qn is 5% higher than on q, so that a run with no mismatch and no noise leaves the balanced state as
+the bias comes up. Stages 2 and 3 turn on a second 1 um cross pair (gates on q and qn) for the gain,
+and the first stage leaves it off (gates on vss) for speed. The second stage is clocked from the
+first stage's master, so that the gate's flop on q2 and the second stage load different latches.
+pon is not used inside the divider.
 
-====================================  =====  =======  ======  =======  ======
-figure (divider bench, schematic)     tt     ss_cold  ss_hot  ff_cold  ff_hot
-====================================  =====  =======  ======  =======  ======
-clkdiv free-running, no input (GHz)   1.47   1.09     0.99    1.82     1.80
-first clkdiv edge, no input (ns)      4.38   5.69     4.25    4.08     3.25
-divides by 8 from (mV a side)         332    never    never   331      328
-t_divide after 0.09 V a side (ns)     2.83   never    never   2.05     2.54
-divider supply, locked (mA)           1.88   \-       \-      2.21     2.48
-====================================  =====  =======  ======  =======  ======
+The divider bench (``make div-sens``, schematic) drives div8 with its c2c and a 15 fF cap_cmim on
+each side of q2, q4 and the output, through 75 ohm a side. Its bias stand-in (400 uA into eight
+1 um diodes) is switched on with pon at 0.1 ns, and the drive grows from 0.1 mV a side at 3 ns with
+a 0.2 ns time constant to 0.35 V a side at 10 GHz, so that it passes 0.09 V a side at 4.48 ns. The
+second run has no drive. t_divide is the first clkdiv rising edge after which every period is
+within 2% of eight drive periods (``jelwake.measure.divide_time``).
 
-The bench (``make div-sens``) drives div8 with its c2c and a 15 fF cap_cmim on each side of q2, q4
-and the output through 75 ohm a side, with an envelope that grows from 0.1 mV at 1.5 ns with a
-0.2 ns time constant to 0.35 V a side at 10 GHz, and switches its bias stand-in on with pon.
+====================================  ======  ========  ========  ========  =======
+figure                                tt      ss_cold   ss_hot    ff_cold   ff_hot
+====================================  ======  ========  ========  ========  =======
+clkdiv free-running, no drive (GHz)   1.40    1.10      1.19      2.24      2.24
+first clkdiv edge, no drive (ns)      5.05    5.82      4.71      4.66      1.73
+first stage free-running, no drive    no      4.4 GHz   4.2 GHz   no        no
+t_divide (ns)                         6.29    6.69      never     6.62      6.21
+drive at t_divide (mV a side)         325     328       \-        324       320
+t_divide after 0.09 V a side (ns)     1.81    2.21      \-        2.14      1.73
+divider supply, dividing (mA)         2.36    1.75      1.94      2.76      3.07
+====================================  ======  ========  ========  ========  =======
 
-The divider does not yet lock to a small swing. Every stage leaves the balanced state at every
-corner, but the first stage divides 10 GHz only once the input has saturated at tt and the fast
-corners, and not at all at ss_cold and ss_hot within 10 ns. Attempts, each on the chain with its
-loads at a constant amplitude of 10 GHz unless stated:
+At ss_hot the chain divides 9.4 GHz (t_divide 7.51 ns at 326 mV a side) but not 10 GHz, where the
+first stage runs at 4.2 to 4.4 GHz with the drive saturated. The ss_hot current is from the 9.4 GHz
+run.
 
-- The previous latch with the 2% load imbalance free-ran at 3.5 GHz (one stage with 25 fF a side,
-  tt) and divided at 0.2 V a side but not at 0.1 V.
-- One unit for all three stages at m = 4, 2 and 1 either did not free-run (cross pair gm*R below 1
+The divider does not yet meet its start-up rows. The first stage free-runs only at the slow
+corners, and at tt and the fast corners it rests balanced until the drive forces it, so the chain
+divides by 8 only once the drive has saturated, 1.7 to 2.2 ns after it passes the detector
+threshold. Stages 2 and 3 leave the balanced state at every corner, but only 3 to 5 ns after pon in
+this bench, because the clock gates reach their bias about 2 ns after pon and the rings then grow
+slowly from the 5% load imbalance. The free-running clkdiv (up to 2.24 GHz) is faster than the
+controller's 0.75 ns clock. The six latches draw 2.36 mA at tt, above the 2 mA budget. Attempts,
+on the chain with its loads:
+
+- The previous latch with a 2% load imbalance free-ran at 3.5 GHz (one stage with 25 fF a side, tt,
+  constant drive) and divided at 0.2 V a side but not at 0.1 V.
+- One unit for all three stages at m = 4, 2 and 1 either did not free-run (cross pair gm*R below one
   at 0.08 to 0.11 mA a unit) or free-ran the first stage at only 3.1 GHz with 1.4 mA (tt).
-- The first stage without the second cross pair, m = 6, and 12 um rhigh bias resistors locked at
-  40 mV a side at tt (1.79 mA), at 90 mV at ss_cold and ff_hot, and not at 90 mV at ss_hot, where it
-  free-ran at 4.3 GHz against the 5 GHz that the input needs.
-- With the 4 um rhigh resistors of the final cell, and the growing input above, the first stage
-  does not lock before the input saturates. Its clock bias and current settle only about 3 ns after
-  pon, and it divides 10 GHz only at its full current, so its free-running frequency sits too close
-  to its limit. A first stage with more current or less load at its outputs is the next step.
+- A first stage at m = 6 with 12 um rhigh bias resistors locked to a constant 10 GHz drive of 40 mV a
+  side at tt (1.79 mA in all) and 90 mV at ss_cold and ff_hot, and not at 90 mV at ss_hot, where it
+  free-ran at 4.3 GHz against the 5 GHz that the drive needs. On the growing drive the same chain
+  locked only at the saturated drive, and not at all at the slow corners.
+- The first stage at m = 6 and its cross pair at gm*R = 1.02 (tt, operating point) does not free-run.
+  Wider cross pairs (1.5 um) make it free-run at tt (4.0 GHz) but then it no longer divides 10 GHz at
+  all, and 16 um loads lose ss_cold. A track to hold ratio of 2.2 to 1.8 loses every corner.
+- The clock devices sit in triode (0.17 V at tt and 0.12 V at ss_hot across them), because the data
+  pair's gate-source voltage and the 0.38 V drop of the loads leave no headroom at 1.14 V. Clock
+  devices at 0.26 um length, wider data pairs and lower loads were tried on the first stage alone and
+  did not lock below 110 mV a side on the growing drive at any corner.
 
-The six latches draw 1.88 mA at tt against 2.1 to 3.4 mA before, and 2.48 mA at ff_hot.
+A first stage that free-runs near 5 GHz at every corner needs either more current than the budget
+or a latch with more headroom than the tail-less stack gives at 1.14 V.

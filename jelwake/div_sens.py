@@ -43,7 +43,8 @@ def amplitude_at(time, drive, when):
 
 
 def growing(corner, supply, fin, start):
-    time, clock, drive, current = simulate(corner, "grow", {"fin": fin, "tgrow": start})
+    name = f"grow_{float(fin) / 1e9:g}"
+    time, clock, drive, current = simulate(corner, name, {"fin": fin, "tgrow": start})
     t_divide = divide_time(time, clock, drive, supply)
     halves = half_cycles(time, drive)
     above = halves.peak_time[halves.peak >= 2 * 0.09]
@@ -58,7 +59,7 @@ def growing(corner, supply, fin, start):
 
 
 def free_running(corner, supply):
-    time, clock, _, _ = simulate(corner, "free", {"amax": "0"})
+    time, clock, _, _ = simulate(corner, "free", {"drive": "0"})
     edges = crossings(time, clock, supply / 2, "rise")
     edges = edges[edges > time[-1] / 2]
     if edges.size < 3:
@@ -82,7 +83,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--frequency", default="10e9")
-    parser.add_argument("--grow-start", default="1.5n", help="time at which the input passes 0.1 mV")
+    parser.add_argument("--grow-start", default="3n", help="time at which the input passes 0.1 mV")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     corners = args.corners.split(",")

@@ -2,10 +2,9 @@
 .include spice/div2.spice
 
 .subckt div8 inp inn outp outn q2p q2n q4p q4n vbn pon vdd vss
-* first stage without the second cross pair, so that it free-runs near half the oscillator
-* frequency and locks to small drain swings
-xmaster q2n q2p inp inn midp midn vss vss vbn vdd vss cml_latch m=6
-xslave midp midn inn inp q2p q2n vss vss vbn vdd vss cml_latch m=6
+* first stage with the second cross pair off, for speed
+xmaster q2n q2p inp inn midp midn vss vss vbn vdd vss cml_latch m=8
+xslave midp midn inn inp q2p q2n vss vss vbn vdd vss cml_latch m=8
 * the second stage takes the master's outputs, so the gate's flop on q2 and the second stage
 * load different latches
 xstage2 midp midn q4p q4n vbn pon vdd vss div2 m=2
