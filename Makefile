@@ -58,9 +58,9 @@ sizing: netlists layout
 gate-sweep: netlists
 	python3 -m jelwake.gate_sweep --corner tt --span 120 --step 2 --jobs 4
 
-# divider from 8 to 12 GHz at the slow and fast corners (DR8)
+# divider on a growing drain swing and free-running, at every corner (R1)
 div-sens: netlists
-	python3 -m jelwake.div_sens --corners ss_cold,ff_hot
+	python3 -m jelwake.div_sens
 
 # each block's shortest bench and the wake bench at the crossings of the specification's ranges
 crossings: netlists ctrl layout

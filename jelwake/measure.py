@@ -291,3 +291,74 @@ def last_pulse_end(time, values, closed):
     if earlier.size == 0:
         raise MeasureError(f"no pulse before the gate closed at {closed * 1e9:.3f} ns")
     return float(earlier[-1])
+
+def divide_time(time, clock, drive, supply, ratio=8, tolerance=0.02, least=3):
+    """Time after which every clock period stays within tolerance of ratio periods of drive.
+
+    clock is the divided CMOS clock, timed by its rising edges at supply/2. The period of drive
+    (dp - dn) is taken from its zero crossings inside the same clock period. The last least
+    periods must all be good, or the division is taken as never settled.
+    """
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    if time.size < 2 or clock.shape != time.shape or drive.shape != time.shape:
+        raise MeasureError("divide time needs time, clock and drive vectors of one length")
+    if not (np.all(np.isfinite(clock)) and np.all(np.isfinite(drive))) or supply <= 0:
+        raise MeasureError("divide time needs finite vectors and a positive supply")
+
+    edges = crossings(time, clock, supply / 2, "rise")
+    zeros = crossings(time, drive, 0.0)
+    if edges.size < least + 1:
+        raise MeasureError(f"{edges.size} rising clock edges, at least {least + 1} needed")
+
+    good = np.zeros(edges.size - 1, dtype=bool)
+    for k in range(edges.size - 1):
+        inside = zeros[(zeros >= edges[k]) & (zeros <= edges[k + 1])]
+        if inside.size < 3:
+            continue
+        drive_period = 2 * (inside[-1] - inside[0]) / (inside.size - 1)
+        good[k] = abs((edges[k + 1] - edges[k]) / drive_period - ratio) <= tolerance * ratio
+
+    if not np.all(good[-least:]):
+        raise MeasureError(f"clock does not settle at 1/{ratio} of the drive by {time[-1] * 1e9:.3f} ns")
+    bad = np.flatnonzero(~good)
+    return float(edges[0] if bad.size == 0 else edges[bad[-1] + 1])
+
+
+def retiming_margin(time, data, clock, edge="fall", start=None, stop=None):
+    """Setup and hold of a flip-flop whose data and clock are differential (zero crossings).
+
+    Every data crossing between start and stop is set against the sampling edges of the clock around
+    it: setup runs from the data crossing to the next sampling edge, hold from the sampling edge
+    before it to the data crossing. The smallest of each is returned, in seconds.
+    """
+    time = np.asarray(time, dtype=float)
+    data = np.asarray(data, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if not (time.shape == data.shape == clock.shape) or time.ndim != 1 or time.size < 2:
+        raise MeasureError("time, data and clock must be equal one-dimensional vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(data)) and np.all(np.isfinite(clock))):
+        raise MeasureError("time, data or clock is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"sampling edge must be rise or fall, not {edge!r}")
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+
+    changes = crossings(time, data, 0.0)
+    changes = changes[(changes >= start) & (changes <= stop)]
+    if changes.size == 0:
+        raise MeasureError(f"no data edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    samples = crossings(time, clock, 0.0, edge)
+    setup = []
+    hold = []
+    for change in changes:
+        before = samples[samples <= change]
+        after = samples[samples > change]
+        if before.size == 0 or after.size == 0:
+            raise MeasureError(f"data edge at {change * 1e9:.3f} ns has no sampling edge on both sides")
+        setup.append(after[0] - change)
+        hold.append(change - before[-1])
+    return float(min(setup)), float(min(hold))

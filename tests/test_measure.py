@@ -71,12 +71,12 @@ def wake_vectors(
     core = swing * np.sin(2 * np.pi * (time - T_EN) / PERIOD)
 
     # gated clock from release to just after en falls
-    start = T_EN + release + 30 * PS
+    start = T_EN + release + 60 * PS
     halves = int((t_off + 0.2 * NS - start) / (PERIOD / 2)) | 1
     clock = gated_clock(time, start, [PERIOD / 2] * halves, [0.3] * halves, 0.3)
     if equal_after is not None:
         clock *= np.clip(1 - (time - equal_after) / (100 * PS), 0, 1)
-    t_open = start - 40 * PS
+    t_open = start - 50 * PS
     t_close = start + halves * PERIOD / 2 - 30 * PS
 
     # last flop: ck falls at T_EN + (k + 1/2) PERIOD; release lands 30 ps before a fall, the
@@ -150,17 +150,40 @@ def test_wake_known_answers(raw_file, tmp_path, monkeypatch, capsys):
     assert figures["edges_to_release"] == 3
     expected = 0.5 + 0.3 * math.log(1 - 0.35 / 0.8)
     assert figures["amp_ok_after_threshold_ns"] == pytest.approx(expected, abs=0.01)
-    assert figures["t_open_ns"] == pytest.approx(2.59, abs=2e-3)
+    assert figures["t_open_ns"] == pytest.approx(2.61, abs=2e-3)
     assert figures["t_divide_ns"] < 0.9
     assert figures["divide_before_threshold_ns"] == pytest.approx(
         figures["t_threshold_ns"] - figures["t_divide_ns"], abs=1e-6)
-    assert figures["ready_after_pulse_ns"] == pytest.approx(3.0 - 2.63, abs=2e-3)
+    assert figures["ready_after_pulse_ns"] == pytest.approx(3.0 - 2.66, abs=2e-3)
     assert figures["outside_rise_v"] == pytest.approx(0.0, abs=2e-3)
+    assert figures["holdoff_margin_ns"] == pytest.approx(0.49, abs=0.01)
     assert figures["retime_setup_ps"] == pytest.approx(10, abs=0.5)
     assert figures["retime_hold_ps"] == pytest.approx(70, abs=0.5)
     assert figures["vgs_max_v"] == pytest.approx(1.1, abs=0.01)
     assert figures["vgd_max_v"] == pytest.approx(0.4, abs=0.01)
     assert figures["vds_max_v"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_output_rise_outside_the_burst(raw_file, tmp_path, monkeypatch, capsys):
+    vectors = wake_vectors()
+    time = vectors["time"]
+    # ckp - ckn creeps up by 0.1 V for 0.2 ns late in the power-down
+    bump = 0.1 * np.clip(1 - np.abs(time - time[-1] + 0.5 * NS) / (0.1 * NS), 0, 1)
+    vectors["v(ckp)"] = vectors["v(ckp)"] + bump / 2
+    vectors["v(ckn)"] = vectors["v(ckn)"] - bump / 2
+    raw_file("wake.raw", vectors)
+    code, figures, _ = run_post("wake", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["outside_rise_v"] == pytest.approx(0.1, abs=3e-3)
+
+
+def test_missing_gate_state_fails(raw_file, tmp_path, monkeypatch, capsys):
+    vectors = wake_vectors()
+    del vectors["v(gate_open)"]
+    raw_file("wake.raw", vectors)
+    code, _, err = run_post("wake", tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert "gate_open" in err
 
 
 def test_amp_ok_before_threshold_is_negative(raw_file, tmp_path, monkeypatch, capsys):
