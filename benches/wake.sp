@@ -7,8 +7,8 @@ vdd vdd 0 {vdd}
 vload vdd_load 0 {vdd}
 
 * en from a driver with 30 ps edges through 200 ohm; it falls late enough that a slow corner's ready
-* is measured too
-ven en_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 14n {vdd} 14.03n 0)
+* is measured too, and the run goes on through the hold-off and the power-down that follows
+ven en_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 12n {vdd} 12.03n 0)
 ren en_src en 200
 
 * code 8, static pins through 1 kohm
@@ -42,7 +42,7 @@ if mismatch > 1e-12
   reset
 end
 echo "mismatch sensor: $&mismatch A"
-tran 2p 18n
+tran 2p 21n
 let idd = -i(vdd)
 let dp = v(xdut.xanalog.dp)
 let dn = v(xdut.xanalog.dn)
@@ -50,6 +50,15 @@ let release = v(xdut.release)
 let clkdiv = v(xdut.clkdiv)
 let amp_ok = v(xdut.amp_ok)
 let vbn = v(xdut.xanalog.vbn)
-write wake.raw en ready release dp dn ckp ckn clkdiv amp_ok vbn vdd idd
+let pon = v(xdut.pon)
+let gp = v(xdut.xanalog.gp)
+let gn = v(xdut.xanalog.gn)
+let sp = v(xdut.xanalog.sp)
+let sn = v(xdut.xanalog.sn)
+* the gating latch's state, and the last retiming flop's data and clock
+let gate_open = v(xdut.xanalog.xgate.gp) - v(xdut.xanalog.xgate.gn)
+let rt_data = v(xdut.xanalog.xgate.a2p) - v(xdut.xanalog.xgate.a2n)
+let rt_clock = v(xdut.xanalog.xgate.ckac_p) - v(xdut.xanalog.xgate.ckac_n)
+write wake.raw en ready release dp dn gp gn sp sn ckp ckn clkdiv amp_ok vbn pon vdd idd gate_open rt_data rt_clock
 .endc
 .end

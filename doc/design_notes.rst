@@ -372,3 +372,35 @@ on the chain with its loads:
 
 A first stage that free-runs near 5 GHz at every corner needs either more current than the budget
 or a latch with more headroom than the tail-less stack gives at 1.14 V.
+
+Bias outputs slowed by the clock inputs and the core's common mode
+------------------------------------------------------------------
+The first whole circuit's bias took 2.3 to 3.1 ns to settle within 5%, because the divider's and
+the gate's ac-coupled clock gates were biased straight from vbn and vg moved with the core's
+common-mode charge. The coupled clock gates now take their bias from vbc, a branch of its own
+(200 uA into four 1 um diodes at the reference's current density, 100 fF), and vbn feeds only dc
+tails. vbc then had to charge every clock-gate node through the bias resistors from its 200 uA and
+took 4.2 ns, and vg (0.8 kohm source) took 3.4 ns (bias bench with the first divider and gate, tt).
+
+A boost now lasts through the core's growth, about 3 ns after enable: a copy of the vg divider at
+an eighth of its resistance and a copy of the vbc branch at four times its current, each at the
+same level as its main branch. The first boost switched its top and bottom devices off together
+and pulled vg down by 0.1 V as it ended, because the two switches do not turn off at the same gate
+voltage; slowing their gates did not help. Each boost now leaves its output through a pass device
+at its tap first, and the branch is switched off about 0.5 ns later, so the end of the boost moves
+nothing. The boost and the hold-off are taken from hold_b, ahead of the heavily loaded pon, and
+pon's inverter is twice as wide. A 0.5 pF capacitor at the gate inductor's centre tap was tried
+against the common-mode charge: it slowed vg to 1.43 ns and was removed, because the boosted
+divider already holds vg within 1% through the growth. With the first divider and gate as loads,
+vbn settles in 0.80 ns, pon in 0.61 ns and vg in 0.92 ns after enable (tt); vbc, loaded by that
+divider's clock gates, still took 4.2 ns.
+
+The hold-off capacitor went from 32 to 100 fF, so that pon stays high about 6 ns after en falls,
+longer than the controller's two synchroniser flops, the /8 retiming period and the gate closing.
+
+Controller timing on the flow
+-----------------------------
+With release taken after one counted edge, amp_ok enters release's flop through two gates. At a
+0.74 ns clock (10.8 GHz divided by 8) that path missed setup by 0.068 ns at the flow's slow corner,
+and by 0.043 ns once count no longer depended on release. The flow's own input buffer on amp_ok took
+0.107 ns of it; with DONT_BUFFER_PORTS the setup slack is +0.031 ns and the hold slack +0.082 ns.
