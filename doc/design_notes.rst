@@ -223,7 +223,8 @@ from the bottom), so each drain track sees its own source and the other drain, a
 lie above with 1 um between them. The source capacitors sit below the pair and the trim bank above
 it, the n half mirrored from the p half about the pair's axis, with the four bit inverters in one
 well on the left. A substrate tap ring surrounds the pair, every bank row has a tap strip, and both
-are joined in metal1 to one vss. The drawn core is 68.8 um by 59.7 um (4111 um2).
+are joined in metal1 to one vss. The drawn core is 68.8 um by 97.2 um (6692 um2) with the
+re-centred bank below; it was 68.8 um by 59.7 um with the first bank.
 
 ``signoff run signoff/core.toml`` (the core alone at tt, ss_hot and ff_cold) passes: DRC clean in
 the kit's deck, the layout matches the schematic, and the excess ratio at code 8 on the extracted
@@ -268,8 +269,8 @@ Bank capacitor under the kit's least MIM area
 ---------------------------------------------
 The least significant bank capacitor of the schematic, 1.14 um by 1.14 um, is 1.2996 um2, and the
 kit's DRC deck refuses it (MIM.f, least area 1.30 um2, both bit 0 capacitors). It is drawn 1.145 um
-long, 0.4% larger, which the layout-versus-schematic match accepts. The schematic's size should
-follow when the bank is next changed.
+long, 0.4% larger, which the layout-versus-schematic match accepts. The re-centred bank below
+starts at 2.28 um by 2.0 um (4.56 um2) in both the schematic and the layout.
 
 MIM, via and top metal rules
 ----------------------------
@@ -309,3 +310,79 @@ and 9.330 GHz at code 0 on the extracted core, an error of 6.7% at the best code
 spans only a few percent, so no code reaches 10 GHz, and the trim row fails until the tank is
 re-centred. About 9.5% more frequency is needed at code 8, which is roughly 17% less capacitance at
 the gates or a gate inductor near 3.0 nH in place of 3.6 nH.
+
+Trim bank re-centred on the extracted core
+------------------------------------------
+The extracted core's gate capacitance rises steeply with frequency, because the drain tank's Miller
+feedback through Cgd grows toward the drain resonance. At tt with the first bank switched off it is
+77.7 fF at 9 GHz, 98.9 fF at 10 GHz and 115.5 fF at 10.5 GHz (differential, from the Y-parameters of
+``jelwake.sizing``), and the negative conductance peaks near 10 GHz and falls to less than half by
+11 GHz. Near 10 GHz a femtofarad of bank capacitance therefore moves the frequency by only about
+20 MHz, against 29 MHz at 9.1 GHz, and a gate inductor of 3.0 nH alone brought code 8 only to
+9.54 GHz (small-signal, tt). With the gate inductor cut to 2.4 nH the first bank (1.3 to 10.4 um2
+capacitors) spanned about 1.7% around 10 GHz, far short of 2% to spare on both sides.
+
+The gate inductor is now 2.05 nH and the bank capacitors and switches are 3.5 times larger:
+
+==== ====================== ============== ======================
+bit  capacitor (um)         switch (um)    capacitance (fF, tt)
+==== ====================== ============== ======================
+0    2.28 by 2.0            3.5            7.2
+1    2.28 by 4.0            7              14.2
+2    2.28 by 8.0            14             28.2
+3    2.28 by 16.0           28             56.2
+==== ====================== ============== ======================
+
+Each switch keeps the old ratio of width to capacitance. Its on resistance is 705 ohm um at tt
+(908 ohm um at ss_hot), so the differential Q of a bit is about 22 at tt. The capacitors grow toward
+the pair's axis, so their outer edges stay 0.81 um from the via4 stacks (MIM.i). The switches stay
+single fingers, so the bank rows are as tall as the switches and the core is 37.5 um taller. The
+longer top-plate straps add 3.1 fF of wiring to each gate (17.1 fF on gp). DRC and the
+layout-versus-schematic match pass (``signoff run signoff/core.toml``).
+
+The trim bench now also simulates codes 0 and 15, prints f_code0_ghz, f_code15_ghz,
+range_above_pct and range_below_pct, and runs for 8 ns in place of 5 ns, because at ss_hot code 0
+still grows through 5 ns. The rows trim_range_above and trim_range_below hold the two ranges at
+2% or more. Extracted core, ``signoff sim signoff/jelwake.toml trim --corner CORNER --samples 0``:
+
+========= ========== ========== =========== ========= ========= ======== ======== ========
+corner    code 0     code 8     code 15     best code error (%) step (%) above (%) below (%)
+========= ========== ========== =========== ========= ========= ======== ======== ========
+tt        10.362     9.950      9.577       7         0.21      0.72     3.62     4.23
+ss_cold   10.348     9.872      9.442       6         0.08      0.82     3.48     5.58
+ss_hot    10.370     9.911      9.438       7         0.06      0.84     3.70     5.62
+ff_cold   10.331     9.970      9.657       8         0.30      0.62     3.31     3.43
+ff_hot    10.386     10.018     9.696       8         0.18      0.63     3.86     3.04
+========= ========== ========== =========== ========= ========= ======== ======== ========
+
+Frequencies are in GHz, and the largest step is between codes 7 and 8 at every corner. The same
+bench on the schematic (no wiring capacitance) at codes 0, 8 and 15 gives 11.446, 10.849 and
+10.298 GHz at tt, 11.462, 10.772 and 10.133 GHz at ss_cold, 11.483, 10.841 and 10.179 GHz at
+ss_hot, 11.347, 10.817 and 10.356 GHz at ff_cold, and 11.437, 10.897 and 10.424 GHz at ff_hot, so
+the schematic alone no longer reaches 9.8 GHz at any corner and the tank is centred for the
+extracted core only.
+
+Excess ratio at 10 GHz
+----------------------
+The excess ratio compares the core's negative conductance with the gate inductor's loss, which at
+resonance is the tank capacitance times 2 pi 10 GHz / Q. At 10 GHz it is set by the core's own
+capacitance there, whatever the inductor. ``jelwake.sizing`` now reads the gate inductance from the
+top level in place of a fixed 3.6 nH. The row core_excess (3 or more at code 8) fails at ss_hot.
+Attempts, all on the extracted core at code 8:
+
+- the first bank with a 2.4 nH gate inductor (code 8 at 10.10 GHz at ss_hot, small-signal) gives
+  2.97 at ss_hot, 4.32 at tt and 6.17 at ff_cold, and a range of 0.8% above and none below 10 GHz
+  at the worst corners (small-signal figures);
+- the bank three times larger, with 2.0 to 2.1 nH, gives 2.39 to 2.48 at ss_hot (bank scaled in
+  the extracted netlist, small-signal);
+- the drawn bank 3.5 times larger with 2.05 nH gives 3.45 (tt), 2.37 (ss_hot) and 4.99 (ff_cold)
+  (``signoff run signoff/core.toml``).
+
+With the first bank switched off the core reaches only about 3.3 at ss_hot at 10 GHz (1.65 mS
+against 95 fF), so no bank that spans 2% beyond 10 GHz on both sides keeps 3 there. The growth
+rate of the closed tank's pole at code 8 falls with the excess: 3.45, 2.89, 2.12, 4.67 and
+3.94 per ns at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 5.31, 4.64, 3.84, 6.38 and 5.86 per
+ns with the 3.6 nH inductor and the first bank at 8.7 to 8.9 GHz. From 100 uV to the 0.35 V
+threshold that costs about 0.8 ns at tt, 1.1 ns at ss_cold and 1.7 ns at ss_hot. A larger
+excess at 10 GHz needs less capacitance at the gates or less dispersion from the drain tank (a
+smaller drain inductor, less drain-to-source wiring in the pair), or more tail current.

@@ -61,7 +61,8 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
      - minor
      - the bank covers the simulated untrimmed spread with 2% to spare and steps at most 1.8% at cap
        wcs.
-     - row ``trim_error`` and the figures ``best_code`` and ``step_pct`` of the trim bench
+     - rows ``trim_error``, ``trim_range_above`` and ``trim_range_below`` and the figures
+       ``best_code`` and ``step_pct`` of the trim bench
    * - DR8
      - The divider's clock pairs were always in triode.
      - minor

@@ -21,8 +21,24 @@ from jelwake import ngspice
 ROOT = ngspice.ROOT
 F0 = 10e9
 Q_IND = 12.0
-L_GATE = 3.6e-9
 CELLS = ["core", "bias", "gate", "cml_latch", "c2c", "det", "cmp"]
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def gate_inductance(path=ROOT / "spice/jelwake.spice"):
+    """The l of the gate inductor xlg in the top level, in henry."""
+    found = re.findall(r"^xlg\s.*?\bl=([0-9.eE+-]+)([fpnum]?)h?\b", pathlib.Path(path).read_text(),
+                       flags=re.M | re.I)
+    if len(found) != 1:
+        raise ngspice.SimulationError(f"{path}: no single xlg line with l=")
+    number, unit = found[0]
+    value = float(number) * SCALE.get(unit.lower(), 1.0)
+    if not 0 < value < 1e-6:
+        raise ngspice.SimulationError(f"{path}: gate inductance {value} H")
+    return value
+
+
+L_GATE = gate_inductance()
 
 
 def resize(netlist, width=None, source_cap=None):

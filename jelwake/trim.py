@@ -1,4 +1,4 @@
-"""Trim search: oscillator frequency at the codes that a binary search toward 10 GHz visits."""
+"""Trim search: frequency at the codes that a binary search toward 10 GHz visits and at both ends."""
 
 import argparse
 import concurrent.futures
@@ -16,10 +16,13 @@ CELLS = ("core", "bias", "gate", "cml_latch", "c2c", "det", "cmp")
 TARGET = 10e9
 CODES = 16
 DEFAULT_CODE = 8
-STOP = 5e-9
+STOP = 8e-9
 WINDOW = 2e-9
 LEAST_SWING = 0.1
 NS = 1e-9
+
+# the analog top level as the bench connects it
+INSTANCE = "xosc bias_en release trim0 trim1 trim2 trim3 ckp ckn clkdiv amp_ok vdd vss jelwake_analog"
 
 DECK = """jelwake trim code {code}
 .include {header}
@@ -40,7 +43,7 @@ rrelease release vss 1k
 * static trim pins through 1 kohm
 {pins}
 
-xosc bias_en release trim0 trim1 trim2 trim3 ckp ckn clkdiv amp_ok vdd vss jelwake_analog
+{instance}
 xload ckp ckn vdd_load vss load
 
 * start from a few mV between the gates
@@ -74,7 +77,8 @@ def pins(code):
 
 def deck(code, header, netlist, stop=STOP):
     return DECK.format(code=code, header=header, netlist=netlist, top=ROOT / "spice/jelwake.spice",
-                       load=ROOT / "spice/load.spice", pins=pins(code), stop=f"{stop / NS:g}n")
+                       load=ROOT / "spice/load.spice", pins=pins(code), instance=INSTANCE,
+                       stop=f"{stop / NS:g}n")
 
 
 def check_monotonic(found):
@@ -101,7 +105,8 @@ def likely_neighbour(found, low, high, target):
 def search(measure, target=TARGET, jobs=2):
     """Codes chosen round by round; measure(codes) returns {code: frequency} for a list of codes.
 
-    Returns (best code, error in %, largest step in %, {code: frequency}).
+    Both ends of the range are simulated too. Returns (best code, error in %, largest step in %,
+    {code: frequency}).
     """
     found = {}
 
@@ -129,8 +134,19 @@ def search(measure, target=TARGET, jobs=2):
 
     best = min(found, key=lambda code: abs(found[code] - target))
     add([best - 1, best + 1])
+    ends = [code for code in (0, CODES - 1) if code not in found]
+    for first in range(0, len(ends), max(1, jobs)):
+        add(ends[first:first + max(1, jobs)])
     best, error, step = trim_choice(found, target)
     return best, error, step, found
+
+
+def range_pct(found, target=TARGET):
+    """How far code 0 lies above the target and the last code below it, in %."""
+    missing = [code for code in (0, CODES - 1) if code not in found]
+    if missing:
+        raise TrimError(f"code {missing[0]} was not simulated")
+    return 100 * (found[0] / target - 1), 100 * (1 - found[CODES - 1] / target)
 
 
 def measure_run(folder):
@@ -217,6 +233,7 @@ def main(argv=None):
             header, netlist, folder = signoff_inputs()
         simulate = Simulator(folder, header, netlist, options.jobs)
         best, error, step, found = search(simulate, jobs=options.jobs)
+        above, below = range_pct(found)
     except (TrimError, ngspice.SimulationError, MeasureError, RawError, OSError) as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1
@@ -225,6 +242,10 @@ def main(argv=None):
     print(f"best_code = {best}")
     print(f"step_pct = {step:.4f}")
     print(f"f_code8_ghz = {found[DEFAULT_CODE] / 1e9:.5f}")
+    print(f"f_code0_ghz = {found[0] / 1e9:.5f}")
+    print(f"f_code15_ghz = {found[CODES - 1] / 1e9:.5f}")
+    print(f"range_above_pct = {above:.4f}")
+    print(f"range_below_pct = {below:.4f}")
     print(f"{len(found)} codes in {clock.monotonic() - start:.0f} s", file=sys.stderr)
     return 0
 

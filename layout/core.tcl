@@ -4,15 +4,16 @@ set unit_nf 10
 set dummy_nf 2
 set unit_gap 0.30
 set source_cap 16.33
-# the lsb is 5 nm longer than 1.14 um for the kit's least mim area of 1.3 um2
-set bank_cap_w 1.14
-set bank_caps {1.145 2.28 4.56 9.12}
-set switch_w {1 2 4 8}
+set bank_cap_w 2.28
+set bank_caps {2.0 4.0 8.0 16.0}
+set switch_w {3.5 7 14 28}
 set pulldown_w 0.5
 set inverter_pw 1.0
 set inverter_nw 0.5
 set bias_l 20.0
 set cap_x 5.5
+# bank capacitors grow toward the axis: their outer edge keeps 0.81 um from the via4 stack
+set bank_cap_x 4.93
 set bias_x 8.5
 # narrowest topmetal1
 set top_w 1.64
@@ -291,7 +292,7 @@ foreach bit {0 1 2 3} cap [lrange $bank_caps 0 3] ws [lrange $switch_w 0 3] {
             mrect via1 $side [expr {$cx - 0.02}] [expr {$yd + 0.12}] [expr {$cx + 0.18}] [expr {$yd + 0.38}]
         }
         mrect via1 $side [expr {-$bias_x + 0.16}] [expr {$yd + 0.12}] [expr {-$bias_x + 0.36}] [expr {$yd + 0.38}]
-        set x1 [expr {-$cap_x - $bank_cap_w / 2.0}]
+        set x1 [expr {-$bank_cap_x - $bank_cap_w / 2.0}]
         mim_side $side $x1 $yd [expr {$x1 + $bank_cap_w}] [expr {$yd + $cap}]
         foreach level {2 3 4} {
             mrect m$level $side [expr {-$cap_x - 2.4}] [expr {$yd - 0.1}] [expr {-$cap_x - 1.7}] [expr {$yd + 0.6}]

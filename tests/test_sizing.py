@@ -80,3 +80,26 @@ def test_netlist_without_any_wanted_cell_fails(tmp_path):
         sizing.netlist_text(["core"], other, tmp_path)
     with pytest.raises(Exception):
         sizing.netlist_text(["core"], tmp_path / "missing.spice", tmp_path)
+
+
+@pytest.mark.parametrize("line, expected", [
+    ("xlg gp gn gc ind l=2.4n", 2.4e-9),
+    ("xlg gp gn gc ind l=3600p k=0.5", 3.6e-9),
+])
+def test_gate_inductance_from_the_top_level(tmp_path, line, expected):
+    top = tmp_path / "top.spice"
+    top.write_text(f"xld dp dn vdd ind l=2n\n{line}\n")
+    assert sizing.gate_inductance(top) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "xld dp dn vdd ind l=2n\n",
+    "xlg gp gn gc ind\n",
+    "xlg gp gn gc ind l=2n\nxlg gp gn gc ind l=3n\n",
+    "xlg gp gn gc ind l=two\n",
+])
+def test_gate_inductance_garbled_fails(tmp_path, text):
+    top = tmp_path / "top.spice"
+    top.write_text(text)
+    with pytest.raises(sizing.ngspice.SimulationError):
+        sizing.gate_inductance(top)

@@ -89,6 +89,36 @@ def test_largest_step_in_either_order(below, above, expected):
     assert step == pytest.approx(expected, rel=1e-6)
 
 
+def test_search_simulates_both_ends():
+    found = trim.search(Fake(linear(10.4 * GHZ, 0.01)))[3]
+    assert {0, 15} <= set(found)
+
+
+def test_range_known_answer():
+    table = {code: (10.3 - 0.0375 * code) * GHZ for code in range(16)}
+    above, below = trim.range_pct(trim.search(Fake(table))[3])
+    assert above == pytest.approx(3.0, rel=1e-6)
+    assert below == pytest.approx(2.625, rel=1e-6)
+
+
+def test_range_ends_swapped_fail():
+    table = linear(10.4 * GHZ, 0.01)
+    table[0], table[15] = table[15], table[0]
+    with pytest.raises(trim.TrimError, match="not monotonic"):
+        trim.search(Fake(table))
+
+
+def test_range_short_of_the_target():
+    above, below = trim.range_pct({0: 9.9 * GHZ, 15: 9.5 * GHZ})
+    assert above == pytest.approx(-1.0, rel=1e-6)
+    assert below == pytest.approx(5.0, rel=1e-6)
+
+
+def test_range_needs_both_ends():
+    with pytest.raises(trim.TrimError, match="code 15"):
+        trim.range_pct({0: 10.3 * GHZ, 8: 10.0 * GHZ})
+
+
 def test_pins_follow_the_code():
     text = trim.pins(9)
     assert "vtrim0 trim0_src 0 {vdd}" in text
@@ -102,7 +132,8 @@ def test_deck_includes_by_absolute_path():
     assert text.splitlines()[0] == "jelwake trim code 8"
     assert f".include {trim.ROOT / 'spice/jelwake.spice'}" in text
     assert ".include /abs/header.spice" in text
-    assert ".tran 2p 5n" in text
+    assert ".tran 2p 8n" in text
+    assert trim.INSTANCE in text.splitlines()
 
 
 def clock_run(raw_file, amplitude, frequency=10 * GHZ):
@@ -151,11 +182,11 @@ def test_likely_neighbour_runs_beside_the_last_code():
     fake = Fake(linear(10.01 / 0.97 * GHZ, 0.01))
     best, _, _, found = trim.search(fake)
     assert best == 3
-    assert fake.rounds == [[8], [3], [5], [4, 2]]
+    assert fake.rounds == [[8], [3], [5], [4, 2], [0, 15]]
 
 
 def test_one_job_runs_one_code_a_round():
     fake = Fake(linear(10.01 / 0.97 * GHZ, 0.01))
     assert trim.search(fake, jobs=1)[0] == 3
     assert all(len(codes) == 1 for codes in fake.rounds)
-    assert fake.rounds[-1] == [2]
+    assert fake.rounds[-3:] == [[2], [0], [15]]

@@ -35,14 +35,14 @@ T {400 fF source capacitor, peak of negative conductance} 550 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=C2 model=cap_cmim w=16.33e-6 l=16.33e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l11 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 780 30 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CB0P model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CB0P model=cap_cmim w=2.28e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l13 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1040 30 0 1 {name=l14 sig_type=std_logic lab=bank0p}
-T {binary bank, lsb is the smallest mim} 1070 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CB0N model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+T {binary bank sized on the extracted core: 2% beyond 10 GHz both ways at every corner} 1070 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CB0N model=cap_cmim w=2.28e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l15 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1300 30 0 1 {name=l16 sig_type=std_logic lab=bank0n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS0 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=bank0p}
 C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=bank0n}
@@ -77,13 +77,13 @@ C {lab_pin.sym} 20 370 0 1 {name=l37 sig_type=std_logic lab=trimb0}
 C {lab_pin.sym} -20 400 0 0 {name=l38 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 20 430 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=CB1P model=cap_cmim w=1.14e-6 l=2.28e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=CB1P model=cap_cmim w=2.28e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 370 0 1 {name=l41 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 260 430 0 1 {name=l42 sig_type=std_logic lab=bank1p}
-C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CB1N model=cap_cmim w=1.14e-6 l=2.28e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CB1N model=cap_cmim w=2.28e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 1 {name=l43 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 520 430 0 1 {name=l44 sig_type=std_logic lab=bank1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MS1 l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l45 sig_type=std_logic lab=bank1p}
 C {lab_pin.sym} 760 400 0 0 {name=l46 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 800 430 0 1 {name=l47 sig_type=std_logic lab=bank1n}
@@ -114,13 +114,13 @@ C {lab_pin.sym} 800 570 0 1 {name=l65 sig_type=std_logic lab=trimb1}
 C {lab_pin.sym} 760 600 0 0 {name=l66 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 800 630 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 600 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=CB2P model=cap_cmim w=1.14e-6 l=4.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=CB2P model=cap_cmim w=2.28e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 570 0 1 {name=l69 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1040 630 0 1 {name=l70 sig_type=std_logic lab=bank2p}
-C {sg13g2_pr/cap_cmim.sym} 1300 600 0 0 {name=CB2N model=cap_cmim w=1.14e-6 l=4.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 600 0 0 {name=CB2N model=cap_cmim w=2.28e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 570 0 1 {name=l71 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1300 630 0 1 {name=l72 sig_type=std_logic lab=bank2n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MS2 l=0.13u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l73 sig_type=std_logic lab=bank2p}
 C {lab_pin.sym} -20 800 0 0 {name=l74 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 20 830 0 1 {name=l75 sig_type=std_logic lab=bank2n}
@@ -151,13 +151,13 @@ C {lab_pin.sym} 20 970 0 1 {name=l93 sig_type=std_logic lab=trimb2}
 C {lab_pin.sym} -20 1000 0 0 {name=l94 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 20 1030 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1000 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 1000 0 0 {name=CB3P model=cap_cmim w=1.14e-6 l=9.12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 1000 0 0 {name=CB3P model=cap_cmim w=2.28e-6 l=16.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 970 0 1 {name=l97 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 260 1030 0 1 {name=l98 sig_type=std_logic lab=bank3p}
-C {sg13g2_pr/cap_cmim.sym} 520 1000 0 0 {name=CB3N model=cap_cmim w=1.14e-6 l=9.12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 1000 0 0 {name=CB3N model=cap_cmim w=2.28e-6 l=16.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 970 0 1 {name=l99 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 520 1030 0 1 {name=l100 sig_type=std_logic lab=bank3n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1000 0 0 {name=MS3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1000 0 0 {name=MS3 l=0.13u w=28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 970 0 1 {name=l101 sig_type=std_logic lab=bank3p}
 C {lab_pin.sym} 760 1000 0 0 {name=l102 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 800 1030 0 1 {name=l103 sig_type=std_logic lab=bank3n}
