@@ -383,6 +383,15 @@ against 95 fF), so no bank that spans 2% beyond 10 GHz on both sides keeps 3 the
 rate of the closed tank's pole at code 8 falls with the excess: 3.45, 2.89, 2.12, 4.67 and
 3.94 per ns at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 5.31, 4.64, 3.84, 6.38 and 5.86 per
 ns with the 3.6 nH inductor and the first bank at 8.7 to 8.9 GHz. From 100 uV to the 0.35 V
-threshold that costs about 0.8 ns at tt, 1.1 ns at ss_cold and 1.7 ns at ss_hot. A larger
-excess at 10 GHz needs less capacitance at the gates or less dispersion from the drain tank (a
-smaller drain inductor, less drain-to-source wiring in the pair), or more tail current.
+threshold that costs about 0.8 ns at tt, 1.1 ns at ss_cold and 1.7 ns at ss_hot. A 1.6 nH drain
+inductor lowers the dispersion (110.6 against 131.9 fF at 10 GHz, tt, code 8, 2.05 nH gate
+inductor) but lowers the negative conductance as much, so the excess at 10 GHz stays at 3.3 (tt)
+and 2.3 (ss_hot). A larger excess at 10 GHz needs more negative conductance for the core's
+capacitance, which is a change of the pair, its source capacitors or its tail current.
+
+The wake bench shows the same cost (``signoff sim signoff/jelwake.toml wake --corner ss_cold,ss_hot
+--samples 0``, extracted core). The swing reaches the detector threshold 4.30 ns (ss_cold) and
+5.58 ns (ss_hot) after enable, against 2.97 and 3.44 ns with the 3.6 nH inductor and the first bank
+on the same bench, and the wake-up grows from 9.57 to 10.45 ns at ss_cold and from 8.86 to 9.90 ns
+at ss_hot. The settled swing is 0.98 V (ss_cold) and 0.87 V (ss_hot), and the runt count is 1 and 2
+against 1 and 1 before.
