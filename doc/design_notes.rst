@@ -489,3 +489,13 @@ The wake bench shows the same cost (``signoff sim signoff/jelwake.toml wake --co
 on the same bench, and the wake-up grows from 9.57 to 10.45 ns at ss_cold and from 8.86 to 9.90 ns
 at ss_hot. The settled swing is 0.98 V (ss_cold) and 0.87 V (ss_hot), and the runt count is 1 and 2
 against 1 and 1 before.
+
+Excess ratio after the re-centred tank
+--------------------------------------
+With the 2.05 nH gate inductor and the larger bank, the gate inductor's loss conductance at the
+tank capacitance rose and the excess ratio at code 8 fell to 2.37 at ss_hot (3.45 at tt), and the
+swing reached the detector threshold up to 2.1 ns later at the slow corners. The core's tail sinks
+went from 1 to 1.5 mA a side (30 units of 50 uA): the sizing run on the extracted core then gives an
+excess ratio of 3.28 and a growth rate of 3.36 per ns at ss_hot, and 4.76 and 4.72 per ns at tt
+(``python3 -m jelwake.sizing --netlist build/extracted/core.spice``). Sinks of 2 mA gave 4.06 at
+ss_hot but a larger swing on devices that already reach about 1.2 V between gate and drain.
