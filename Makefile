@@ -36,9 +36,10 @@ sizing: netlists
 	python3 -m jelwake.sizing --corner tt
 	python3 -m jelwake.sizing --corner ss_hot
 
-# release edge swept over 120 ps in 2 ps steps, rising and falling, at tt (DR4)
+# gate on the divider's phases, release 150 and 450 ps after a rising /8 edge, five corners, both trim ends
 gate-sweep: netlists
-	python3 -m jelwake.gate_sweep --corner tt --span 120 --step 2 --jobs 4
+	python3 -m jelwake.gate_sweep --corners tt,ss_cold,ss_hot,ff_cold,ff_hot --frequencies 9.2,10,10.8 \
+	  --delays 150,450 --jobs 2
 
 # divider from 8 to 12 GHz at the slow and fast corners (DR8)
 div-sens: netlists

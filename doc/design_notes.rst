@@ -206,3 +206,253 @@ wide; in the falling runs the pulses are at least 0.47 of the period wide and 82
 peak, and the runts are the bench's own power-down, where its ideal drain source keeps running and
 vbn drops at once. The output swing is 0.58 to 0.61 V peak-to-peak and the first full pulse comes
 0.37 to 0.39 ns after release. The runt rows stay open.
+
+Clock gate on the divider's phases
+----------------------------------
+The gate takes release from the controller and carries it to the 10 GHz clock through the
+divider's own phases. A flip-flop on the /8 output samples release a full divided period after
+the clkdiv edge that launched it. A latch on /4 (open while q4 is high), a flip-flop on /2
+(sampling as q2 falls) and a flip-flop on ck follow, and each samples data launched by the
+divided copy of its own clock. The last flip-flop's master is open while ck is low and samples
+as ck rises. Its slave is the gating latch, open while ck is high, and it steers the tail of a
+CML AND whose clock pair makes ckp rise while ck is low, so the gate state moves only while the
+output is held low by the clock itself. ready is the gating latch's state through a CML-to-CMOS
+stage, anded with en. ckp's load header is off, and the AND's clock pair unbiased, from
+power-down until release rises, and again from the gate's closing until the next release, so
+ckp sits near vss and ckn near vdd in every off state. A flag set by the first release after
+pon masks the gating latch until then.
+
+.. list-table:: Gate ports (``.subckt gate``)
+   :header-rows: 1
+
+   * - port
+     - level
+     - function
+   * - dp, dn
+     - oscillator drains, CM vdd
+     - clock, taken through cap_cmim
+   * - release
+     - CMOS
+     - from the controller, launched on a rising clkdiv edge
+   * - en
+     - CMOS, through 200 ohm
+     - ready falls with it
+   * - q8p, q8n, q4p, q4n
+     - divider CML outputs
+     - taken through cap_cmim, biased from vbn through rhigh
+   * - q2p, q2n
+     - divider CML output
+     - dc-coupled onto the clock pairs of the /2 flip-flop, about 8 fF a side
+   * - pon
+     - CMOS
+     - high while the bias is on
+   * - ckp, ckn
+     - CML, 200 ohm loads
+     - gated clock; ckp below ckn while gated and held
+   * - ready
+     - CMOS
+     - the gate is open
+   * - vbn
+     - 0.55 to 0.65 V
+     - tail mirrors; clock gates through 3 to 20 kohm
+
+The retiming margin is the setup and hold of the last flip-flop's master: from a crossing of
+``a2p - a2n`` to the next rising crossing of ``ckac_p - ckac_n``, and from the rising crossing
+before it. ``jelwake.measure.retiming_margin`` returns both. The wake bench must save
+``xdut.xanalog.xgate.a2p``, ``a2n``, ``ckac_p`` and ``ckac_n`` for it.
+
+Failures met on the way, all on the gate sweep bench (schematic, release 150 ps after a rising
+/8 edge, 10 GHz, at the corner named):
+
+* Latches clocked by /8, /4 and /2 through capacitors, with their clock pairs to vss and biased
+  from vbn, held swings of 0.03 to 0.26 V (tt). The /2 output swings only 0.3 V a side, too
+  little to switch such a pair, and the coupled gates' bias charged with a time constant near
+  2 ns. The /8 and /4 latches now use long clock pairs, and the /2 flip-flop takes q2 dc-coupled
+  onto clock pairs above a tail from vbn.
+* Tails under ac-coupled clock pairs biased from vbn sat in triode (tail nodes 0.03 to 0.2 V,
+  tt): the clock pair's source sits a Vgs below a gate that is itself near vbn. A separate bias
+  of about 0.75 V from pon through rhigh (20 uA) reached only 0.2 V, because it had to charge
+  every coupling capacitor. Both were dropped.
+* A single /2 latch in place of the flip-flop let a4 through 12 ps after it had closed, so a2
+  moved 13 ps after ck fell (tt). The /2 stage is a flip-flop again.
+* With the last flip-flop sampling as ck falls, a2 moved 72 to 86 ps after a falling ck edge
+  (d1 of the divider, 35 to 45 ps, plus the /2 flip-flop's clock-to-output), which left 14 to
+  28 ps of setup at 10 GHz and none at 10.8 GHz. It samples as ck rises now, which accepts a2
+  from 79 to 114 ps after a falling edge over the whole trim range.
+* The clock pairs on ck took their bias through 8 kohm, which had reached only 0.48 V of
+  0.63 V when release came (ss_cold), and the gating latch could not switch the AND fully
+  (13 runts). They take it through 3 kohm now (2 runts); the two sides' clock currents cancel
+  at vbn.
+* The gating latch, fed by a master whose output swung 0.7 V, crossed 55 ps after it opened and
+  cut the first pulse to 0.11 of the settled peak (tt). The master's loads went from 1.5 to
+  0.8 kohm (first pulse 0.42).
+* At ff_cold the retiming latches woke open at turn-on, opened the hold and raised ready for
+  0.35 ns, 3 ns before release. The arming flag now masks them.
+* With the output held only by its header, the AND's tail pulled current from ckn through the
+  clock pair and fed ckp, which floated up to 0.39 V, and ckp - ckn rose to -0.44 V against a
+  gated level of -0.48 V (ff_cold). The clock pair is now biased from the hold's complement, off
+  while held; ckp - ckn then holds at -1.2 V until release. The inverter that drives that bias
+  first took 1 ns to bias the pair, and the first pulses came weak (15 runts, tt); it is 8 um now.
+* Today's divider stages stopped dividing by 8 at ss_hot under the gate's load (q8 periods of
+  0.27 to 0.64 of 8 T), and still at 0.35 V a side. The bench drives its divider at 0.45 V a
+  side, above the gate's 0.3 V, and fails a run whose /8 period is off by more than 3%.
+
+The gate sweep (``make gate-sweep``: schematic, today's div2 stages for the phases, drains at
+0.3 V a side, release 150 ps after a rising /8 edge, and 450 ps at 10 GHz) gives:
+
+.. list-table:: Gate sweep, worst of the runs at each corner and frequency
+   :header-rows: 1
+
+   * - corner
+     - GHz
+     - setup, hold (ps)
+     - first pulse (of peak, of T)
+     - runts
+     - ready after first full pulse (ps)
+     - swing at load (V)
+     - gate current (mA)
+   * - tt
+     - 9.2
+     - 76.6, 32.0
+     - 0.63, 0.39
+     - 1
+     - 166
+     - 0.505
+     - 3.68
+   * - tt
+     - 10
+     - 63.5, 36.0
+     - 0.21, 0.23
+     - 1
+     - 192
+     - 0.477
+     - 3.68
+   * - tt
+     - 10.8
+     - 51.0, 41.3
+     - 0.86, 0.45
+     - 2
+     - 173
+     - 0.452
+     - 3.68
+   * - ss_cold
+     - 9.2
+     - 58.6, 46.3
+     - 0.72, 0.42
+     - 3
+     - 231
+     - 0.415
+     - 2.62
+   * - ss_cold
+     - 10
+     - 36.0, 55.9
+     - 0.24, 0.24
+     - 3
+     - 272
+     - 0.393
+     - 2.64
+   * - ss_cold
+     - 10.8
+     - 14.6, 3.7
+     - 0.67, 0.40
+     - 3
+     - 227
+     - 0.371
+     - 2.62
+   * - ss_hot
+     - 9.2
+     - 69.0, 38.4
+     - 0.72, 0.42
+     - 3
+     - 204
+     - 0.393
+     - 2.75
+   * - ss_hot
+     - 10
+     - 49.5, 44.6
+     - 0.30, 0.28
+     - 3
+     - 252
+     - 0.371
+     - 2.76
+   * - ss_hot
+     - 10.8
+     - no run: the bench's divider does not divide by 8
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - ff_cold
+     - 9.2
+     - 83.0, 25.6
+     - 0.93, 0.47
+     - 0
+     - 136
+     - 0.601
+     - 4.78
+   * - ff_cold
+     - 10
+     - 71.2, 28.7
+     - 0.85, 0.45
+     - 0
+     - 142
+     - 0.571
+     - 4.77
+   * - ff_cold
+     - 10.8
+     - 61.0, 31.6
+     - 0.75, 0.42
+     - 1
+     - 110
+     - 0.543
+     - 4.77
+   * - ff_hot
+     - 9.2
+     - 85.5, 23.1
+     - 0.92, 0.47
+     - 0
+     - 141
+     - 0.546
+     - 4.89
+   * - ff_hot
+     - 10
+     - 73.5, 26.3
+     - 0.82, 0.44
+     - 0
+     - 147
+     - 0.520
+     - 4.89
+   * - ff_hot
+     - 10.8
+     - 63.2, 29.3
+     - 0.66, 0.40
+     - 1
+     - 117
+     - 0.495
+     - 4.89
+
+From power-down through turn-on to release, ckp - ckn sits at -1.2 V (ckp held near vss), and it
+rises to the gated level only after release, while the gate is still closed. After the gate has
+closed it falls back from the gated level to -1.2 V through the end of the hold-off and the
+power-down. At no corner did it pass the upper edge of the gated level by more than 19 mV (ff_hot,
+10.8 GHz), which is the gated level's own ripple.
+
+Open items and their attempts:
+
+* Runts (0): 1 to 3 in most runs, the first pulse at 0.21 to 0.93 of the settled peak and 0.23
+  to 0.47 of the period; the last pulse is cut the same way. The gating latch crosses about
+  40 ps after it opens, close to the 46 to 54 ps half period, and its input arrives from the
+  master about 37 ps after the master opens. Attempts: a 560 ohm gating latch with 16 um clock
+  pairs (first pulse 0.42 at tt), 300 ohm of lag before the AND's clock pair (0.43), 500 ohm of
+  lag with 20 um clock devices (0.43, swing 0.415 V), a 400 ohm gating latch with an 8 um gate
+  pair (0.48 at tt, 10 runts at ss_cold), tails from vbn under the master and the gating latch
+  (tail nodes at 0.03 to 0.14 V, 33 runts at tt).
+* Retiming margin at ss_cold, 10.8 GHz: hold 3.7 ps. There the rising a2 edge came 50 ps after a
+  falling ck edge and the falling one 124 ps, so the /2 flip-flop's two edges differ by 74 ps.
+  At ff_hot, 9.2 GHz, hold is 23.1 ps.
+* ready rises 110 to 272 ps after the first full pulse, against 0.1 ns in the wake-up budget.
+* Current 3.68 mA at tt against about 3.5 mA; the clock pairs to vss draw 4.9 mA at ff_hot.
+* At the slow corners the gating latch's swing does not turn the gate pair fully off, so the
+  gated level carries clock ripple up to -0.14 V, and the swing at the load is 0.37 to 0.42 V
+  with the bench's diode reference.

@@ -262,3 +262,41 @@ def trim_choice(codes_to_freq, target=10e9):
     if not steps:
         raise MeasureError("no two adjacent trim codes measured")
     return best, error, max(steps)
+
+
+def retiming_margin(time, data, clock, edge="fall", start=None, stop=None):
+    """Setup and hold of a flip-flop whose data and clock are differential (zero crossings).
+
+    Every data crossing between start and stop is set against the sampling edges of the clock around
+    it: setup runs from the data crossing to the next sampling edge, hold from the sampling edge
+    before it to the data crossing. The smallest of each is returned, in seconds.
+    """
+    time = np.asarray(time, dtype=float)
+    data = np.asarray(data, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if not (time.shape == data.shape == clock.shape) or time.ndim != 1 or time.size < 2:
+        raise MeasureError("time, data and clock must be equal one-dimensional vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(data)) and np.all(np.isfinite(clock))):
+        raise MeasureError("time, data or clock is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"sampling edge must be rise or fall, not {edge!r}")
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+
+    changes = crossings(time, data, 0.0)
+    changes = changes[(changes >= start) & (changes <= stop)]
+    if changes.size == 0:
+        raise MeasureError(f"no data edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    samples = crossings(time, clock, 0.0, edge)
+    setup = []
+    hold = []
+    for change in changes:
+        before = samples[samples <= change]
+        after = samples[samples > change]
+        if before.size == 0 or after.size == 0:
+            raise MeasureError(f"data edge at {change * 1e9:.3f} ns has no sampling edge on both sides")
+        setup.append(after[0] - change)
+        hold.append(change - before[-1])
+    return float(min(setup)), float(min(hold))

@@ -71,8 +71,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 failure is on the list of open items in `signoff/pending`, which the run prints.
 
 Longer runs that CI does not make are make targets: `make sizing` (Y-parameter figures of the core at
-tt and ss_hot), `make gate-sweep` (the gate with its release edge swept over 120 ps in 2 ps steps at
-tt) and `make div-sens` (the divider from 8 to 12 GHz at ss_cold and ff_hot). Their results are kept
+tt and ss_hot), `make gate-sweep` (the gate on the divider's phases, its release launched at two
+delays after a rising /8 edge, at every corner and both ends of the trim range) and `make div-sens` (the divider from 8 to 12 GHz at ss_cold and ff_hot). Their results are kept
 in `doc/design_notes.rst`.
 
 ## Files
