@@ -29,7 +29,7 @@ from jelwake.raw import RawError, plain_name, read_raw, vector
 
 NS = 1e-9
 RIPPLE_WINDOW = 0.1 * NS
-RETIME_EDGE = "fall"
+RETIME_EDGE = "rise"
 
 
 def wake(raw, supply, threshold):

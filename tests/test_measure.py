@@ -79,9 +79,9 @@ def wake_vectors(
     t_open = start - 50 * PS
     t_close = start + halves * PERIOD / 2 - 30 * PS
 
-    # last flop: ck falls at T_EN + (k + 1/2) PERIOD; release lands 30 ps before a fall, the
+    # last flop: ck rises at T_EN + (k + 1/2) PERIOD; release lands 30 ps before a rise, the
     # disable 10 ps before one
-    rt_clock = np.sin(2 * np.pi * (time - T_EN) / PERIOD)
+    rt_clock = -np.sin(2 * np.pi * (time - T_EN) / PERIOD)
     rt_data = step(time, T_EN + release + 20 * PS, 2.0) - step(time, t_off + 40 * PS, 2.0) - 1.0
 
     en = step(time, T_EN) - step(time, t_off)
