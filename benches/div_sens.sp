@@ -8,7 +8,17 @@ divider on a growing drain swing: div8 with the gate's flop loads and c2c
 
 vsup vdd 0 {vdd}
 
-* bias stand-in: 400 uA into eight 1 um diodes, as in the bias, switched on with pon
+* vbc stand-in: 200 uA into four 1x0.26 um diodes, and an 800 uA boost from a diode at the same
+* density through a switch for its first 3 ns, as in the bias
+ibc vdd vbc pwl(0 0 0.1n 0 0.3n 200u)
+xbc vbc vbc 0 0 sg13_lv_nmos w=4u l=0.26u ng=4 m=1
+cbc vbc 0 140f
+ibb vdd cbtap pwl(0 0 0.1n 0 0.3n 800u)
+xbb cbtap cbtap 0 0 sg13_lv_nmos w=16u l=0.26u ng=8 m=1
+xbs cbtap boost vbc 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+vboost boost 0 pwl(0 0 0.1n 0 0.12n {vdd} 3n {vdd} 3.1n 0)
+
+* vbn stand-in for c2c: 400 uA into eight 1 um diodes
 ibias vdd vbn pwl(0 0 0.1n 0 0.3n 400u)
 xref vbn vbn 0 0 sg13_lv_nmos w=8u l=0.26u ng=8 m=1
 vpon pon 0 pwl(0 0 0.1n 0 0.12n {vdd})
@@ -21,7 +31,7 @@ rsn srcn dn 75
 
 * divider supply through an ammeter
 vmeas vdd vdiv 0
-xdiv dp dn divp divn q2p q2n q4p q4n vbn pon vdiv 0 div8
+xdiv dp dn divp divn q2p q2n q4p q4n vbc pon vdiv 0 div8
 .include spice/div8.spice
 
 * flop inputs of the gate on every phase

@@ -51,6 +51,7 @@ def growing(corner, supply, fin, start):
     if above.size == 0:
         raise MeasureError("the input never reaches 0.09 V a side")
     return {
+        "first_edge_ns": crossings(time, clock, supply / 2, "rise")[0] / NS,
         "t_divide_ns": t_divide / NS,
         "min_input_mv": 1000 * amplitude_at(time, drive, t_divide),
         "margin_ns": (above[0] - t_divide) / NS,
@@ -65,7 +66,7 @@ def free_running(corner, supply):
     if edges.size < 3:
         raise MeasureError("clkdiv does not free-run with no input")
     return {"f_free_ghz": (edges.size - 1) / (edges[-1] - edges[0]) / 1e9,
-            "first_edge_ns": crossings(time, clock, supply / 2, "rise")[0] / NS}
+            "first_edge_free_ns": crossings(time, clock, supply / 2, "rise")[0] / NS}
 
 
 def corner_figures(corner, fin, start):

@@ -10,8 +10,9 @@ C {ipin.sym} -200 80 0 0 {name=p2 lab=ck}
 C {ipin.sym} -200 120 0 0 {name=p3 lab=ckn}
 C {opin.sym} -200 160 0 0 {name=p4 lab=q}
 C {opin.sym} -200 200 0 0 {name=p5 lab=qn}
-C {ipin.sym} -200 240 0 0 {name=p9 lab=ga}
-C {ipin.sym} -200 280 0 0 {name=p10 lab=gb}
+C {ipin.sym} -200 240 0 0 {name=p9 lab=hb}
+C {iopin.sym} -200 280 0 0 {name=p10 lab=lq}
+C {iopin.sym} -200 300 0 0 {name=p11 lab=lqn}
 C {ipin.sym} -200 320 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -200 360 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -200 400 0 0 {name=p8 lab=vss}
@@ -31,7 +32,7 @@ C {lab_pin.sym} 740 70 0 1 {name=l17 lab=qn}
 C {lab_pin.sym} 700 100 0 0 {name=l18 lab=q}
 C {lab_pin.sym} 740 130 0 1 {name=l19 lab=hold}
 C {lab_pin.sym} 740 100 0 1 {name=l20 lab=vss}
-T {cross pair, gm*r above 1 at a balanced clock only with the second pair on} 750 150 0 0 0.2 0.2 {}
+T {cross pair} 750 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 100 0 0 {name=M4 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l21 lab=q}
 C {lab_pin.sym} 960 100 0 0 {name=l22 lab=qn}
@@ -55,38 +56,40 @@ T {9 fF, about twice the clock gate} 230 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 460 320 0 0 {name=C2 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 290 0 1 {name=l35 lab=ckn}
 C {lab_pin.sym} 460 350 0 1 {name=l36 lab=ckng}
-C {sg13g2_pr/rhigh.sym} 720 320 0 0 {name=R3 w=0.5e-6 l=4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 720 320 0 0 {name=R3 w=0.5e-6 l=2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 290 0 1 {name=l37 lab=vbn}
 C {lab_pin.sym} 720 350 0 1 {name=l38 lab=ckg}
-T {about 11 kohm, corner near 1.1 GHz in the 2.5 GHz stage, settles in about 0.15 ns} 750 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 980 320 0 0 {name=R4 w=0.5e-6 l=4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {about 6 kohm: the clock gates follow vbn as it comes up, and the 2.5 GHz stage keeps most of its clock} 750 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 980 320 0 0 {name=R4 w=0.5e-6 l=2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 290 0 1 {name=l39 lab=vbn}
 C {lab_pin.sym} 980 350 0 1 {name=l40 lab=ckng}
 C {sg13g2_pr/rppd.sym} 1240 320 0 0 {name=R1 w=0.5e-6 l=14.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 290 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1240 290 0 1 {name=l41 lab=lqn}
 C {lab_pin.sym} 1240 350 0 1 {name=l42 lab=qn}
-T {about 7.4 kohm, outputs about 0.38 V below vdd at rest. qn 5% higher, so that a start with no mismatch leaves the balanced state} 1270 370 0 0 0.2 0.2 {}
+T {about 7.4 kohm with lq on vdd. qn 5% higher, so that a start with no mismatch leaves the balanced state} 1270 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 320 0 0 {name=R2 w=0.5e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 290 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 1500 290 0 1 {name=l43 lab=lq}
 C {lab_pin.sym} 1500 350 0 1 {name=l44 lab=q}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 100 0 0 {name=M7 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 70 0 1 {name=l45 lab=qn}
-C {lab_pin.sym} 1740 100 0 0 {name=l46 lab=ga}
-C {lab_pin.sym} 1780 130 0 1 {name=l47 lab=hold}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 100 0 0 {name=M7 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 70 0 1 {name=l45 lab=hold}
+C {lab_pin.sym} 1740 100 0 0 {name=l46 lab=hb}
+C {lab_pin.sym} 1780 130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1780 100 0 1 {name=l48 lab=vss}
-T {second cross pair: gates on q and qn for a stronger hold, on vss for a faster latch} 1790 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 100 0 0 {name=M8 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 70 0 1 {name=l49 lab=q}
-C {lab_pin.sym} 2000 100 0 0 {name=l50 lab=gb}
-C {lab_pin.sym} 2040 130 0 1 {name=l51 lab=hold}
-C {lab_pin.sym} 2040 100 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1760 320 0 0 {name=CWQ model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1760 290 0 1 {name=l53 lab=q}
-C {lab_pin.sym} 1760 350 0 1 {name=l54 lab=vss}
-T {wire estimate} 1790 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2020 320 0 0 {name=CWQN model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2020 290 0 1 {name=l55 lab=qn}
-C {lab_pin.sym} 2020 350 0 1 {name=l56 lab=vss}
-T {wire estimate} 2050 370 0 0 0.2 0.2 {}
+T {hold helper: hb on vbn for a stronger hold and a fast start, on vss for speed} 1790 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 320 0 0 {name=R5 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 290 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 2020 350 0 1 {name=l50 lab=lqn}
+T {upper load segments, shorted by lq and lqn on vdd. about 10.4 kohm in all when open} 2050 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2280 320 0 0 {name=R6 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2280 290 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 2280 350 0 1 {name=l52 lab=lq}
+C {sg13g2_pr/cap_cpara.sym} 1760 520 0 0 {name=CWQ model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1760 490 0 1 {name=l53 lab=q}
+C {lab_pin.sym} 1760 550 0 1 {name=l54 lab=vss}
+T {wire estimate} 1790 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2020 520 0 0 {name=CWQN model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2020 490 0 1 {name=l55 lab=qn}
+C {lab_pin.sym} 2020 550 0 1 {name=l56 lab=vss}
+T {wire estimate} 2050 570 0 0 0.2 0.2 {}
 T {junction areas and perimeters left 0, computed by the kit from w and ng} -200 -100 0 0 0.3 0.3 {}
-T {one unit of about 0.1 mA, taken with m = 8, 2 and 1 by the three stages. clock gates ac-coupled and biased from vbn} -200 -130 0 0 0.3 0.3 {}
+T {one unit of about 0.1 mA, taken with m = 8, 2 and 1 by the three stages. clock gates ac-coupled and biased from vbn. the first stage runs with hb on vss and lq on vdd, the last with hb on vbn and lq open} -200 -130 0 0 0.3 0.3 {}
