@@ -70,12 +70,12 @@ T {about 7.4 kohm with lq on vdd. qn 5% higher, so that a start with no mismatch
 C {sg13g2_pr/rppd.sym} 1500 320 0 0 {name=R2 w=0.5e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 290 0 1 {name=l43 lab=lq}
 C {lab_pin.sym} 1500 350 0 1 {name=l44 lab=q}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 100 0 0 {name=M7 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 100 0 0 {name=M7 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 70 0 1 {name=l45 lab=hold}
 C {lab_pin.sym} 1740 100 0 0 {name=l46 lab=hb}
 C {lab_pin.sym} 1780 130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1780 100 0 1 {name=l48 lab=vss}
-T {hold helper: hb on vbn for a stronger hold and a fast start, on vss for speed} 1790 150 0 0 0.2 0.2 {}
+T {hold helper: on vbn it evens the hold side with the track side at a balanced clock, for a fast start} 1790 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2020 320 0 0 {name=R5 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 290 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 2020 350 0 1 {name=l50 lab=lqn}
