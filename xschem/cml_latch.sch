@@ -75,7 +75,7 @@ C {lab_pin.sym} 1780 70 0 1 {name=l45 lab=hold}
 C {lab_pin.sym} 1740 100 0 0 {name=l46 lab=hb}
 C {lab_pin.sym} 1780 130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1780 100 0 1 {name=l48 lab=vss}
-T {hold helper: on vbn it evens the hold side with the track side at a balanced clock, for a fast start} 1790 150 0 0 0.2 0.2 {}
+T {hold helper: on vbn it evens the hold side with the track side at a balanced clock, so the stage starts by itself} 1790 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2020 320 0 0 {name=R5 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 290 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 2020 350 0 1 {name=l50 lab=lqn}
