@@ -309,7 +309,7 @@ and 9.330 GHz at code 0 on the extracted core, an error of 6.7% at the best code
 spans only a few percent, so no code reaches 10 GHz, and the trim row fails until the tank is
 re-centred. About 9.5% more frequency is needed at code 8, which is roughly 17% less capacitance at
 the gates or a gate inductor near 3.0 nH in place of 3.6 nH.
-=======
+
 Divider that starts by itself
 -----------------------------
 The start pulses are gone. Every latch is one unit of about 0.1 mA (1 um data and cross pairs, a
@@ -372,3 +372,81 @@ on the chain with its loads:
 
 A first stage that free-runs near 5 GHz at every corner needs either more current than the budget
 or a latch with more headroom than the tail-less stack gives at 1.14 V.
+
+Divider started by its later stages
+-----------------------------------
+The first stage still rests balanced until the drive forces it, so the divided clock now comes
+from the later stages, which leave the balanced state by themselves as soon as their current flows.
+The latch unit keeps its data, cross and clock devices, and two options take the place of the
+second cross pair. A 1.3 um hold helper, gated by hb, carries a constant share of the hold current
+when hb is on vbn, which evens the hold side with the track side at a balanced clock. An upper
+6 um load segment in series with each load is shorted when lq and lqn are on vdd. The clock-gate
+bias resistors are 0.5x2 um rhigh (about 6 kohm), down from 0.5x4 um.
+
+=====  ===  =======  =========  ==========================================================
+stage  m    hb       lq, lqn    role
+=====  ===  =======  =========  ==========================================================
+1      8    vss      vdd        divides 10 GHz, 7.4 kohm loads
+2      2    vbn      vdd        starts by itself, divides 5 GHz
+3      1    vbn      open       starts first (about 10.4 kohm loads) and runs clkdiv alone
+=====  ===  =======  =========  ==========================================================
+
+The divider bench now biases the divider from a stand-in of vbc (200 uA into four 1x0.26 um diodes
+with 140 fF, and an 800 uA boost from a 16 um diode at the same current density through a switch
+for the first 3 ns) and the c2c from the old vbn stand-in. Time runs from the bias turning on, so
+the bias's own delay after enable comes on top. With 640 fF in place of the divider, this stand-in reaches 0.42 V at 0.5 ns and 0.61 V
+at 1 ns (tt), and the divider's current follows it, 0.6 mA at 1 ns against 2.4 mA
+settled, which sets most of the start. No run has mismatch, and every later stage leaves the
+balanced state from the 5% load imbalance alone.
+
+With the drive growing from 0.1 mV at 3 ns (``make div-sens``, schematic, 0.09 V a side at 4.48 ns):
+
+====================================  ======  ========  ========  ========  =======
+figure                                tt      ss_cold   ss_hot    ff_cold   ff_hot
+====================================  ======  ========  ========  ========  =======
+first clkdiv edge (ns)                1.88    3.37      2.94      1.54      1.41
+clkdiv free-running, no drive (GHz)   1.42    1.26      1.21      1.56      1.55
+t_divide (ns)                         6.02    5.65      5.23      6.14      5.92
+drive at t_divide (mV a side)         312     315       296       310       303
+t_divide after 0.09 V a side (ns)     1.54    1.17      0.75      1.66      1.44
+divider supply, dividing (mA)         2.44    1.83      1.97      2.83      3.12
+====================================  ======  ========  ========  ========  =======
+
+The first edge is the same with no drive. With the drive started so that it passes 0.09 V a side
+about when the whole circuit's swing passes the detector threshold (0.3 ns start at tt and the fast
+corners, 0.8 ns at ss_hot, 1.2 ns at ss_cold), t_divide is 3.92 ns (tt), 4.96 ns (ss_cold),
+5.24 ns (ss_hot), 3.54 ns (ff_cold) and 3.32 ns (ff_hot), 1.5 to 3.0 ns after the crossing. The
+chain divides 10.8 GHz at tt and ss_cold (t_divide 5.99 and 6.39 ns) and 9.2 GHz at ss_hot, ff_cold
+and ff_hot (6.07, 6.21 and 5.97 ns). At ss_hot it divides 10 GHz at full swing, which the previous divider did not, but not
+10.8 GHz, where the first stage does not toggle at all; that corner and frequency stay open.
+
+The lock level did not move much. The first stage locks only close to the settled drive at every
+corner, so the chain divides by 8 about 1 to 3 ns after the drive passes the detector threshold
+instead of before it. Because the drive grows threefold in 0.2 ns, the level read at t_divide also
+runs high while a stage pulls in. clkdiv's first edge comes 1.4 to 1.9 ns after the bias turns on
+at tt and the fast corners, but 2.9 to 3.4 ns at the slow corners.
+
+Attempts, on the chain with its loads (tt and ss_hot unless said, growing drive, a parametric copy
+of the unit):
+
+- First stages that free-run at 2.3 to 4.6 GHz (equal or 2.4:1.8 track and hold, 1 to 2 um data
+  and cross pairs, 10 to 14 um loads) start 1.7 to 6 ns after the bias, and the faster they run,
+  the later they start. The one that free-ran at 5.2 GHz at tt still locked only at 194 mV a side
+  (tt) and 281 mV (ss_hot). Those that free-ran below 4 GHz at ss_hot did not divide 10 GHz there.
+- The hold helper on the first stage as well made it free-run from 1.6 ns (ff_hot) to 3.4 ns
+  (ss_hot), but it then did not divide 10 GHz at ss_hot.
+- Later stages built for the fastest start (equal track and hold, 1.5 um pairs, 10.4 kohm, m = 1)
+  gave the first clkdiv edge at 1.79 ns (tt) and 2.28 ns (ss_hot), but the second stage could not
+  divide 5 GHz, so the chain never divided by 8.
+- With 0.5x1 um bias resistors the first edge came 0.1 ns sooner, but the clock coupling's corner
+  rose to about 4.4 GHz (by hand, 9.4 fF and the clock gate against about 3 kohm), above the last
+  stage's 2.5 GHz clock, and the chain did not divide at ff_hot. A 0.8 um helper divided at every
+  corner with the first edge at 2.32 ns (tt) and 3.79 ns (ss_cold). The helper off in the second
+  stage lost the lock at ss_hot with the early drive.
+- With the second stage's helper off, a longer upper segment for the last stage (9 and 7.5 um) moved
+  the ss_cold first edge to 2.7 ns but lost 10 GHz at ss_hot, and 12 um lower segments did not bring
+  10.8 GHz at ss_hot either.
+
+A first edge near 1 ns at the slow corners needs vbc within about 5% by 0.5 ns. A lock below 0.09 V
+a side needs a first stage whose free-running frequency stays near 5 GHz at every corner, which none
+of the tail-less latches tried reached within the current.
