@@ -392,12 +392,12 @@ stage  m    hb       lq, lqn    role
 =====  ===  =======  =========  ==========================================================
 
 The divider bench now biases the divider from a stand-in of vbc (200 uA into four 1x0.26 um diodes
-with 140 fF, and an 800 uA boost from a 16 um diode at the same current density through a switch
-for the first 3 ns) and the c2c from the old vbn stand-in. Time runs from the bias turning on, so
-the bias's own delay after enable comes on top. With 640 fF in place of the divider, this stand-in reaches 0.42 V at 0.5 ns and 0.61 V
-at 1 ns (tt), and the divider's current follows it, 0.6 mA at 1 ns against 2.4 mA
-settled, which sets most of the start. No run has mismatch, and every later stage leaves the
-balanced state from the 5% load imbalance alone.
+with 140 fF, and an 800 uA boost from a 16 um diode at the same current density through a switch for
+the first 3 ns) and the c2c from the old vbn stand-in. Time runs from the bias turning on, so the
+bias's own delay after enable comes on top. With 640 fF in place of the divider, this stand-in
+reaches 0.42 V at 0.5 ns and 0.61 V at 1 ns (tt), and the divider's current follows it, 0.6 mA at 1
+ns against 2.4 mA settled, which sets most of the start. No run has mismatch, and every later stage
+leaves the balanced state from the 5% load imbalance alone.
 
 With the drive growing from 0.1 mV at 3 ns (``make div-sens``, schematic, 0.09 V a side at 4.48 ns):
 
