@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/jelwake.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists ctrl layout layout-png wake test sizing gate-sweep div-sens crossings mismatch30 clean
+.PHONY: all netlists ctrl layout layout-png wake test sizing gate-sweep div-sens crossings sequences mismatch30 clean
 .DELETE_ON_ERROR:
 
 all: layout wake
@@ -65,7 +65,11 @@ div-sens: netlists
 
 # each block's shortest bench and the wake bench at the crossings of the specification's ranges
 crossings: netlists ctrl layout
-	signoff sim benches/review.toml wake bias det_quiet c2c_off -j 4
+	signoff sim benches/review.toml wake bias det_quiet c2c_off --corner ss_cold,ff_hot_low,ss_mos_bcs,ff_mos_wcs -j 4
+
+# enable pulses, a disable in each state and a re-enable in the hold-off, at tt and ss_cold
+sequences: netlists ctrl layout
+	signoff sim benches/review.toml enable_seq --corner tt,ss_cold -j 2
 
 # wake at ss_cold with 30 mismatch samples of a second seed set
 mismatch30: netlists ctrl layout

@@ -2,6 +2,7 @@
 table has them."""
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -66,15 +67,21 @@ def violations(time, en, clkdiv, release, ready, gate, clock, supply):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jelwake.sequences")
-    parser.add_argument("raw")
-    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/enable_seq.raw)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
-        raw = read_raw(args.raw)
+        folder = os.environ.get("SIGNOFF_DIR")
+        if args.raw is None and not folder:
+            raise MeasureError("SIGNOFF_DIR is not set and --raw is not given")
+        supply = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not supply > 0:
+            raise MeasureError("supply unknown: SIGNOFF_VDD is not set and --vdd is not given")
+        raw = read_raw(args.raw or os.path.join(folder, "enable_seq.raw"))
         time = vector(raw, "time")
         found = violations(time, vector(raw, "en"), vector(raw, "clkdiv"), vector(raw, "release"),
                            vector(raw, "ready"), vector(raw, "gate_open"),
-                           vector(raw, "ckp") - vector(raw, "ckn"), args.vdd)
+                           vector(raw, "ckp") - vector(raw, "ckn"), supply)
     except (RawError, MeasureError) as error:
         print(f"jelwake.sequences: {error}", file=sys.stderr)
         return 1

@@ -78,5 +78,11 @@ def test_too_few_clock_edges_fail():
 def test_garbled_raw_fails(tmp_path, capsys):
     path = tmp_path / "seq.raw"
     path.write_text("Title: nothing\nPlotname: Transient Analysis\n")
-    assert main([str(path), "--vdd", "1.2"]) == 1
+    assert main(["--raw", str(path), "--vdd", "1.2"]) == 1
     assert "jelwake.sequences" in capsys.readouterr().err
+
+
+def test_no_supply_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert main(["--raw", str(tmp_path / "none.raw")]) == 1
+    assert "supply" in capsys.readouterr().err

@@ -217,27 +217,27 @@ C {lab_pin.sym} -20 2200 0 0 {name=l901 sig_type=std_logic lab=pon_b}
 C {lab_pin.sym} 20 2230 0 1 {name=l902 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 20 2200 0 1 {name=l903 sig_type=std_logic lab=vdd}
 T {clock bias branch enable} 30 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 2200 0 0 {name=RCB w=1e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 2200 0 0 {name=RCB w=2e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 2170 0 1 {name=l904 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 260 2230 0 1 {name=l905 sig_type=std_logic lab=vbc}
-T {200 uA, the reference's current density} 290 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=MCB1 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {400 uA, the reference's current density: stiff enough that the clock gates still settling behind their resistors move vbc less than 5%} 290 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=MCB1 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2170 0 1 {name=l906 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 500 2200 0 0 {name=l907 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 540 2230 0 1 {name=l908 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 2200 0 1 {name=l909 sig_type=std_logic lab=vss}
 T {vbc: its own diode, so the coupled clock gates never pull the mirror} 550 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2200 0 0 {name=MCB2 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2200 0 0 {name=MCB2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 2170 0 1 {name=l910 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 760 2200 0 0 {name=l911 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 800 2230 0 1 {name=l912 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 2200 0 1 {name=l913 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2200 0 0 {name=MCB3 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2200 0 0 {name=MCB3 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2170 0 1 {name=l914 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1020 2200 0 0 {name=l915 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1060 2230 0 1 {name=l916 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 2200 0 1 {name=l917 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2200 0 0 {name=MCB4 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2200 0 0 {name=MCB4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 2170 0 1 {name=l918 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1280 2200 0 0 {name=l919 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1320 2230 0 1 {name=l920 sig_type=std_logic lab=vss}
@@ -254,10 +254,10 @@ C {lab_pin.sym} 240 2400 0 0 {name=l927 sig_type=std_logic lab=kick_b}
 C {lab_pin.sym} 280 2430 0 1 {name=l928 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 280 2400 0 1 {name=l929 sig_type=std_logic lab=vdd}
 T {vbc shares the start-up charge} 290 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 2400 0 0 {name=CVC model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 2400 0 0 {name=CVC model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 2370 0 1 {name=l930 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 520 2430 0 1 {name=l931 sig_type=std_logic lab=vss}
-T {100 fF holds vbc against the clock gates' kick} 550 2440 0 0 0.2 0.2 {}
+T {400 fF holds vbc while the clock gates behind their resistors settle} 550 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 780 2400 0 0 {name=CWVBC model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 780 2370 0 1 {name=l932 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 780 2430 0 1 {name=l933 sig_type=std_logic lab=vss}
@@ -336,28 +336,28 @@ C {lab_pin.sym} 1020 4200 0 0 {name=l1314 sig_type=std_logic lab=boost_b}
 C {lab_pin.sym} 1060 4230 0 1 {name=l1315 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1060 4200 0 1 {name=l1316 sig_type=std_logic lab=vdd}
 T {the tap leaves vg first, at its own level, so the end of the boost moves nothing} 1070 4240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 4200 0 0 {name=MCBB l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 4200 0 0 {name=MCBB l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 4170 0 1 {name=l1317 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 4200 0 0 {name=l1318 sig_type=std_logic lab=soft_b}
 C {lab_pin.sym} 1320 4230 0 1 {name=l1319 sig_type=std_logic lab=cbtop}
 C {lab_pin.sym} 1320 4200 0 1 {name=l1320 sig_type=std_logic lab=vdd}
 T {vbc boost branch} 1330 4240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 4400 0 0 {name=RCBB w=4e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 4400 0 0 {name=RCBB w=8e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4370 0 1 {name=l1321 sig_type=std_logic lab=cbtop}
 C {lab_pin.sym} 0 4430 0 1 {name=l1322 sig_type=std_logic lab=cbtap}
-T {800 uA while the boost lasts} 30 4440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 4400 0 0 {name=MCBD l=0.26u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.6 mA while the boost lasts} 30 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4400 0 0 {name=MCBD l=0.26u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 4370 0 1 {name=l1323 sig_type=std_logic lab=cbtap}
 C {lab_pin.sym} 240 4400 0 0 {name=l1324 sig_type=std_logic lab=cbtap}
 C {lab_pin.sym} 280 4430 0 1 {name=l1325 sig_type=std_logic lab=cbs}
 C {lab_pin.sym} 280 4400 0 1 {name=l1326 sig_type=std_logic lab=vss}
 T {boost diode at the reference current density, so the tap sits at vbc} 290 4440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4400 0 0 {name=MCBS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4400 0 0 {name=MCBS l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 4370 0 1 {name=l1327 sig_type=std_logic lab=cbs}
 C {lab_pin.sym} 500 4400 0 0 {name=l1328 sig_type=std_logic lab=soft}
 C {lab_pin.sym} 540 4430 0 1 {name=l1329 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 4400 0 1 {name=l1330 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 4400 0 0 {name=MCBM l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 4400 0 0 {name=MCBM l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 4370 0 1 {name=l1331 sig_type=std_logic lab=cbtap}
 C {lab_pin.sym} 760 4400 0 0 {name=l1332 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 800 4430 0 1 {name=l1333 sig_type=std_logic lab=vbc}
