@@ -86,7 +86,8 @@ def wake(raw, supply, threshold):
         t_bias = first_crossing(time, vbn, vbn_level, "rise", after=t_en, what="vbn")
     t_threshold = time_swing_reaches(core, threshold, t_en)
     clkdiv = vector(raw, "clkdiv")
-    t_divide = divide_time(time, clkdiv, drive, supply)
+    burst_on = time <= t_off
+    t_divide = divide_time(time[burst_on], clkdiv[burst_on], drive[burst_on], supply)
     divider = crossings(time, clkdiv, middle, "rise")
     edges = int(np.count_nonzero((divider > t_amp_ok) & (divider <= t_open)))
     clkdiv_period = float(np.median(np.diff(divider[(divider > t_ready) & (divider < t_off)])))

@@ -28,10 +28,10 @@ C {sg13g2_pr/rhigh.sym} 520 0 0 0 {name=RH w=0.5e-6 l=22e-6 model=rhigh body=vss
 C {lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=hrise}
 C {lab_pin.sym} 520 30 0 1 {name=l10 sig_type=std_logic lab=hold}
 T {about 60 kohm} 550 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CH model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CH model=cap_cmim w=6.8e-6 l=6.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l11 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 780 30 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {100 fF: the hold-off outlasts the disable path, four clkdiv periods and the retiming} 810 40 0 0 0.2 0.2 {}
+T {70 fF: the hold-off outlasts the disable path, four clkdiv periods and the retiming} 810 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l14 sig_type=std_logic lab=hold}
@@ -221,23 +221,23 @@ C {sg13g2_pr/rppd.sym} 260 2200 0 0 {name=RCB w=2e-6 l=8.5e-6 model=rppd body=vs
 C {lab_pin.sym} 260 2170 0 1 {name=l904 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 260 2230 0 1 {name=l905 sig_type=std_logic lab=vbc}
 T {400 uA, the reference's current density: stiff enough that the clock gates still settling behind their resistors move vbc less than 5%} 290 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=MCB1 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=MCB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2170 0 1 {name=l906 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 500 2200 0 0 {name=l907 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 540 2230 0 1 {name=l908 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 2200 0 1 {name=l909 sig_type=std_logic lab=vss}
-T {vbc: its own diode, so the coupled clock gates never pull the mirror} 550 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2200 0 0 {name=MCB2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vbc: its own diodes, at the clock devices' length so that their current tracks it; the coupled clock gates never pull the mirror} 550 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2200 0 0 {name=MCB2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 2170 0 1 {name=l910 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 760 2200 0 0 {name=l911 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 800 2230 0 1 {name=l912 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 2200 0 1 {name=l913 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2200 0 0 {name=MCB3 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2200 0 0 {name=MCB3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2170 0 1 {name=l914 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1020 2200 0 0 {name=l915 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1060 2230 0 1 {name=l916 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 2200 0 1 {name=l917 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2200 0 0 {name=MCB4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2200 0 0 {name=MCB4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 2170 0 1 {name=l918 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1280 2200 0 0 {name=l919 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1320 2230 0 1 {name=l920 sig_type=std_logic lab=vss}
@@ -346,7 +346,7 @@ C {sg13g2_pr/rppd.sym} 0 4400 0 0 {name=RCBB w=8e-6 l=8.5e-6 model=rppd body=vss
 C {lab_pin.sym} 0 4370 0 1 {name=l1321 sig_type=std_logic lab=cbtop}
 C {lab_pin.sym} 0 4430 0 1 {name=l1322 sig_type=std_logic lab=cbtap}
 T {1.6 mA while the boost lasts} 30 4440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 4400 0 0 {name=MCBD l=0.26u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4400 0 0 {name=MCBD l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 4370 0 1 {name=l1323 sig_type=std_logic lab=cbtap}
 C {lab_pin.sym} 240 4400 0 0 {name=l1324 sig_type=std_logic lab=cbtap}
 C {lab_pin.sym} 280 4430 0 1 {name=l1325 sig_type=std_logic lab=cbs}
@@ -357,7 +357,7 @@ C {lab_pin.sym} 540 4370 0 1 {name=l1327 sig_type=std_logic lab=cbs}
 C {lab_pin.sym} 500 4400 0 0 {name=l1328 sig_type=std_logic lab=soft}
 C {lab_pin.sym} 540 4430 0 1 {name=l1329 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 4400 0 1 {name=l1330 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 4400 0 0 {name=MCBM l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 4400 0 0 {name=MCBM l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 4370 0 1 {name=l1331 sig_type=std_logic lab=cbtap}
 C {lab_pin.sym} 760 4400 0 0 {name=l1332 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 800 4430 0 1 {name=l1333 sig_type=std_logic lab=vbc}
@@ -381,5 +381,5 @@ C {lab_pin.sym} 240 4600 0 0 {name=l1344 sig_type=std_logic lab=boost_b}
 C {lab_pin.sym} 280 4630 0 1 {name=l1345 sig_type=std_logic lab=soft}
 C {lab_pin.sym} 280 4600 0 1 {name=l1346 sig_type=std_logic lab=vdd}
 T {bias: resistor-referenced mirror with a start-up leg and a power-on hold-off} 0 -320 0 0 0.3 0.3 {}
-T {every block follows pon, which stays high about 6 ns after bias_en falls} 0 -350 0 0 0.3 0.3 {}
+T {every block follows pon, which stays high about 4 to 7 ns after bias_en falls} 0 -350 0 0 0.3 0.3 {}
 T {as, ad, ps and pd are left at 0 so that the kit derives them from w and ng} 0 -380 0 0 0.3 0.3 {}
