@@ -24,14 +24,14 @@ C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=bias_en}
 C {lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=hrise}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rhigh.sym} 520 0 0 0 {name=RH w=0.5e-6 l=22e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RH w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=hrise}
 C {lab_pin.sym} 520 30 0 1 {name=l10 sig_type=std_logic lab=hold}
-T {about 60 kohm} 550 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CH model=cap_cmim w=6.8e-6 l=6.8e-6 m=1 spiceprefix=X}
+T {about 52 kohm of rppd: a hold-off that spreads less over the corners than rhigh} 550 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CH model=cap_cmim w=8.6e-6 l=8.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l11 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 780 30 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {70 fF: the hold-off outlasts the disable path, four clkdiv periods and the retiming} 810 40 0 0 0.2 0.2 {}
+T {110 fF: the hold-off outlasts the disable path, four clkdiv periods and the retiming} 810 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l14 sig_type=std_logic lab=hold}
@@ -381,5 +381,5 @@ C {lab_pin.sym} 240 4600 0 0 {name=l1344 sig_type=std_logic lab=boost_b}
 C {lab_pin.sym} 280 4630 0 1 {name=l1345 sig_type=std_logic lab=soft}
 C {lab_pin.sym} 280 4600 0 1 {name=l1346 sig_type=std_logic lab=vdd}
 T {bias: resistor-referenced mirror with a start-up leg and a power-on hold-off} 0 -320 0 0 0.3 0.3 {}
-T {every block follows pon, which stays high about 4 to 7 ns after bias_en falls} 0 -350 0 0 0.3 0.3 {}
+T {every block follows pon, which stays high 5.8 to 8.3 ns after bias_en falls} 0 -350 0 0 0.3 0.3 {}
 T {as, ad, ps and pd are left at 0 so that the kit derives them from w and ng} 0 -380 0 0 0.3 0.3 {}
