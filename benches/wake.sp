@@ -8,7 +8,7 @@ vload vdd_load 0 {vdd}
 
 * en from a driver with 30 ps edges through 200 ohm; it falls late enough that a slow corner's ready
 * is measured too, and the run goes on through the hold-off and the power-down that follows
-ven en_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 13n {vdd} 13.03n 0)
+ven en_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 15n {vdd} 15.03n 0)
 ren en_src en 200
 
 * code 8, static pins through 1 kohm
@@ -42,7 +42,7 @@ if mismatch > 1e-12
   reset
 end
 echo "mismatch sensor: $&mismatch A"
-tran 2p 26n
+tran 2p 28n
 let idd = -i(vdd)
 let dp = v(xdut.xanalog.dp)
 let dn = v(xdut.xanalog.dn)
