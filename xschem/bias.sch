@@ -160,13 +160,13 @@ C {lab_pin.sym} 760 800 0 0 {name=l104 sig_type=std_logic lab=kick_b}
 C {lab_pin.sym} 800 830 0 1 {name=l105 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 800 800 0 1 {name=l106 sig_type=std_logic lab=vdd}
 T {vg gets its share of the start-up charge} 810 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MT1 l=0.26u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MT1 l=0.26u w=35u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l199 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 1800 0 0 {name=l200 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 1830 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l202 sig_type=std_logic lab=vss}
-T {1.5 mA sink, 30 units: an excess ratio above 3 at ss_hot with the re-centred tank} 30 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=MT2 l=0.26u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.75 mA sink, 35 units: an excess ratio above 3 at ss_hot with the re-centred tank and every load} 30 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=MT2 l=0.26u w=35u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1770 0 1 {name=l203 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 240 1800 0 0 {name=l204 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 280 1830 0 1 {name=l205 sig_type=std_logic lab=vss}
