@@ -495,11 +495,13 @@ Excess ratio after the re-centred tank
 --------------------------------------
 With the 2.05 nH gate inductor and the larger bank, the gate inductor's loss conductance at the
 tank capacitance rose and the excess ratio at code 8 fell to 2.37 at ss_hot (3.45 at tt), and the
-swing reached the detector threshold up to 2.1 ns later at the slow corners. The core's tail sinks
-went from 1 to 1.5 mA a side (30 units of 50 uA): the sizing run on the extracted core then gives an
-excess ratio of 3.28 and a growth rate of 3.36 per ns at ss_hot, and 4.76 and 4.72 per ns at tt
-(``python3 -m jelwake.sizing --netlist build/extracted/core.spice``). Sinks of 2 mA gave 4.06 at
-ss_hot but a larger swing on devices that already reach about 1.2 V between gate and drain.
+swing reached the detector threshold up to 2.1 ns later at the slow corners. Sinks of 1.5 mA a side
+gave 3.28 at ss_hot with the first gate and divider as loads, but 2.84 once the retimed gate and the
+free-running divider were in place (``signoff run signoff/core.toml``, extracted core). The tail
+sinks are now 1.75 mA a side (35 units of 50 uA): 3.21 at ss_hot with a growth rate of 3.36 per ns
+(``python3 -m jelwake.sizing --corner ss_hot --netlist build/extracted/core.spice``). Sinks of 2 mA
+gave 3.55, but the gates already reach 1.41 V above their drains at ff_cold with 1.5 mA.
+
 Clock gate on the divider's phases
 ----------------------------------
 The gate takes release from the controller and carries it to the 10 GHz clock through the
