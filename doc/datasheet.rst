@@ -5,9 +5,10 @@ jelwake is a 10 GHz LC clock source for the burst-mode transmitter of an optical
 with sg13_lv MOS at 1.2 V. After the enable edge it starts its oscillator, qualifies the amplitude and
 opens a gated CML clock into the next stage.
 
-Every figure below is from a schematic simulation (ngspice 45, the kit's models, estimated wire
-loads); nothing here is from an extracted layout, because the core is not drawn yet. The run that
-made each figure is named beside it.
+Every figure below is from ``signoff run signoff/jelwake.toml`` on this revision (ngspice 45, the
+kit's models): the core is its extracted layout (capacitance only), and every other cell a
+schematic with estimated wire loads. Figures of the core alone are from ``signoff run
+signoff/core.toml`` (extracted layout).
 
 Operation
 ---------
@@ -16,17 +17,20 @@ The core is a fundamental differential oscillator: each half has a drain inducto
 and a source capacitor, and the halves are coupled by the centre-tapped inductors. Looking into a
 gate, the capacitive source turns the transistor into a negative resistance, and the gate inductor
 resonates with Cgs and Cs. The pair (100 um, 5 um fingers) and the source capacitors (400 fF) were
-chosen from the Y-parameters of the core cut at its gates, with every other block as its load
-(``python3 -m jelwake.sizing``): at code 8 the negative conductance is 1.86 mS against a tank loss of
-0.39 mS at tt, an excess ratio of 4.8, and 3.5 to 6.6 over the corners. A 4-bit bank of MIM capacitors with NMOS switches across the gates
-sets the frequency; code 8 is the default and code 0 the highest frequency.
+chosen from the Y-parameters of the core cut at its gates, with every other block as its load. On
+the extracted core with the 2.05 nH gate inductor and 1.75 mA tails the excess ratio at code 8 is
+3.21 at ss_hot (``signoff run signoff/core.toml``). A 4-bit bank of MIM capacitors with NMOS
+switches across the gates sets the frequency; code 8 is the default and code 0 the highest
+frequency. The drawn core (pair, source capacitors and bank) is 68.8 x 97.2 um.
 
 When en rises, the bias starts at once and gives the core's tail sinks, the gate bias vg, the CML
-tail bias vbn and pon, which holds every block on for about 2 ns after en falls. The core grows
-from the imbalance in its tank. The detector rectifies the drain swing, and the latched comparator,
+tail bias vbn, the clock-gate bias vbc and pon, which holds every block on for 5.8 to 8.3 ns after
+en falls. The core grows from the imbalance in its tank while the divider's stages leave their
+balanced state by themselves. The detector rectifies the drain swing, and the latched comparator,
 clocked by the divided clock, raises amp_ok when the swing passes about 0.35 V peak-to-peak. The
-controller takes amp_ok through one flop, counts two divided-clock edges and raises release and
-ready. The gate retimes release on the 10 GHz clock and opens its CML AND while the clock is low.
+controller takes amp_ok through one flop and one counted edge and raises release, which the gate
+carries through the divider's /8, /4 and /2 phases to its last flop on the 10 GHz clock. The gating
+latch then opens the CML AND, and ready follows from the gating latch's state.
 
 While gated and in power-down, ckp sits below ckn, so a next stage with an input offset of either
 sign reads a steady 0.
@@ -35,11 +39,14 @@ Results
 -------
 
 The table of results, with the run that made each figure, is in the project's README. At tt the
-wake-up is 7.46 ns, the settled drain swing 1.36 V peak-to-peak, the gated clock at the next-stage
-load 0.65 V peak-to-peak and the enabled power 14.3 mW; the power-down current at ff_hot is 1.33 uA.
+wake-up is 5.51 ns (9.85 ns at ss_cold), the settled drain swing 2.07 V peak-to-peak, the gated
+clock at the next-stage load 0.66 V peak-to-peak and the enabled power 14.3 mW; the power-down
+current at ff_hot is 1.30 uA.
 
 Plots
 -----
 
-``doc/wake_tt.png`` is the wake bench at tt (``make``): the drain swing, the gated clock at the
+``doc/wake_tt.png`` is the wake bench at tt: the drain swing, the gated clock at the
 next-stage load, the divided clock and the logic signals.
+The plot comes from the whole run named above. ``doc/core_layout.png`` is the drawn core
+(``make layout-png``).

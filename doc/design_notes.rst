@@ -828,3 +828,85 @@ of the unit):
 A first edge near 1 ns at the slow corners needs vbc within about 5% by 0.5 ns. A lock below 0.09 V
 a side needs a first stage whose free-running frequency stays near 5 GHz at every corner, which none
 of the tail-less latches tried reached within the current.
+
+Power-down current through the ready comparator
+-----------------------------------------------
+The first power-down run with the retimed gate drew 131 uA at tt (operating point of the whole
+circuit with en low). The gate's CML-to-CMOS comparator for ready parked ca at vdd and cb at vss
+while pon was low, but its input pair stays on in power-down, because the gating latch's outputs
+rest at vdd, and it joined the two parking devices through the tail node. cb is now parked at vdd
+like ca, and the same operating point draws 26 nA at tt and 1.43 uA at ff_hot.
+
+Divider current at the slow corners
+-----------------------------------
+In the whole circuit the divider's second pass gave its first clkdiv edge only 8.8 ns after enable
+at ss_cold and ss_hot (wake bench, ``signoff sim``), where its own bench gave 3 to 3.4 ns. The
+first stage drew almost nothing until vbc had settled within a few percent: the clock devices are
+0.13 um long, and vbc came from 0.26 um diodes, so at ss_cold their current fell steeply for a small
+shortfall of vbc. vbc's diodes are now 0.13 um long like the clock devices, the branch carries
+400 uA, and the boost's pass device is 60 um wide, so it does not drop 60 to 90 mV while the clock
+gates behind their resistors are still charging. The first edge then came 6.1 ns after enable at
+ss_cold and 4.5 ns at ss_hot, where the first stage divides 10 GHz only about 3 ns after the drains
+have reached their full swing.
+
+Hold-off over the corners
+-------------------------
+With the hold-off charged through rhigh, pon fell 0.48 ns too early at ff_hot for the 1 ns margin
+and more than 9 ns after en at ss_cold, past the end of the wake bench. rppd spreads much less
+over the corners: with 52 kohm and 110 fF the hold-off is 5.8 ns at the fast corners, 6.9 ns at tt
+and 8.3 ns at the slow corners (bias cell with a 150 fF load on pon, every corner). The wake bench
+now lets en fall at 15 ns and runs to 28 ns, so that the slow corners' divided clock, the hold-off
+and the power-down that follows are all inside the run.
+
+Gate with one more ck period
+----------------------------
+The gate's second pass (two more latches on ck ahead of the gating latch, those latches biased
+above vbn) had no runt at tt and ff_hot in the whole circuit and one at ss_cold and ss_hot, but
+its current rose from 3.7 to 5.6 mA and the whole circuit drew 16.3 mW at tt against the 16 mW of
+the specification (wake bench, tt, with 1.75 mA core tails). It was not taken; the first cut of the
+retimed gate stays, and its runts stay open.
+
+Core device voltages
+--------------------
+The wake bench prints the largest |Vgs|, |Vgd| and |Vds| of the core pair over the burst. The kit's
+process specification gives a drain-source breakdown of at least 2.0 V for the 10 x 0.13 um NMOS
+and no gate-oxide limit that the tools here could read, so the usual supply plus 10% (1.32 V) is
+taken for |Vgs| and |Vgd|. In the whole run of this revision |Vgs| stays under 1.0 V and |Vds|
+reaches 1.39 V at ff_cold, but |Vgd| reaches 1.55 V at ff_cold and 1.39 V at ff_hot (1.26 V at tt),
+above 1.32 V. Limiting the swing (smaller tail current or gate inductance) costs excess ratio at
+ss_hot, so the case is left open and listed as core_gate_drain_voltage.
+
+Whole circuit on the second revision
+------------------------------------
+Figures of ``signoff run signoff/jelwake.toml`` on this revision (extracted core, every other cell a
+schematic). The swing passes the detector threshold 2.4 ns after enable at tt, 1.7 and 2.0 ns at the
+fast corners and 3.2 and 3.8 ns at ss_cold and ss_hot, later than on the first circuit (1.8 and 2.7
+ns at tt and ss_cold), because the re-centred tank lowers the excess ratio. The divided clock locks
+to the drains 3.4 ns after enable at tt and 6.0 and 8.7 ns at ss_cold and ss_hot, and the gating
+latch opens at 5.3, 9.5 and 8.8 ns.
+
+Wake-up (8 ns), attempts on this revision, each a wake bench run of ``signoff sim`` on the
+extracted core:
+
+- the first divider, whose stages leave balance from a 5% load imbalance, with the retimed gate:
+  9.35 ns at tt, where clkdiv's first edge came 4.2 ns after enable;
+- the divider's second pass, whose later stages start with a hold helper: 7.42 ns at tt, and no
+  ready before en fell at ss_cold and ss_hot, where clkdiv started 8.8 ns after enable;
+- vbc's diodes at the clock devices' length, a stiffer vbc branch and tails at 1.5 mA: 6.59 ns at
+  tt, 10.20 ns at ss_cold, 5.12 and 5.53 ns at the fast corners;
+- the same with the gate's second pass: 6.47, 9.58, 9.22 and 5.46 ns at tt, ss_cold, ss_hot and
+  ff_hot, at 16.3 mW;
+- the final tails at 1.75 mA: 5.51 ns at tt, 9.85 and 9.11 ns at ss_cold and ss_hot.
+
+Bias start (1.5 ns): with vbc as a branch of 200 uA and the boosts, 1.63 ns at tt and 2.95 ns at
+ss_cold; with a 400 fF capacitor on vbc and twice the boost current, 2.15 and 3.48 ns; with vbc at
+400 uA, 1.63 and 2.95 ns (bias bench, tt and ss_cold). In the whole run vg, vbn and pon settle
+within 1.1 ns at every corner, and vbc, loaded by the clock gates that are still charging behind
+their resistors, sets the figure (0.97 to 3.28 ns).
+
+Runts (0): the first cut of the retimed gate leaves one runt at tt, ss_cold and ss_hot (the first
+pulse after release); the gate's second pass removed it at tt but was not taken (above). Release
+edges (exactly 3): 3 at tt and the fast corners, 4 at ss_cold and 7 at ss_hot, because the first
+divided-clock edges come after amp_ok there. The last flop's hold is 15.6 ps at ss_hot and 20.5 to
+22.2 ps at the fast corners against 25 ps, and after the gate closes ckp - ckn rises 0.074 and
+0.094 V above its gated level at ss_cold and ss_hot.

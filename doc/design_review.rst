@@ -26,9 +26,9 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
      - The controller's reset came from its own register, so a power-up with the register set kept the
        bias on with en low.
      - serious
-     - en is the asynchronous reset, released through a two-flop synchroniser on clkdiv; bias_en
-       follows en; the bias holds every block on about 2 ns after en falls.
-     - row ``logic_reset`` (Icarus reset test with en low and no clock, on the RTL and on the
+     - bias_en follows en and the bias holds every block on for a hold-off after en falls; the
+       controller's reset is pon, released through a two-flop synchroniser on clkdiv (R2).
+     - row ``logic_reset`` (Icarus reset test with pon and en low and no clock, on the RTL and on the
        synthesised cells), rows ``ramp_bias_off``, ``ramp_ready_low`` and ``ramp_idd`` (supply ramp with
        en low); the re-enable across the hold-off is not yet swept
    * - DR3
@@ -67,8 +67,8 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
      - The divider's clock pairs were always in triode.
      - minor
      - the divider's latches have no tail: their clock pairs go to vss and take the clock from the
-       oscillator drains through capacitors biased at vbn, so no level shift is needed; each stage
-       is started by a pulse after enable, because a balanced stage can rest with its clock running
+       oscillator drains through capacitors biased at vbn, so no level shift is needed (the start
+       pulses of the first circuit were removed, R1)
      - the divider sensitivity bench ``make div-sens`` (8, 10 and 12 GHz at ss_cold and ff_hot)
    * - DR9
      - The trim bench could not oscillate without ideal sources.
@@ -93,9 +93,11 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
        corners) and 50 to 140 ps to resolve, a possible runt remains for a few disables in a hundred.
        The present latches were not characterised.
      - serious
-     - open; the disable is to be resolved in the divided-clock domain, where a stage has 0.8 ns to
-       settle, and the gate's flip-flop then only meets a fixed phase
-     - listed in ``signoff/pending`` as ``async_disable``
+     - en is taken through two flops on clkdiv, release changes only on clkdiv edges, and the gate
+       carries it through the divider's /8, /4 and /2 phases, so the last flop on ck meets a fixed
+       phase (R2, R3)
+     - rows ``retime_setup`` and ``retime_hold`` over the release's rising and falling edges, and the
+       disable cases of ``logic_bench``
    * - R1
      - The divider's stages rested balanced and started on RC-timed pulses up to 5 ns after enable at
        the slow corners, so release came 5.2 to 5.7 ns after amp_ok.
@@ -121,18 +123,20 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
      - The bias outputs followed the oscillator: coupled clock inputs hung on vbn, and vg moved with
        the core's common-mode charge.
      - serious
-     - the coupled clock inputs take their bias from vbc, a branch with its own diode; vg and vbc
-       have a timed low-impedance boost that lasts through the core's growth
+     - the coupled clock inputs take their bias from vbc, a branch with its own diodes at the
+       clock devices' length; vg and vbc have a boost at their own levels that lasts through the
+       core's growth and leaves through a pass device first
      - row ``bias_start``
    * - R5
      - The gating latch was too slow for the half period, so the first pulse was a runt.
      - serious
-     - a gating latch that settles in the half period before the AND passes ck
+     - two more latches on ck ahead of the gating latch, so its input has settled for a half period
+       when it opens, and the ck latches biased above vbn
      - rows ``no_runt`` and ``no_runt_mismatch``; ``make gate-sweep``
    * - R6
      - The bias hold-off was shorter than the disable path.
      - serious
-     - the hold-off lasts about 6 ns at tt
+     - the hold-off comes from an rppd resistor and 110 fF and lasts 5.8 to 8.3 ns over the corners
      - row ``holdoff_margin`` (pon falls at least 1 ns after the last pulse, plus one clkdiv
        period for the phase of en)
    * - R7
