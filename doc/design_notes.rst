@@ -905,8 +905,21 @@ within 1.1 ns at every corner, and vbc, loaded by the clock gates that are still
 their resistors, sets the figure (0.97 to 3.28 ns).
 
 Runts (0): the first cut of the retimed gate leaves one runt at tt, ss_cold and ss_hot (the first
-pulse after release); the gate's second pass removed it at tt but was not taken (above). Release
-edges (exactly 3): 3 at tt and the fast corners, 4 at ss_cold and 7 at ss_hot, because the first
-divided-clock edges come after amp_ok there. The last flop's hold is 15.6 ps at ss_hot and 20.5 to
+pulse after release); the gate's second pass removed it at tt but was not taken (above).
+
+Release edges (exactly 3): 4 at tt with the first divider, because its first edge came 1.4 ns after
+amp_ok and the synchronisers filled after the decision (wake bench, tt); 5 at tt with the second
+pass before vbc's diodes were shortened, for the same reason; 3 at tt and the fast corners, 4 at
+ss_cold and 7 at ss_hot in the whole run, where the first divided-clock edges still come after
+amp_ok at the slow corners. The last flop's hold is 15.6 ps at ss_hot and 20.5 to
 22.2 ps at the fast corners against 25 ps, and after the gate closes ckp - ckn rises 0.074 and
 0.094 V above its gated level at ss_cold and ss_hot.
+
+Planted fault no longer caught
+------------------------------
+With the clamp on vbn removed, the power-down bench gives 1.62 uA at ff_hot against 1.30 uA with it
+(fault run of ``signoff run``), under the 2 uA limit, so ``vbn_no_clamp`` is no longer caught. In the
+first circuit vbn also biased the clock gates through resistors; now it feeds only dc tails, and the
+reference diodes, with their resistor switched off, pull it near vss by themselves. The fault stays
+as a listed miss. ``gate_cb_parked_low`` parks the ready comparator's cb node at vss, the slip that
+the first power-down run of the retimed gate showed, and idd_powerdown catches it.

@@ -21,7 +21,7 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
      - serious
      - c2c takes its tail from vbn and parks clkdiv at vss while pon is low.
      - rows ``idd_powerdown`` and ``powerdown_rails`` (pdown at ff_hot), ``c2c_parked`` and
-       ``c2c_parked_level`` (c2c with the bias off), planted fault ``vbn_no_clamp`` (bias without its vbn clamp fails idd_powerdown)
+       ``c2c_parked_level`` (c2c with the bias off), planted fault ``gate_cb_parked_low`` (the gate's ready comparator parked against its own pair fails idd_powerdown); the planted fault ``vbn_no_clamp`` is no longer caught and is listed in ``signoff/pending``
    * - DR2
      - The controller's reset came from its own register, so a power-up with the register set kept the
        bias on with en low.

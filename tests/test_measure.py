@@ -177,15 +177,6 @@ def test_output_rise_outside_the_burst(raw_file, tmp_path, monkeypatch, capsys):
     assert figures["outside_rise_v"] == pytest.approx(0.1, abs=3e-3)
 
 
-def test_missing_gate_state_fails(raw_file, tmp_path, monkeypatch, capsys):
-    vectors = wake_vectors()
-    del vectors["v(gate_open)"]
-    raw_file("wake.raw", vectors)
-    code, _, err = run_post("wake", tmp_path, monkeypatch, capsys)
-    assert code == 1
-    assert "gate_open" in err
-
-
 def test_amp_ok_before_threshold_is_negative(raw_file, tmp_path, monkeypatch, capsys):
     code, figures, _ = wake(raw_file, tmp_path, monkeypatch, capsys, "--threshold", "0.7")
     assert code == 0
@@ -251,13 +242,14 @@ def test_no_ready_fails(raw_file, tmp_path, monkeypatch, capsys):
     assert "ready" in err
 
 
-def test_missing_vector_fails(raw_file, tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("name", ["amp_ok", "gate_open"])
+def test_missing_vector_fails(raw_file, tmp_path, monkeypatch, capsys, name):
     vectors = wake_vectors()
-    del vectors["v(amp_ok)"]
+    del vectors[f"v({name})"]
     raw_file("wake.raw", vectors)
     code, _, err = run_post("wake", tmp_path, monkeypatch, capsys)
     assert code == 1
-    assert "amp_ok" in err
+    assert name in err
 
 
 def test_negative_supply_current_fails(raw_file, tmp_path, monkeypatch, capsys):
