@@ -923,3 +923,26 @@ first circuit vbn also biased the clock gates through resistors; now it feeds on
 reference diodes, with their resistor switched off, pull it near vss by themselves. The fault stays
 as a listed miss. ``gate_cb_parked_low`` parks the ready comparator's cb node at vss, the slip that
 the first power-down run of the retimed gate showed, and idd_powerdown catches it.
+
+Crossings run once
+------------------
+The wake bench at two crossings of the specification's ranges (``signoff sim benches/review.toml
+wake --corner ss_mos_bcs,ff_hot_low``, extracted core, this revision): with slow MOS and fast
+passives at 1.2 V and 27 C the wake-up is 7.78 ns with one runt, and the last retiming flop has
+only 5.0 ps of setup and 4.1 ps of hold, because the tank runs faster while the divider and the
+gate's ladder run slow; with fast MOS at 1.14 V and 85 C the wake-up is 6.05 ns with one runt, a
+hold of 19.0 ps and ckp - ckn 5.4 mV above its gated level after the gate closes. Release came 4
+divided-clock edges after amp_ok at both. ss_cold is a corner of CI. The crossing with fast MOS and
+slow passives, and the block benches at the crossings (``make crossings``), were not run.
+
+Enable sequences run once
+-------------------------
+``signoff sim benches/review.toml enable_seq --corner tt`` (extracted core, this revision) runs a
+2 ns enable pulse, a pulse that ends near the comparator's decision, a burst disabled in RUN and a
+re-enable 2 ns later, inside the hold-off. The check (``python3 -m jelwake.sequences``) finds no
+event that the state table forbids. The 2 ns pulse gives no release or ready. The pulse that ends
+near the decision (12.0 to 16.2 ns) gives no ready, but release follows en_sync from 17.2 to 18.8
+ns, so the gate opens for about two divided periods with en low. The re-enable at 38.0 ns comes
+while the gate is still open from the burst before, so ready rises at once (38.1 ns), falls when the
+gate closes (39.6 ns) and rises again with the new count (42.1 ns). That short ready pulse is open,
+listed as reenable_ready_blip. ss_cold was not run.

@@ -90,13 +90,15 @@ failure is on the list of open items in `signoff/pending`, which the run prints.
 at tt, ss_hot and ff_cold). In `signoff/jelwake.toml` the core has its layout, so every
 whole-circuit bench simulates the extracted core with the other cells as schematics.
 
-Longer runs that CI does not make are make targets, and their results are kept in
-`doc/design_notes.rst`: `make sizing` (Y-parameter figures of the core), `make gate-sweep` (the gate
+Longer runs that CI does not make are make targets, and the results of those that were run are
+kept in `doc/design_notes.rst`: `make sizing` (Y-parameter figures of the core), `make gate-sweep` (the gate
 on the divider's phases at every corner and both ends of the trim range), `make div-sens` (the
 divider on a growing drive at every corner), `make crossings` (the wake, bias, detector and c2c
 benches at the crossings of the specification's ranges), `make sequences` (enable pulses, a disable
 in each state and a re-enable in the hold-off), `make mismatch30` (wake at ss_cold with 30 samples of
-a second seed set) and `make layout-png` (the picture of the drawn core).
+a second seed set) and `make layout-png` (the picture of the drawn core). On this revision the
+wake bench ran at two of the crossings and the enable sequences at tt; `make crossings` as a whole,
+`make mismatch30` and the gate sweep and divider bench on the final cells were not run.
 
 ## Files
 
