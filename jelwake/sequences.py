@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from jelwake.measure import MeasureError, crossings, value_at
+from jelwake.post import supply_voltage
 from jelwake.raw import RawError, read_raw, vector
 
 NS = 1e-9
@@ -51,6 +52,7 @@ def violations(time, en, clkdiv, release, ready, gate, clock, supply):
     # output edges only while the gate is open, or in the pulse in flight as it closes
     opened = crossings(time, gate, 0.0, "rise")
     closed = crossings(time, gate, 0.0, "fall")
+    falls = crossings(time, clock, 0.0, "fall")
     for edge in crossings(time, clock, 0.0):
         starts = opened[opened <= edge]
         if starts.size == 0:
@@ -58,7 +60,6 @@ def violations(time, en, clkdiv, release, ready, gate, clock, supply):
             continue
         ends = closed[closed >= starts[-1]]
         if ends.size and edge > ends[0]:
-            falls = crossings(time, clock, 0.0, "fall")
             last = falls[falls >= ends[0]]
             if value_at(time, clock, ends[0]) < 0 or last.size == 0 or edge > last[0]:
                 found.append((edge, "output edge with the gate closed"))
@@ -74,10 +75,8 @@ def main(argv=None):
         folder = os.environ.get("SIGNOFF_DIR")
         if args.raw is None and not folder:
             raise MeasureError("SIGNOFF_DIR is not set and --raw is not given")
-        supply = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not supply > 0:
-            raise MeasureError("supply unknown: SIGNOFF_VDD is not set and --vdd is not given")
         raw = read_raw(args.raw or os.path.join(folder, "enable_seq.raw"))
+        supply = supply_voltage(args.vdd, raw, "enable_seq")
         time = vector(raw, "time")
         found = violations(time, vector(raw, "en"), vector(raw, "clkdiv"), vector(raw, "release"),
                            vector(raw, "ready"), vector(raw, "gate_open"),

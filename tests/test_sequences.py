@@ -82,7 +82,13 @@ def test_garbled_raw_fails(tmp_path, capsys):
     assert "jelwake.sequences" in capsys.readouterr().err
 
 
-def test_no_supply_fails(tmp_path, monkeypatch, capsys):
+def test_no_supply_fails(raw_file, monkeypatch, capsys):
+    time, en, clkdiv, release, ready, gate, clock = sequence()
+    path = raw_file("seq.raw", {"time": time, "v(en)": en, "v(clkdiv)": clkdiv, "v(release)": release,
+                                "v(ready)": ready, "v(gate_open)": gate, "v(ckp)": clock / 2,
+                                "v(ckn)": -clock / 2})
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert main(["--raw", str(tmp_path / "none.raw")]) == 1
-    assert "supply" in capsys.readouterr().err
+    assert main(["--raw", str(path)]) == 1
+    assert "supply unknown" in capsys.readouterr().err
+    assert main(["--raw", str(path), "--vdd", "1.2"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "sequence_violations = 0"
