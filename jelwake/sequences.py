@@ -45,13 +45,19 @@ def violations(time, en, clkdiv, release, ready, gate, clock, supply):
     bad = high & en_low & (since_fall > READY_FALL)
     if np.any(bad):
         found.append((float(time[np.argmax(bad)]), "ready high with en low"))
+    # ready rises with the gate open, and only once the gate has opened on the latest release
+    opened = crossings(time, gate, 0.0, "rise")
+    closed = crossings(time, gate, 0.0, "fall")
+    released = crossings(time, release, middle, "rise")
     for rise in crossings(time, ready, middle, "rise"):
         if value_at(time, gate, rise) <= 0:
             found.append((rise, "ready rose with the gate closed"))
+        latest = released[released <= rise]
+        if (latest.size == 0 or value_at(time, release, rise) <= middle
+                or not np.any((opened > latest[-1]) & (opened <= rise))):
+            found.append((rise, "ready rose before the gate opened on the latest release"))
 
     # output edges only while the gate is open, or in the pulse in flight as it closes
-    opened = crossings(time, gate, 0.0, "rise")
-    closed = crossings(time, gate, 0.0, "fall")
     falls = crossings(time, clock, 0.0, "fall")
     for edge in crossings(time, clock, 0.0):
         starts = opened[opened <= edge]

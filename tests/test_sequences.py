@@ -21,7 +21,7 @@ def edge_time(k):
     return 0.1 * NS + k * DIV
 
 
-def sequence(release_edge=8, release_off_edge=None, ready_tail=0.0, late_pulse=False):
+def sequence(release_edge=8, release_off_edge=None, ready_tail=0.0, late_pulse=False, reenable=False):
     """en high from 1.0 to 15.0 ns; clkdiv rises at 0.1 + k * 0.8 ns."""
     clkdiv = VDD / 2 * (1 + np.tanh(40 * np.sin(2 * np.pi * (TIME - 0.1 * NS) / DIV)))
     en = level(1.0 * NS, 15.0 * NS)
@@ -37,6 +37,10 @@ def sequence(release_edge=8, release_off_edge=None, ready_tail=0.0, late_pulse=F
     clock = np.full(TIME.size, -0.3)
     running = (TIME >= t_open + 25 * PS) & (TIME < t_close - 25 * PS)
     clock[running] = 0.3 * np.sin(2 * np.pi * (TIME[running] - t_open - 25 * PS) / (100 * PS))
+    if reenable:
+        # en high again at 17.0 ns, after release fell (16.96 ns) and before the gate closes (17.36 ns)
+        en = en + level(17.0 * NS, 30 * NS)
+        ready = ready + level(17.05 * NS, 17.3 * NS)
     if late_pulse:
         extra = (TIME >= t_close + 1 * NS) & (TIME < t_close + 1 * NS + 50 * PS)
         clock[extra] = 0.3 * np.sin(2 * np.pi * (TIME[extra] - t_close - 1 * NS) / (100 * PS))
@@ -62,6 +66,11 @@ def test_release_late_after_disable():
 def test_ready_after_en_falls():
     found = violations(*sequence(ready_tail=1 * NS), VDD)
     assert [text for _, text in found] == ["ready high with en low"]
+
+
+def test_ready_on_the_last_burst_gate():
+    found = violations(*sequence(reenable=True), VDD)
+    assert [text for _, text in found] == ["ready rose before the gate opened on the latest release"]
 
 
 def test_output_edge_with_the_gate_closed():
