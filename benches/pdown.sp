@@ -20,7 +20,8 @@ xload ckp ckn vdd_load 0 load
 
 .options method=gear reltol=1e-4
 .control
-tran 2p 1.01u 0 50p
+* steps of up to 2 ns in the idle; while the core runs the error control keeps them near 3 ps
+tran 2p 1.01u 0 2n
 let idd = -i(vdd)
 let cmos_clkdiv = v(xdut.clkdiv)
 let cmos_ready = v(ready)

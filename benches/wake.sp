@@ -42,7 +42,7 @@ if mismatch > 1e-12
   reset
 end
 echo "mismatch sensor: $&mismatch A"
-tran 2p 28n
+tran 2p 25n
 let idd = -i(vdd)
 let dp = v(xdut.xanalog.dp)
 let dn = v(xdut.xanalog.dn)

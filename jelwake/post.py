@@ -47,6 +47,8 @@ def wake(raw, supply, threshold):
     t_open = first_crossing(time, gate, 0.0, "rise", after=t_release, what="the gating latch")
     t_close = first_crossing(time, gate, 0.0, "fall", after=t_off, what="the gating latch")
     t_pon_off = first_crossing(time, vector(raw, "pon"), middle, "fall", after=t_off, what="pon")
+    if time[-1] < t_pon_off + 1.0 * NS:
+        raise MeasureError(f"run ends {(time[-1] - t_pon_off) / NS:.2f} ns after pon falls, 1 ns needed")
 
     # core swing
     drive = vector(raw, "dp") - vector(raw, "dn")
@@ -150,6 +152,9 @@ def pdown(raw, supply):
     t_on = float(rising[-1]) if rising.size else float(time[0])
     if window_mean(time, idd, t_on, t_off) <= 0:
         raise MeasureError("idd is not positive while enabled; idd must flow into the IP")
+    ready = crossings(time, vector(raw, "cmos_ready"), supply / 2, "rise")
+    if not np.any((ready > t_on) & (ready < t_off)):
+        raise MeasureError("ready did not rise before en fell; the power-down must follow a burst")
 
     figures = {
         "idd_ua": window_mean(time, idd, end - 10 * NS, end) * 1e6,

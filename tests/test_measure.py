@@ -59,7 +59,7 @@ def wake_vectors(
 ):
     t_ready = T_EN + ready
     t_off = t_ready + 3 * NS
-    time = np.arange(round((t_off + 2 * NS) / PS) + 1) * PS
+    time = np.arange(round((t_off + 3 * NS) / PS) + 1) * PS
     since = np.maximum(time - T_EN, 0)
 
     # core from the enable edge
@@ -233,6 +233,15 @@ def test_small_swing_fails(raw_file, tmp_path, monkeypatch, capsys):
     assert "under 0.1 V" in err
 
 
+def test_run_ending_soon_after_pon_fails(raw_file, tmp_path, monkeypatch, capsys):
+    vectors = wake_vectors()
+    keep = vectors["time"] <= vectors["time"][-1] - 1.2 * NS
+    raw_file("wake.raw", {name: values[keep] for name, values in vectors.items()})
+    code, _, err = run_post("wake", tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert "after pon falls" in err
+
+
 def test_no_ready_fails(raw_file, tmp_path, monkeypatch, capsys):
     vectors = wake_vectors()
     vectors["v(ready)"][:] = 0
@@ -361,6 +370,7 @@ def pdown_vectors(settle=1010 * NS, rails=(0.001, VDD - 0.03)):
     after = np.maximum(time - 60 * NS, 0)
     idd = np.where(time < 60 * NS, 5e-3 * en / VDD, 1e-6 + 50e-6 * np.exp(-after / (20 * NS)))
     vectors = {"time": time, "v(en)": en, "i(idd)": idd}
+    vectors["v(cmos_ready)"] = VDD * (step(time, 50 * NS) - step(time, 60 * NS))
     for index, level in enumerate(rails):
         vectors[f"v(cmos_{index})"] = np.full(time.size, level)
     return vectors
@@ -393,6 +403,15 @@ def test_pdown_short_run_fails(raw_file, tmp_path, monkeypatch, capsys):
     code, _, err = run_post("pdown", tmp_path, monkeypatch, capsys)
     assert code == 1
     assert "110 ns" in err
+
+
+def test_pdown_without_a_burst_fails(raw_file, tmp_path, monkeypatch, capsys):
+    vectors = pdown_vectors()
+    vectors["v(cmos_ready)"] = np.zeros(vectors["time"].size)
+    raw_file("pdown.raw", vectors)
+    code, _, err = run_post("pdown", tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert "ready did not rise" in err
 
 
 def test_pdown_without_falling_enable_fails(raw_file, tmp_path, monkeypatch, capsys):
