@@ -45,6 +45,9 @@ def violations(time, en, clkdiv, release, ready, gate, clock, supply):
     bad = high & en_low & (since_fall > READY_FALL)
     if np.any(bad):
         found.append((float(time[np.argmax(bad)]), "ready high with en low"))
+    for fall in crossings(time, ready, middle, "fall"):
+        if value_at(time, en, fall) > middle:
+            found.append((fall, "ready fell with en high"))
     # ready rises with the gate open, and only once the gate has opened on the latest release
     opened = crossings(time, gate, 0.0, "rise")
     closed = crossings(time, gate, 0.0, "fall")

@@ -21,7 +21,7 @@ def edge_time(k):
     return 0.1 * NS + k * DIV
 
 
-def sequence(release_edge=8, release_off_edge=None, ready_tail=0.0, late_pulse=False, reenable=False):
+def sequence(release_edge=8, release_off_edge=None, ready_tail=0.0, late_pulse=False, reenable=None):
     """en high from 1.0 to 15.0 ns; clkdiv rises at 0.1 + k * 0.8 ns."""
     clkdiv = VDD / 2 * (1 + np.tanh(40 * np.sin(2 * np.pi * (TIME - 0.1 * NS) / DIV)))
     en = level(1.0 * NS, 15.0 * NS)
@@ -37,10 +37,14 @@ def sequence(release_edge=8, release_off_edge=None, ready_tail=0.0, late_pulse=F
     clock = np.full(TIME.size, -0.3)
     running = (TIME >= t_open + 25 * PS) & (TIME < t_close - 25 * PS)
     clock[running] = 0.3 * np.sin(2 * np.pi * (TIME[running] - t_open - 25 * PS) / (100 * PS))
-    if reenable:
+    if reenable == "after_release":
         # en high again at 17.0 ns, after release fell (16.96 ns) and before the gate closes (17.36 ns)
         en = en + level(17.0 * NS, 30 * NS)
         ready = ready + level(17.05 * NS, 17.3 * NS)
+    elif reenable == "before_release":
+        # en high again at 16.5 ns, while release is still high: ready until release falls
+        en = en + level(16.5 * NS, 30 * NS)
+        ready = ready + level(16.55 * NS, 16.96 * NS)
     if late_pulse:
         extra = (TIME >= t_close + 1 * NS) & (TIME < t_close + 1 * NS + 50 * PS)
         clock[extra] = 0.3 * np.sin(2 * np.pi * (TIME[extra] - t_close - 1 * NS) / (100 * PS))
@@ -69,8 +73,11 @@ def test_ready_after_en_falls():
 
 
 def test_ready_on_the_last_burst_gate():
-    found = violations(*sequence(reenable=True), VDD)
-    assert [text for _, text in found] == ["ready rose before the gate opened on the latest release"]
+    found = violations(*sequence(reenable="after_release"), VDD)
+    assert sorted(text for _, text in found) == ["ready fell with en high",
+                                                 "ready rose before the gate opened on the latest release"]
+    found = violations(*sequence(reenable="before_release"), VDD)
+    assert [text for _, text in found] == ["ready fell with en high"]
 
 
 def test_output_edge_with_the_gate_closed():
