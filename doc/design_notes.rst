@@ -946,3 +946,26 @@ ns, so the gate opens for about two divided periods with en low. The re-enable a
 while the gate is still open from the burst before, so ready rises at once (38.1 ns), falls when the
 gate closes (39.6 ns) and rises again with the new count (42.1 ns). That short ready pulse is open,
 listed as reenable_ready_blip. ss_cold was not run.
+
+Ready on a re-enable before release falls
+-----------------------------------------
+A disable followed by a re-enable 2 ns later (enable-sequence deck, tt) raised ready for a moment
+while the gate was still open from the burst before. release falls on the third divided-clock edge
+after en falls, 2.5 ns later here, and the gating latch closes about 0.9 ns after that, so for a
+re-enable inside those 3.4 ns the gate still reported the old burst. The sequence check did not see
+it, because it asked only that ready rise with the gate open. It now also flags ready falling while
+en is high, and ready rising before the gate has opened on the latest release.
+
+Attempts (``signoff sim benches/review.toml enable_seq --corner tt``, extracted core):
+
+- release as a fourth input of ready's NAND: the pulse remained (38.12 to 38.62 ns), because en came
+  back at 38.02 ns, before release fell at 38.51 ns; the new check flags it (ready fell with en high);
+- a timer on en as a fifth input: en through 52 kohm of rppd into 120 fF, emptied by an NMOS while en
+  is low, then two inverters (en_t). No pulse, but en_t rose 5.3 ns after en at tt and 6.6 ns at
+  ss_cold (timer alone, five corners), which would hold ready back at tt;
+- the same timer with 85 fF: en_t rises 3.95 ns after en at tt, 4.94 and 4.85 ns at ss_cold and
+  ss_hot and 3.20 and 3.25 ns at ff_cold and ff_hot, longer than the three divided periods (2.5 ns
+  at 9.6 GHz) that release takes to fall and shorter than the wake-up at every corner. The deck gives
+  no violation: ready rises at 32.42 ns in the burst and at 42.23 ns after the re-enable, once the new
+  release (40.94 ns) has opened the gate (41.82 ns) and en_t has risen. ready still falls with en
+  through the NAND's en input. The timer draws no static current.
