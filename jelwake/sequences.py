@@ -13,6 +13,9 @@ from jelwake.raw import RawError, read_raw, vector
 
 NS = 1e-9
 READY_FALL = 0.3 * NS
+# en that moves this soon before a clkdiv edge may be taken either way: the first flop's setup and
+# the clock's buffering in the controller
+APERTURE = 0.15 * NS
 
 
 def violations(time, en, clkdiv, release, ready, gate, clock, supply):
@@ -22,7 +25,10 @@ def violations(time, en, clkdiv, release, ready, gate, clock, supply):
     edges = crossings(time, clkdiv, middle, "rise")
     if edges.size < 4:
         raise MeasureError(f"{edges.size} clkdiv edges, too few to check a sequence")
-    en_at = np.array([value_at(time, en, edge - 1e-12) > middle for edge in edges])
+    # en possibly taken high at each edge: high just before it, or moving within the aperture
+    moves = crossings(time, en, middle)
+    en_at = np.array([value_at(time, en, edge - 1e-12) > middle
+                      or np.any((moves > edge - APERTURE) & (moves <= edge)) for edge in edges])
 
     # release rises at edge k only from en sampled high at edges k-3 and k-2 (synchroniser and count)
     for rise in crossings(time, release, middle, "rise"):
@@ -30,7 +36,7 @@ def violations(time, en, clkdiv, release, ready, gate, clock, supply):
         if k < 3 or rise - edges[k] > 0.5 * (edges[k] - edges[k - 1]) or not (en_at[k - 3] and en_at[k - 2]):
             found.append((rise, "release rose without en through the synchroniser"))
 
-    # release is low by the third edge after en was sampled low
+    # release is low by the third edge after en was surely sampled low
     for k in np.flatnonzero(~en_at[:-3]):
         after = edges[k + 2] + 0.5 * (edges[k + 3] - edges[k + 2])
         if value_at(time, release, after) > middle:

@@ -21,10 +21,11 @@ def edge_time(k):
     return 0.1 * NS + k * DIV
 
 
-def sequence(release_edge=8, release_off_edge=None, ready_tail=0.0, late_pulse=False, reenable=None):
+def sequence(release_edge=8, release_off_edge=None, ready_tail=0.0, late_pulse=False, reenable=None,
+             en_off=15.0 * NS):
     """en high from 1.0 to 15.0 ns; clkdiv rises at 0.1 + k * 0.8 ns."""
     clkdiv = VDD / 2 * (1 + np.tanh(40 * np.sin(2 * np.pi * (TIME - 0.1 * NS) / DIV)))
-    en = level(1.0 * NS, 15.0 * NS)
+    en = level(1.0 * NS, en_off)
     # en sampled low first at edge 19 (15.3 ns): release low after edge 21
     off_edge = 21 if release_off_edge is None else release_off_edge
     t_release = edge_time(release_edge) + 60 * PS
@@ -33,7 +34,7 @@ def sequence(release_edge=8, release_off_edge=None, ready_tail=0.0, late_pulse=F
     t_open = t_release + 0.4 * NS
     t_close = t_release_off + 0.4 * NS
     gate = level(t_open, t_close, 0.4) - 0.2
-    ready = level(t_open + 0.3 * NS, 15.0 * NS + 0.1 * NS + ready_tail)
+    ready = level(t_open + 0.3 * NS, en_off + 0.1 * NS + ready_tail)
     clock = np.full(TIME.size, -0.3)
     running = (TIME >= t_open + 25 * PS) & (TIME < t_close - 25 * PS)
     clock[running] = 0.3 * np.sin(2 * np.pi * (TIME[running] - t_open - 25 * PS) / (100 * PS))
@@ -64,6 +65,14 @@ def test_release_before_the_synchroniser():
 
 def test_release_late_after_disable():
     found = violations(*sequence(release_off_edge=22), VDD)
+    assert [text for _, text in found] == ["release still high two edges after en was sampled low"]
+
+
+def test_en_falling_just_before_an_edge():
+    # en falls 50 ps before edge 19 (15.3 ns): the flop may take it high there, so edge 20 is the
+    # first sure low and release may stay high until edge 22
+    assert violations(*sequence(release_off_edge=22, en_off=15.25 * NS), VDD) == []
+    found = violations(*sequence(release_off_edge=23, en_off=15.25 * NS), VDD)
     assert [text for _, text in found] == ["release still high two edges after en was sampled low"]
 
 
