@@ -969,3 +969,95 @@ Attempts (``signoff sim benches/review.toml enable_seq --corner tt``, extracted 
   no violation: ready rises at 32.42 ns in the burst and at 42.23 ns after the re-enable, once the new
   release (40.94 ns) has opened the gate (41.82 ns) and en_t has risen. ready still falls with en
   through the NAND's en input. The timer draws no static current.
+
+Last retiming flop and the closing tail
+---------------------------------------
+Two rows stay open at the slow corners on the wake bench: the hold of the last retiming flop
+(retime_hold, 25 ps) and the output after the burst (outputs_outside_burst, 0 V). Both are set by
+the same two stages, the data into the last flop's master (a2) and the gating latch behind it.
+Every figure below is from the wake bench on the extracted core at code 8 (the bench's own deck with
+the gate's inner nodes saved). Small changes anywhere in the circuit move the release edge by a few
+divided-clock phases, so the figures of the present gate differ a little from those of the whole run
+of this revision.
+
+The ladder was still weak when release came. The /8 and /4 clock pairs took q8 and q4 through 60 and
+37 fF and were biased from vbn through 20 kohm. When the divider started at the slow corners, the
+common mode of q8 fell and pulled that bias under the threshold, and it recovered over about 2 ns.
+At ss_cold, in the half nanosecond around release, a8 swung 0.05 V, a4 0.09 V and m2 0.19 V, against
+0.39, 0.31 and 0.34 V later in the burst. The /2 master then crossed only 18 ps before it closed, so
+a2 moved 78 ps after a rising ck edge on the release edge and 43 ps after it on the disable edge.
+With the ladder settled, a2 moves a fixed time after q2 falls, and q2 falls 45 ps after a falling ck
+edge at the slow corners and 32 ps at ff_hot. a2 then lies 20 to 25 ps after a rising ck edge at the
+fast corners and about 45 ps at ss_cold.
+
+The closing tail is set by the gating latch. After the last pulse it must move the AND's gate pair
+almost fully within half a period, because any share of the tail still on the clock pair reappears
+at the output in the next low half of ck. At ss_hot the latch crosses 48 ps after ck rises and
+reaches only -0.15 V of its 0.6 V swing 50 ps after the last falling crossing, and ckp - ckn comes
+back to -0.16 V against a gated level of -0.24 V. The latch's input a1 arrives only 10 ps before the
+latch opens, and a1 follows a2. A later a2, which the hold needs, makes a1 and the latch later
+still, and that moves the first pulse after release into a runt as well.
+
+Attempts, each a run of the whole circuit at the corner named (setup and hold in ps, rise of the
+output above the gated level after the burst in V, runts, wake-up in ns):
+
+=== ======================================================= ======= ============ ====== ===== =======
+run change                                                  corner  setup, hold  rise   runts wake-up
+=== ======================================================= ======= ============ ====== ===== =======
+0   the present gate                                            ss_cold 23.0, 43.4   0.078  1     9.88
+0                                                           ss_hot  73.1, 25.2   0.081  1     9.16
+0                                                           ff_hot  79.4, 20.5   0      0     5.67
+0                                                           tt      65.6, 32.5   0      1     5.53
+1   /2 master at 120 uA and 3.3 kohm, /2 slave at 150 uA    ss_cold 30.7, 46.4   0.076  1     9.79
+    and 2.7 kohm
+1                                                           ss_hot  41.6, 16.3   0.028  3     8.74
+1                                                           ff_hot  79.3, 20.8   0      0     5.27
+2   /8 and /4 clock pairs dc-coupled on q8 and q4 above     ss_cold 46.3, 54.7   0.169  3     9.33
+    60 uA tails from vbn, slave as in run 1
+2                                                           ss_hot  48.7, 51.7   0.126  2     9.59
+3   as run 2 with the present /2 flop                           ss_cold 56.6, 44.5   0.114  2     8.59
+3                                                           ss_hot  62.6, 37.9   0.164  3     8.54
+3                                                           ff_hot  76.3, 23.7   0      0     5.67
+4   as run 3 with 2.2 kohm slave loads and a 2 um slave     ss_cold 55.3, 45.8   0.131  2     8.55
+    clock pair
+4                                                           ss_hot  59.1, 41.7   0.161  3     8.95
+4                                                           ff_hot  74.9, 25.1   0      0     5.87
+4                                                           ff_cold 76.4, 24.0   0      0     5.05
+4                                                           tt      65.5, 35.1   0.017  1     5.73
+5   as run 4 with 560 ohm of lag before the AND's clock     ss_cold 54.7, 46.3   0.126  2     9.24
+    pair
+5                                                           ss_hot  58.3, 42.5   0.151  3     8.93
+5                                                           ff_hot  74.7, 25.1   0      0     5.06
+6   as run 4 with a 2 um cross pair in the last master      ss_cold 53.7, 47.5   0.120  2     8.55
+6                                                           ss_hot  57.6, 43.1   0.156  3     8.94
+6                                                           ff_hot  74.3, 25.7   0      0     5.87
+7   as run 4 with the last master at a third more current   ss_cold 55.4, 45.9   0.095  2     9.26
+    and 600 ohm loads
+7                                                           ss_hot  59.2, 41.9   0.151  3     8.94
+=== ======================================================= ======= ============ ====== ===== =======
+
+Run 1 sped up the /2 master so that m2 settles before q2 falls, and slowed the slave to move a2
+later. The faster master moved a2 earlier at ss_hot instead, because the slave is partly open while
+q2 is high there (q2 swings only 0.28 V), so a2 follows m2. The earlier a1 lowered the rise after
+the burst at ss_hot to 0.028 V, which shows the trade between the two rows. Runs 2 to 4 take q8 and
+q4 dc-coupled onto clock pairs above tails from vbn, as the /2 flop takes q2, so the ladder is at
+full swing when release comes. The release and disable edges then give the same a2 to within 1 ps at
+every corner, and the wake-up at ss_cold falls from 9.88 to 8.55 ns, because the gate passes release
+in fewer divided periods, while tt and ff_hot lose 0.2 ns. Run 4 meets both retiming rows at four
+corners, but ff_cold has only 24.0 ps of hold. With a2 at 40 to 45 ps, though, a1 arrives as the
+gating latch opens, the first pulse after release is cut at the slow corners and the rise after the
+burst grows. Run 5 gave the gating latch more time by lagging the AND's clock, which cost clock
+swing (0.388 V at ss_hot, under 0.4 V) and changed neither row. Run 6 lightened a1 with a smaller
+cross pair in the last master, and a1 came 10 ps earlier at 0.37 V of swing in place of 0.47 V,
+which left the gating latch no faster. Run 7 gave the last master a third more current (the gate
+drew 0.13 mA more at ss_cold) at the same swing, and a1 came only 3 to 4 ps earlier, because the
+master's clock pairs to vss follow the slow ck edges at the slow corners. The rise after the burst
+at ss_cold fell from 0.131 to 0.095 V and stayed at 0.151 V at ss_hot.
+
+None of these keeps the runts and the rise after the burst at the present figures while meeting the
+hold, so the gate is unchanged. Both rows need a1 at least 15 ps earlier at the slow corners with a2
+where runs 3 and 4 put it, that is a last master and a gating latch about a third faster, which
+their clock pairs to vss cannot give within the current that is left (about 0.15 mA). The dc-coupled
+/8 and /4 clocks, which also shorten the wake-up at the slow corners, are worth taking together with
+such a latch. In runs 3 and 4 the gate's current stayed within 0.03 mA of the present 3.52 mA at
+ss_cold.
