@@ -1061,3 +1061,102 @@ their clock pairs to vss cannot give within the current that is left (about 0.15
 /8 and /4 clocks, which also shorten the wake-up at the slow corners, are worth taking together with
 such a latch. In runs 3 and 4 the gate's current stayed within 0.03 mA of the present 3.52 mA at
 ss_cold.
+
+Power-down and wake benches shortened for CI
+--------------------------------------------
+The power-down bench stepped at most 50 ps through its 1 us idle, 26,700 time points and 11.2
+minutes for one run at ff_hot, and CI runs it three times (once for each planted fault that aims at
+it). With steps of up to 2 ns the same run takes 4.5 minutes and 7,400 points, and gives the same
+figures: 1.2986 against 1.2986 uA at 1 us, 1.2962 against 1.2964 uA at 100 ns, 4.19 against 4.31 uA
+at 20 ns, and the same rail error (``ngspice -b`` on the deck of the last whole run, ff_hot, before
+and after). While the core runs, the error control keeps the steps near 3 ps either way. The
+power-down bench now fails if ready has not risen before en falls, so a shorter burst cannot pass
+unnoticed. The wake bench ends at 25 ns in place of 28 ns: pon falls at most 23.0 ns into the run
+(ss_cold, last whole run), and the bench fails if it ends less than 1 ns after pon falls.
+
+Retiming ladder that wakes open
+-------------------------------
+``make mismatch30`` (wake at ss_cold, 30 samples of the second seed set, extracted core, with
+ready gated by release but before the timer and the ladder hold) found the gate opening before
+release in 9 samples. The /8 flop, the /4 latch and the /2 flop have no reset, and their clocks from
+q8 and q4 are coupled through capacitors and biased from vbn, so at the slow corners they hardly run
+until the divider has settled (the section above). A stage that woke open then passed its state
+down the ladder: a2 went positive 3.7 to 6.5 ns after enable, and the gating latch opened while
+release was still low. In 6 samples the gate was already open when release rose, so the wake bench
+found no opening edge after release and failed; in 3 it closed for a moment at release and opened
+again, which gave 8 or 9 runts. The armed flag kept the AND shut until release, but no longer than
+that. The rows at tt did not show it: none of the 10 samples of CI's seed set woke open.
+
+Fix: while hold is high (from power-up to release, and again once the gate has closed after a
+burst) and pon is high, an NMOS pulls the open side of m8, a8, a4 and m2 to vss, so the four stages
+sit closed and the /2 flop, the last flop and the gating latch follow them closed on their own
+clocks. hold falls within about 50 ps of release, long before the /8 flop samples it a divided
+period later, and after a burst hold rises only once the gate has closed, so neither edge of the
+burst is disturbed. The pull-downs carry about 0.15 mA each while the ladder is held, which is before
+release and in the hold-off, not in the burst that sets the enabled power.
+
+Attempts (wake bench, ``signoff sim``, extracted core):
+
+- the hold as above on m8, a8, a4 and m2, each through 0.5 um devices to vss: a2 and the gating latch
+  stayed closed up to release in the nominal run and in each of the 6 samples that reached an
+  operating point of 8 samples at ss_cold (second seed set; a new draw, since the added devices move
+  the sequence), with at most 1 runt. The five corners: wake-up 5.56 ns (tt), 10.87 ns (ss_cold), 9.02
+  ns (ss_hot), 4.87 ns (ff_cold) and 5.68 ns (ff_hot); the gating latch now opens 1.53 ns after
+  release at ss_cold against 0.81 ns before, one divided period more, because the held stages start
+  from deep in their closed state;
+- a8 and a4 only, each held by about 60 uA from a device biased at vbn (three times the stage's
+  current): the ladder stayed closed in the nominal run and in the 4 samples of 8 that reached an
+  operating point, and the gating latch opened 0.91 ns after release at ss_cold (wake-up 10.12 ns),
+  but at tt release came one divided edge later (6.05 ns) and the last flop's hold at ss_cold fell to
+  17.1 ps; the other corners were not run, so it was not taken.
+
+The first is in the gate. It costs the slow corner about a divided period of wake-up, a row that was
+already open there.
+
+Operating point of some mismatch samples
+----------------------------------------
+In 4 of the 30 samples of ``make mismatch30``, 2 of 8 and 3 of 8 in the two later runs, ngspice found
+no operating point: gmin stepping, source stepping and the transient operating point all failed
+(``trouble with node en``), so those samples have no figures. For one of them (sample 20011 of the
+first run) the operating point converged at once with ``.options klu`` in place of the default
+sparse solver, and with ``gmin=1e-11 rshunt=1e12`` (operating point alone, outside the project's
+benches). The benches keep the default solver, because every row of CI was set with it; the samples
+of CI's seed set at tt all converge.
+
+Review runs of this revision
+----------------------------
+Each run below is a ``signoff sim`` of the extracted core with the other cells as schematics. Runs
+made before the ladder hold of the section above say so; its effect on them is that section's.
+
+``make mismatch30`` (wake at ss_cold, 30 samples, seed set 2; ready gated by release, before the
+timer and the ladder hold): 20 samples gave figures, 4 found no operating point and 6 failed on the
+ladder that woke open. Over the 20, the wake-up is 8.81 to 10.67 ns (mean 9.78 ns, standard deviation
+0.50 ns), release comes 3 to 5 divided edges after amp_ok, and the runts are 0 in 2 samples, 1 in 9,
+2 in 4, 3 and 4 in one each, and 8 or 9 in the 3 samples whose ladder woke open. The last flop's
+setup falls to 7.1 ps and its hold to 6.1 ps in the worst samples, and the rise of the outputs
+after the burst reaches 0.54 V in a sample whose ladder woke open and 0.18 V in the others. With the
+ladder hold the 6 samples of 8 that gave figures lie at 9.71 to 11.10 ns with at most 1 runt; the
+whole set of 30 was not run again.
+
+Crossings of the specification's ranges (``make crossings``; wake before the ladder hold):
+
+==========================  ==========  ==========  ==========  ==========
+figure                      ss_cold     ff_hot_low  ss_mos_bcs  ff_mos_wcs
+==========================  ==========  ==========  ==========  ==========
+wake-up (ns)                9.91        6.09        7.82        5.47
+runts                       1           1           1           0
+release edges after amp_ok  4           4           4           3
+last flop setup, hold (ps)  23.0, 43.4  73.8, 19.1  1.0, 7.6    65.1, 36.8
+rise after the burst (V)    0.078       0.004       0           0
+bias settles (ns)           3.05        3.32        2.09        not settled
+amp_ok in the quiet run (V) 0.0002      0.0003      0.0003      0.0003
+c2c off: current (uA)       0.00003     0.080       0.0002      0.009
+==========================  ==========  ==========  ==========  ==========
+
+ss_mos_bcs, slow MOS with fast passives, is the worst case of the retiming: the tank runs fast
+while the divider and the ladder run slow, and the last flop has 1.0 ps of setup. At ff_mos_wcs the
+bias bench's outputs still moved 1.01 ns before the end of its run, so it gives no settling time.
+
+The divider on a growing drive (``make div-sens``, this revision) gives the same figures as the
+table of the section on the divider started by its later stages, to the last digit; that bench
+biases the divider from its own stand-in of vbc.

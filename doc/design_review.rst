@@ -116,9 +116,11 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
    * - R3
      - A release edge synchronous to clkdiv still met ck at a corner-dependent phase.
      - serious
-     - release is retimed through the divider's /8, /4 and /2 phases before the last latch on ck
+     - release is retimed through the divider's /8, /4 and /2 phases before the last latch on ck;
+       the ladder's first four stages are held closed until release, so a stage that wakes open
+       cannot open the gate early
      - rows ``retime_setup`` and ``retime_hold`` (at least 25 ps at every corner, over both edges of
-       release); ``make gate-sweep``
+       release); ``make gate-sweep``; ``make mismatch30`` (the gate opening before release)
    * - R4
      - The bias outputs followed the oscillator: coupled clock inputs hung on vbn, and vg moved with
        the core's common-mode charge.
@@ -149,8 +151,11 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
      - The retiming did not fit the budget, and ready rose before the clock.
      - serious
      - release after the amp_ok flop and one counted edge, the /8 retiming flop as the second
-       divided cycle; ready from the gating latch through a CML-to-CMOS stage
-     - rows ``edges_to_release``, ``wakeup`` and ``ready_after_first_pulse``
+       divided cycle; ready from the gating latch through a CML-to-CMOS stage, and only while
+       release is high and en has been high longer than release takes to fall
+     - rows ``edges_to_release``, ``wakeup`` and ``ready_after_first_pulse``; the enable-sequence
+       check (``make sequences``: ready rises only once the gate has opened on the latest release,
+       and falls only with en)
    * - R9
      - The power budget did not add up.
      - minor
