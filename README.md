@@ -22,8 +22,10 @@ divider's stages leave their balanced state by themselves, so the divided clock 
 core grows from its imbalance. The comparator, clocked by clkdiv, raises amp_ok once the detector
 sees the swing pass its threshold. The controller takes amp_ok through one flop and one counted
 edge and raises release, and the gate carries release to the 10 GHz clock through the divider's
-own /8, /4 and /2 phases before its gating latch opens the CML AND. ready comes from the gating
-latch through a CML-to-CMOS stage, so it follows the first full pulse at the load.
+own /8, /4 and /2 phases before its gating latch opens the CML AND; the ladder's stages are held
+closed until release. ready comes from the gating latch through a CML-to-CMOS stage, so it follows
+the first full pulse at the load, and it needs release high and an en that has been high for longer
+than release takes to fall, so a quick re-enable does not report the burst before it.
 
 ## Results
 
@@ -96,9 +98,12 @@ on the divider's phases at every corner and both ends of the trim range), `make 
 divider on a growing drive at every corner), `make crossings` (the wake, bias, detector and c2c
 benches at the crossings of the specification's ranges), `make sequences` (enable pulses, a disable
 in each state and a re-enable in the hold-off), `make mismatch30` (wake at ss_cold with 30 samples of
-a second seed set) and `make layout-png` (the picture of the drawn core). On this revision the
-wake bench ran at two of the crossings and the enable sequences at tt; `make crossings` as a whole,
-`make mismatch30` and the gate sweep and divider bench on the final cells were not run.
+a second seed set) and `make layout-png` (the picture of the drawn core). On this revision
+`make crossings`, `make mismatch30`, `make sequences`, `make div-sens` and `make gate-sweep` were
+run; `make mismatch30` and the wake bench at the crossings ran before the retiming ladder's hold
+was added, and after it 8 samples of the same seed set were run again.
+`python3 -m jelwake.next_stage RAW` gives the edges that a next stage with an input offset of each
+sign would make from a wake run.
 
 ## Files
 
