@@ -10,7 +10,7 @@ gate driven by the divider's phases, release launched after a rising edge of the
 .param t_stop={t_pon_off + 0.8n}
 .options method=gear reltol=1e-4
 .tran 0.5p {t_stop}
-.include spice/div2.spice
+.include spice/div8.spice
 .include spice/load.spice
 
 * supplies: the divider, the next stage and the bench's drivers have their own
@@ -33,13 +33,13 @@ xrbias pon vbn 0 rppd w=1e-6 l=5.5e-6 m=1 b=0
 xdiode vbn vbn 0 0 sg13_lv_nmos w=8u l=0.26u ng=2 m=1
 xcbias vbn 0 cap_cmim w=8e-6 l=8e-6 m=1
 
-* the divider's own reference, on from the start so that its initial condition holds
+* the divider's own reference, on from the start so that the divider runs before release
 xrdiv vdd_div vbn_div 0 rppd w=1e-6 l=5.5e-6 m=1 b=0
 xddiv vbn_div vbn_div 0 0 sg13_lv_nmos w=8u l=0.26u ng=2 m=1
 
 * 10 GHz drains through 50 ohm a side; the gate's share grows after pon and decays after it falls,
-* the divider's runs throughout so that its phase is defined, a little stronger so that today's stages
-* still divide under the gate's load at ss_hot
+* the divider's runs throughout so that its phase is defined, a little stronger so that the divider
+* still divides under the gate's load at ss_hot
 vdrive_p dvp_src 0 sin({vdd} {amp_div} {fosc} 0 0 0)
 vdrive_n dvn_src 0 sin({vdd} {amp_div} {fosc} 0 0 180)
 rdrive_p dvp_src dvp 50
@@ -50,11 +50,8 @@ bdrain_n dn_src 0 v={vdd} - {amp} * v(env) * sin(2 * pi * {fosc} * time)
 rdrain_p dp_src dp 50
 rdrain_n dn_src dn 50
 
-* divider phases from three of today's stages, started by the initial condition below
-xdiv1 dvp dvn q2p q2n 0 vbn_div vdd_div 0 div2
-xdiv2 q2p q2n q4p q4n 0 vbn_div vdd_div 0 div2
-xdiv3 q4p q4n q8p q8n 0 vbn_div vdd_div 0 div2
-.ic v(xdiv1.midp)=1.2 v(xdiv1.midn)=0.9 v(xdiv2.midp)=1.2 v(xdiv2.midn)=0.9 v(xdiv3.midp)=1.2 v(xdiv3.midn)=0.9
+* divider phases from the product's divider on its own reference; it leaves balance by itself
+xdiv dvp dvn q8p q8n q2p q2n q4p q4n vbn_div vdd_div vdd_div 0 div8
 
 * release through a cmos inverter pair, 60 ps source edges
 vrel release_src 0 pwl(0 0 {t_rel_on} 0 {t_rel_on + 60p} {vdd} {t_rel_off} {vdd} {t_rel_off + 60p} 0)
