@@ -1160,3 +1160,13 @@ bias bench's outputs still moved 1.01 ns before the end of its run, so it gives 
 The divider on a growing drive (``make div-sens``, this revision) gives the same figures as the
 table of the section on the divider started by its later stages, to the last digit; that bench
 biases the divider from its own stand-in of vbc.
+
+Enable sequences (``make sequences``, tt and ss_cold, the final gate): the check finds no event that
+the state table forbids at either corner. The 2 ns enable pulse gives no release and no ready. The
+pulse from 12.0 to 16.2 ns ends near the comparator's decision: release follows en_sync from 17.17
+to 18.77 ns at tt (15.14 to 18.37 ns at ss_cold) and the gate opens from 18.05 to 19.66 ns (16.65 to
+19.09 ns), so the outputs run for about two divided periods with en low and ready low; this is the
+synchronous disable of the state table. In the burst from 26.0 ns, ready rises at 32.42 ns (31.65
+ns) and falls with en at 36.1 ns. After the re-enable at 38.0 ns, release falls at 38.51 ns (38.64
+ns), the gate closes at 39.40 ns (39.36 ns), and ready rises only with the new burst, at 42.23 ns
+(43.33 ns).
