@@ -19,7 +19,7 @@ gate, the capacitive source turns the transistor into a negative resistance, and
 resonates with Cgs and Cs. The pair (100 um, 5 um fingers) and the source capacitors (400 fF) were
 chosen from the Y-parameters of the core cut at its gates, with every other block as its load. On
 the extracted core with the 2.05 nH gate inductor and 1.75 mA tails the excess ratio at code 8 is
-3.21 at ss_hot (``signoff run signoff/core.toml``). A 4-bit bank of MIM capacitors with NMOS
+3.20 at ss_hot (``signoff run signoff/core.toml``). A 4-bit bank of MIM capacitors with NMOS
 switches across the gates sets the frequency; code 8 is the default and code 0 the highest
 frequency. The drawn core (pair, source capacitors and bank) is 68.8 x 97.2 um.
 
@@ -43,9 +43,9 @@ Results
 -------
 
 The table of results, with the run that made each figure, is in the project's README. At tt the
-wake-up is 5.51 ns (9.85 ns at ss_cold), the settled drain swing 2.07 V peak-to-peak, the gated
+wake-up is 5.56 ns (10.87 ns at ss_cold), the settled drain swing 2.07 V peak-to-peak, the gated
 clock at the next-stage load 0.66 V peak-to-peak and the enabled power 14.3 mW; the power-down
-current at ff_hot is 1.30 uA.
+current at ff_hot is 1.31 uA.
 
 Plots
 -----

@@ -1170,3 +1170,24 @@ synchronous disable of the state table. In the burst from 26.0 ns, ready rises a
 ns) and falls with en at 36.1 ns. After the re-enable at 38.0 ns, release falls at 38.51 ns (38.64
 ns), the gate closes at 39.40 ns (39.36 ns), and ready rises only with the new burst, at 42.23 ns
 (43.33 ns).
+
+Next stage with an input offset
+-------------------------------
+``python3 -m jelwake.next_stage`` reads a wake run and gives the edges of a stage that switches
+where ckp - ckn passes its offset: edges before the gate opens, edges later than a period after it
+closes, and the first and last high pulses as a share of half a period. On the wake runs of the CI
+run of this revision (extracted core, five corners), with offsets of +-50 mV and +-100 mV, no corner
+has an edge before the gate opens or after it closes. The first pulse is short for a positive
+offset, the runt of the row no_runt seen from the next stage:
+
+==========  =========  =========  ==========  ==========
+corner      +50 mV     -50 mV     +100 mV     -100 mV
+==========  =========  =========  ==========  ==========
+tt          0.70       0.95       0.56        1.07
+ss_cold     0.83       0.42       0.69        0.67
+ss_hot      0.59       0.99       0.36        1.18
+ff_cold     0.94       1.07       0.87        1.14
+ff_hot      0.89       1.06       0.79        1.15
+==========  =========  =========  ==========  ==========
+
+(first high pulse at the next stage, share of half a period; the last is 0.63 to 1.33.)

@@ -37,30 +37,30 @@ stand in `signoff/pending`.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| wake-up, enable to ready with 90% swing | at most 8 ns | 5.51 ns at tt, 4.84 and 5.65 ns at ff_cold and ff_hot; 9.85 and 9.11 ns at ss_cold and ss_hot | open at the slow corners |
-| wake-up, 10 mismatch samples at tt | at most 8 ns | 4.94 to 6.24 ns | met |
-| wake-up at typical (stretch) | at most 5 ns | 5.51 ns | missed, stretch |
-| trim error at the best code | at most 1% | 0.27% (ss_cold) | met |
+| wake-up, enable to ready with 90% swing | at most 8 ns | 5.56 ns at tt, 4.87 and 5.68 ns at ff_cold and ff_hot; 10.87 and 9.02 ns at ss_cold and ss_hot | open at the slow corners |
+| wake-up, 10 mismatch samples at tt | at most 8 ns | 5.22 to 6.36 ns | met |
+| wake-up at typical (stretch) | at most 5 ns | 5.56 ns | missed, stretch |
+| trim error at the best code | at most 1% | 0.23% (ss_cold) | met |
 | trim range beyond 10 GHz, codes 0 and 15 | at least 2% each side | 3.56% above (ff_cold), 3.61% below (ff_hot) | met |
 | core swing at the slow corners | at least 0.6 V | 1.45 V (ss_hot) | met |
 | enabled power at tt | at most 16 mW | 14.3 mW | met |
-| power-down current at ff_hot | at most 2 uA | 1.30 uA | met |
-| swing at ready, share of final | at least 80% | 101% at every corner and sample | met |
-| runts of the gated clock | 0 | 1 at tt, ss_cold and ss_hot, 0 at the fast corners; 1 in each of 10 samples | open |
+| power-down current at ff_hot | at most 2 uA | 1.31 uA | met |
+| swing at ready, share of final | at least 80% | 100% at every corner and sample | met |
+| runts of the gated clock | 0 | 1 at tt, ss_cold and ss_hot, 0 at the fast corners; 1 in 8 of 10 samples | open |
 | gated clock at the next stage, tt | at least 0.4 V | 0.66 V | met |
 | gated clock at the next stage, every corner | at least 0.4 V | 0.43 V (ss_hot) | met |
 | bias start-up | at most 1.5 ns | 0.97 to 3.28 ns (worst at ff_hot) | open |
-| model start-up against transistors, tt | at most 15% | 12.1% | met |
+| model start-up against transistors, tt | at most 15% | 11.5% | met |
 | phase noise at 1 MHz (stretch, model) | -100 dBc/Hz | not built | open |
 | controller bench failures, reset unknowns | 0 | 0, 0 | met |
 | controller flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.031 ns, 0.082 ns | met |
-| drawn core: DRC, LVS, excess ratio at code 8 | 0, match, at least 3 | 0, match, 3.21 (ss_hot) | met |
+| drawn core: DRC, LVS, excess ratio at code 8 | 0, match, at least 3 | 0, match, 3.20 (ss_hot) | met |
 
-The project's own rows (design-review cases) that are still open: the divided clock locks 0.97 to
-4.97 ns after the swing passes the detector threshold rather than before it, the last retiming
-flop's hold is 15.6 ps at ss_hot against 25 ps, the outputs rise up to 0.094 V above their gated
-level after the gate closes at the slow corners, and release comes 4 and 7 divided-clock edges
-after amp_ok at ss_cold and ss_hot rather than 3. The core pair's gate reaches 1.55 V above its
+The project's own rows (design-review cases) that are still open: the divided clock locks 0.98 to
+5.36 ns after the swing passes the detector threshold rather than before it, the last retiming
+flop's hold is 20.9 ps at ff_hot against 25 ps, the outputs are still up to 0.095 V above their
+gated level half a period after the last pulse at ss_cold, and release comes 5 and 6 divided-clock
+edges after amp_ok at ss_cold and ss_hot rather than 3. The core pair's gate reaches 1.55 V above its
 drain at ff_cold, above the 1.32 V taken as its rating. The drawn core is 68.8 x 97.2 um.
 
 ## Ports
