@@ -1074,6 +1074,13 @@ power-down bench now fails if ready has not risen before en falls, so a shorter 
 unnoticed. The wake bench ends at 25 ns in place of 28 ns: pon falls at most 23.0 ns into the run
 (ss_cold, last whole run), and the bench fails if it ends less than 1 ns after pon falls.
 
+With these, ``.ci/run`` in a fresh clone with an empty HOME took 1781 s (29.7 minutes) on 8 cores,
+of which the planted faults took 326 s. The trim searches set the end of the main run: after the
+wake runs, five searches of 7 codes each (about 110 s a code) shared the cores with the other
+benches for 10 minutes. The search now simulates the default code and both ends first, which the
+range rows need in any case, and then the codes where a straight line through the bracket's ends
+meets 10 GHz, so it takes about 6 codes in place of 7.
+
 Retiming ladder that wakes open
 -------------------------------
 ``make mismatch30`` (wake at ss_cold, 30 samples of the second seed set, extracted core, with

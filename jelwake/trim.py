@@ -102,11 +102,19 @@ def likely_neighbour(found, low, high, target):
     return {low: [low - 1], high: [high + 1]}.get(best, [])
 
 
+def guesses(found, low, high, target, jobs):
+    """Codes inside the bracket where a straight line through its ends meets the target."""
+    where = low + (found[low] - target) / (found[low] - found[high]) * (high - low)
+    first = min(max(int(where), low + 1), high - 1)
+    codes = [first] if jobs < 2 else [first, first + 1]
+    return [code for code in codes if low < code < high]
+
+
 def search(measure, target=TARGET, jobs=2):
     """Codes chosen round by round; measure(codes) returns {code: frequency} for a list of codes.
 
-    Both ends of the range are simulated too. Returns (best code, error in %, largest step in %,
-    {code: frequency}).
+    The default code and both ends of the range come first, since the range needs the ends in any
+    case. Returns (best code, error in %, largest step in %, {code: frequency}).
     """
     found = {}
 
@@ -116,7 +124,7 @@ def search(measure, target=TARGET, jobs=2):
             found.update(measure(codes))
             check_monotonic(found)
 
-    add([DEFAULT_CODE])
+    add([DEFAULT_CODE, 0, CODES - 1])
 
     # bracket: low is the highest code at or above target, high the lowest below it
     while True:
@@ -130,13 +138,10 @@ def search(measure, target=TARGET, jobs=2):
         elif len(between) <= jobs:
             add(between)
         else:
-            add([(low + high) // 2])
+            add(guesses(found, low, high, target, jobs))
 
     best = min(found, key=lambda code: abs(found[code] - target))
     add([best - 1, best + 1])
-    ends = [code for code in (0, CODES - 1) if code not in found]
-    for first in range(0, len(ends), max(1, jobs)):
-        add(ends[first:first + max(1, jobs)])
     best, error, step = trim_choice(found, target)
     return best, error, step, found
 

@@ -30,8 +30,8 @@ def test_best_code_of_a_falling_response():
     assert best == 4
     assert error == pytest.approx(0.16, abs=1e-6)
     assert step == pytest.approx(100 * 0.104 / 9.88, rel=1e-6)
-    assert fake.rounds[0] == [8]
-    assert all(len(codes) <= 2 for codes in fake.rounds)
+    assert fake.rounds[0] == [8, 0, 15]
+    assert all(len(codes) <= 2 for codes in fake.rounds[1:])
     assert {3, 4, 5} <= set(found)
     assert len(found) < 8
 
@@ -178,15 +178,28 @@ def test_missing_top_level_fails(tmp_path, monkeypatch, capsys):
     assert "jelwake.spice is missing" in capsys.readouterr().err
 
 
-def test_likely_neighbour_runs_beside_the_last_code():
+def test_line_through_the_bracket_finds_the_code():
     fake = Fake(linear(10.01 / 0.97 * GHZ, 0.01))
     best, _, _, found = trim.search(fake)
     assert best == 3
-    assert fake.rounds == [[8], [3], [5], [4, 2], [0, 15]]
+    assert fake.rounds == [[8, 0, 15], [3, 4], [2]]
+
+
+def test_likely_neighbour_on_the_side_of_the_better_end():
+    assert trim.likely_neighbour({2: 10.02 * GHZ, 4: 9.9 * GHZ}, 2, 4, 10 * GHZ) == [1]
+    assert trim.likely_neighbour({2: 10.1 * GHZ, 4: 9.99 * GHZ}, 2, 4, 10 * GHZ) == [5]
+
+
+def test_guesses_follow_the_line():
+    found = {0: 10.4 * GHZ, 8: 9.6 * GHZ}
+    assert trim.guesses(found, 0, 8, 10 * GHZ, 2) == [4, 5]
+    assert trim.guesses(found, 0, 8, 10.3 * GHZ, 2) == [1, 2]
+    assert trim.guesses(found, 0, 8, 10 * GHZ, 1) == [4]
 
 
 def test_one_job_runs_one_code_a_round():
     fake = Fake(linear(10.01 / 0.97 * GHZ, 0.01))
     assert trim.search(fake, jobs=1)[0] == 3
-    assert all(len(codes) == 1 for codes in fake.rounds)
-    assert fake.rounds[-3:] == [[2], [0], [15]]
+    assert fake.rounds[0] == [8, 0, 15]
+    assert all(len(codes) == 1 for codes in fake.rounds[1:])
+    assert fake.rounds[-1] == [2]
