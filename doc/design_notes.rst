@@ -234,16 +234,16 @@ layout, so the whole-circuit benches simulate the extracted core.
 
 Extracted wiring capacitance, in fF (``signoff extract signoff/core.toml core``):
 
-==== ===== =
+==== ===== ======
 net  total to vss
-==== ===== ========
+==== ===== ======
 gp   13.95 6.79
 gn   14.04 7.62
 dp   22.70 1.00
 dn   22.64 0.91
 sp   31.04 8.62
 sn   29.61 6.04
-==== ===== ========
+==== ===== ======
 
 The largest single terms are drain to own source (17.2 fF a side, mostly the interleaved source and
 drain strips of the fingers), gp to gn (1.55 fF) and drain to drain (2.33 fF).
@@ -440,15 +440,15 @@ range_above_pct and range_below_pct, and runs for 8 ns in place of 5 ns, because
 still grows through 5 ns. The rows trim_range_above and trim_range_below hold the two ranges at
 2% or more. Extracted core, ``signoff sim signoff/jelwake.toml trim --corner CORNER --samples 0``:
 
-========= ========== ========== =========== ========= ========= ======== ======== ========
+========= ========== ========== =========== ========= ========= ======== ========= =========
 corner    code 0     code 8     code 15     best code error (%) step (%) above (%) below (%)
-========= ========== ========== =========== ========= ========= ======== ======== ========
+========= ========== ========== =========== ========= ========= ======== ========= =========
 tt        10.362     9.950      9.577       7         0.21      0.72     3.62     4.23
 ss_cold   10.348     9.872      9.442       6         0.08      0.82     3.48     5.58
 ss_hot    10.370     9.911      9.438       7         0.06      0.84     3.70     5.62
 ff_cold   10.331     9.970      9.657       8         0.30      0.62     3.31     3.43
 ff_hot    10.386     10.018     9.696       8         0.18      0.63     3.86     3.04
-========= ========== ========== =========== ========= ========= ======== ======== ========
+========= ========== ========== =========== ========= ========= ======== ========= =========
 
 Frequencies are in GHz, and the largest step is between codes 7 and 8 at every corner. The same
 bench on the schematic (no wiring capacitance) at codes 0, 8 and 15 gives 11.446, 10.849 and
@@ -751,6 +751,7 @@ Open items and their attempts:
 * At the slow corners the gating latch's swing does not turn the gate pair fully off, so the
   gated level carries clock ripple up to -0.14 V, and the swing at the load is 0.37 to 0.42 V
   with the bench's diode reference.
+
 Divider started by its later stages
 -----------------------------------
 The first stage still rests balanced until the drive forces it, so the divided clock now comes
@@ -1198,3 +1199,28 @@ ff_hot      0.89       1.06       0.79        1.15
 ==========  =========  =========  ==========  ==========
 
 (first high pulse at the next stage, share of half a period; the last is 0.63 to 1.33.)
+
+Open rows: best figures and where their attempts are
+----------------------------------------------------
+Best figures are from the CI run of this revision (extracted core) unless said.
+
+=====================================  ===========================================  ==========================================================
+row                                    best figure                                  attempts recorded in
+=====================================  ===========================================  ==========================================================
+wakeup (8 ns)                          9.02 ns at ss_hot, 10.87 ns at ss_cold;      "Wake-up (8 ns), attempts on this revision" (5), "Retiming
+                                       8.55 ns at ss_cold with dc-coupled /8 and    ladder that wakes open" (2), "Last retiming flop and the
+                                       /4 clocks (more runts)                       closing tail" (runs 2 to 4)
+no_runt, no_runt_mismatch (0)          1 at tt and the slow corners; 0 in 2 of 10   "Open rows and their attempts" (3, first gate), "Open items
+                                       samples                                      and their attempts" (5), "Gate with one more ck period",
+                                                                                    "Last retiming flop and the closing tail" (7)
+bias_start (1.5 ns)                    0.97 to 3.28 ns                              "Wake-up (8 ns), attempts on this revision", bias start (3)
+edges_to_release (3)                   3 at tt and the fast corners, 5 and 6 at     the same section, release edges (3)
+                                       the slow corners
+divide_before_threshold (0 ns)         -0.98 ns at tt, -5.36 ns at ss_hot           "Divider started by its later stages" (5)
+retime_hold (25 ps)                    20.9 ps at ff_hot; run 4 of the closing-     "Last retiming flop and the closing tail" (7)
+                                       tail section met it at four corners
+outputs_outside_burst (0 V)            0.095 V at ss_cold; 0.028 V at ss_hot in     "Last retiming flop and the closing tail" (7)
+                                       run 1 of that section
+core_gate_drain_voltage (1.32 V)       1.55 V at ff_cold                            "Core device voltages" (the case only; no circuit change
+                                                                                    tried)
+=====================================  ===========================================  ==========================================================
