@@ -443,11 +443,11 @@ still grows through 5 ns. The rows trim_range_above and trim_range_below hold th
 ========= ========== ========== =========== ========= ========= ======== ========= =========
 corner    code 0     code 8     code 15     best code error (%) step (%) above (%) below (%)
 ========= ========== ========== =========== ========= ========= ======== ========= =========
-tt        10.362     9.950      9.577       7         0.21      0.72     3.62     4.23
-ss_cold   10.348     9.872      9.442       6         0.08      0.82     3.48     5.58
-ss_hot    10.370     9.911      9.438       7         0.06      0.84     3.70     5.62
-ff_cold   10.331     9.970      9.657       8         0.30      0.62     3.31     3.43
-ff_hot    10.386     10.018     9.696       8         0.18      0.63     3.86     3.04
+tt        10.362     9.950      9.577       7         0.21      0.72     3.62      4.23
+ss_cold   10.348     9.872      9.442       6         0.08      0.82     3.48      5.58
+ss_hot    10.370     9.911      9.438       7         0.06      0.84     3.70      5.62
+ff_cold   10.331     9.970      9.657       8         0.30      0.62     3.31      3.43
+ff_hot    10.386     10.018     9.696       8         0.18      0.63     3.86      3.04
 ========= ========== ========== =========== ========= ========= ======== ========= =========
 
 Frequencies are in GHz, and the largest step is between codes 7 and 8 at every corner. The same
