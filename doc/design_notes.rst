@@ -1005,7 +1005,7 @@ output above the gated level after the burst in V, runts, wake-up in ns):
 === ======================================================= ======= ============ ====== ===== =======
 run change                                                  corner  setup, hold  rise   runts wake-up
 === ======================================================= ======= ============ ====== ===== =======
-0   the present gate                                            ss_cold 23.0, 43.4   0.078  1     9.88
+0   the present gate                                        ss_cold 23.0, 43.4   0.078  1     9.88
 0                                                           ss_hot  73.1, 25.2   0.081  1     9.16
 0                                                           ff_hot  79.4, 20.5   0      0     5.67
 0                                                           tt      65.6, 32.5   0      1     5.53
