@@ -1016,7 +1016,7 @@ run change                                                  corner  setup, hold 
 2   /8 and /4 clock pairs dc-coupled on q8 and q4 above     ss_cold 46.3, 54.7   0.169  3     9.33
     60 uA tails from vbn, slave as in run 1
 2                                                           ss_hot  48.7, 51.7   0.126  2     9.59
-3   as run 2 with the present /2 flop                           ss_cold 56.6, 44.5   0.114  2     8.59
+3   as run 2 with the present /2 flop                       ss_cold 56.6, 44.5   0.114  2     8.59
 3                                                           ss_hot  62.6, 37.9   0.164  3     8.54
 3                                                           ff_hot  76.3, 23.7   0      0     5.67
 4   as run 3 with 2.2 kohm slave loads and a 2 um slave     ss_cold 55.3, 45.8   0.131  2     8.55
