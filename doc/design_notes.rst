@@ -1157,7 +1157,7 @@ release edges after amp_ok  4           4           4           3
 last flop setup, hold (ps)  23.0, 43.4  73.8, 19.1  1.0, 7.6    65.1, 36.8
 rise after the burst (V)    0.078       0.004       0           0
 bias settles (ns)           3.05        3.32        2.09        not settled
-amp_ok in the quiet run (V) 0.0002      0.0003      0.0003      0.0003
+amp_ok, quiet run (V)       0.0002      0.0003      0.0003      0.0003
 c2c off: current (uA)       0.00003     0.080       0.0002      0.009
 ==========================  ==========  ==========  ==========  ==========
 
