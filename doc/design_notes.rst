@@ -869,13 +869,13 @@ retimed gate stays, and its runts stay open.
 
 Core device voltages
 --------------------
-The wake bench prints the largest |Vgs|, |Vgd| and |Vds| of the core pair over the burst. The kit's
-process specification gives a drain-source breakdown of at least 2.0 V for the 10 x 0.13 um NMOS
-and no gate-oxide limit that the tools here could read, so the usual supply plus 10% (1.32 V) is
-taken for |Vgs| and |Vgd|. In the whole run of this revision |Vgs| stays under 1.0 V and |Vds|
-reaches 1.39 V at ff_cold, but |Vgd| reaches 1.55 V at ff_cold and 1.39 V at ff_hot (1.26 V at tt),
-above 1.32 V. Limiting the swing (smaller tail current or gate inductance) costs excess ratio at
-ss_hot, so the case is left open and listed as core_gate_drain_voltage.
+The wake bench prints the largest magnitudes of Vgs, Vgd and Vds of the core pair over the burst.
+The kit's process specification gives a drain-source breakdown of at least 2.0 V for the 10 x 0.13
+um NMOS and no gate-oxide limit that the tools here could read, so the usual supply plus 10% (1.32
+V) is taken for Vgs and Vgd. In the whole run of this revision Vgs stays under 1.0 V and Vds reaches
+1.39 V at ff_cold, but Vgd reaches 1.55 V at ff_cold and 1.39 V at ff_hot (1.26 V at tt), above
+1.32 V. Limiting the swing (smaller tail current or gate inductance) costs excess ratio at ss_hot,
+so the case is left open and listed as core_gate_drain_voltage.
 
 Whole circuit on the second revision
 ------------------------------------
