@@ -1224,3 +1224,16 @@ outputs_outside_burst (0 V)            0.095 V at ss_cold; 0.028 V at ss_hot in 
 core_gate_drain_voltage (1.32 V)       1.55 V at ff_cold                            "Core device voltages" (the case only; no circuit change
                                                                                     tried)
 =====================================  ===========================================  ==========================================================
+
+Swing from the threshold to 90% of final
+----------------------------------------
+On the first circuit the drain swing crept from the detector threshold to 90% of its final value
+for 3.2 ns at tt and 3.9 ns at ss_cold. On the wake runs of the CI run of this revision it takes 0.46
+ns at tt, 0.51 ns at ss_cold and ss_hot, and 0.35 and 0.40 ns at ff_cold and ff_hot (from the first
+cycle of 0.35 V to the first at 90%), about three growth time constants. The creep was the divider
+starting on the drains: its first stage drew its current from the same swing in bursts as the start
+pulses released it, and vg moved with the core's common-mode charge. Now the divider runs from the
+bias's turn-on and vg is decoupled at the gate inductor's centre tap. What remains is an overshoot
+of 2 to 4% of final: as the swing grows, the source nodes' common mode rises by 0.16 V at tt (0.34 to
+0.50 V) while the source capacitors charge, and the swing settles back by about 2% when the gate's
+AND starts to draw from the drains.
