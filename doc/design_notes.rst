@@ -588,11 +588,11 @@ Failures met on the way, all on the gate sweep bench (schematic, release 150 ps 
   gated level of -0.48 V (ff_cold). The clock pair is now biased from the hold's complement, off
   while held; ckp - ckn then holds at -1.2 V until release. The inverter that drives that bias
   first took 1 ns to bias the pair, and the first pulses came weak (15 runts, tt); it is 8 um now.
-* Today's divider stages stopped dividing by 8 at ss_hot under the gate's load (q8 periods of
+* The divider stages of that cut stopped dividing by 8 at ss_hot under the gate's load (q8 periods of
   0.27 to 0.64 of 8 T), and still at 0.35 V a side. The bench drives its divider at 0.45 V a
   side, above the gate's 0.3 V, and fails a run whose /8 period is off by more than 3%.
 
-The gate sweep (``make gate-sweep``: schematic, today's div2 stages for the phases, drains at
+The gate sweep (``make gate-sweep``: schematic, the div2 stages of that cut for the phases, drains at
 0.3 V a side, release 150 ps after a rising /8 edge, and 450 ps at 10 GHz) gives:
 
 .. list-table:: Gate sweep, worst of the runs at each corner and frequency
