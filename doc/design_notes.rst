@@ -1237,3 +1237,40 @@ bias's turn-on and vg is decoupled at the gate inductor's centre tap. What remai
 of 2 to 4% of final: as the swing grows, the source nodes' common mode rises by 0.16 V at tt (0.34 to
 0.50 V) while the source capacitors charge, and the swing settles back by about 2% when the gate's
 AND starts to draw from the drains.
+
+Gate sweep on the final cells
+-----------------------------
+The gate sweep bench had taken its phases from three div2 stages wired to the ports of an earlier
+divider, so its divider had no bias and every run failed (no rising /8 edge). It now takes them from
+the product's div8 on its own reference. ``python3 -m jelwake.gate_sweep`` with the arguments of
+``make gate-sweep`` (schematic, drains at 0.3 V a side, the divider's input at 0.45 V a side,
+release 150 and 450 ps after a rising /8 edge), worst of the two delays:
+
+=======  =====  =================  ==========  =====  ============  =========  =======
+corner   GHz    setup, hold (ps)   pulse 1     runts  ready (ps)    swing (V)  gate mA
+=======  =====  =================  ==========  =====  ============  =========  =======
+tt       9.2    81.8, 26.6         0.68        1      197           0.505      3.69
+tt       10     68.1, 31.5         0.40        1      218           0.477      3.69
+tt       10.8   56.3, 26.9         0.28        1      228           0.451      3.69
+ss_cold  9.2    53.2, 17.2         0.60        2      309           0.416      2.63
+ss_cold  10     5.0, 12.1          0.11        3      358           0.393      2.63
+ss_cold  10.8   3.7, 33.0          0.54        3      301           0.370      2.63
+ss_hot   9.2    71.9, 9.6          0.26        3      330           0.394      2.76
+ss_hot   10     74.7, 7.7          0.62        3      279           0.371      2.77
+ss_hot   10.8   no division by 8
+ff_cold  9.2    91.5, 17.1         0.94        0      162           0.601      4.80
+ff_cold  10     78.2, 21.8         0.88        0      168           0.571      4.79
+ff_cold  10.8   66.7, 25.9         0.78        1      174           0.543      4.79
+ff_hot   9.2    no division by 8
+ff_hot   10     13.7, 2.5          0.90        1      171           0.520      4.93
+ff_hot   10.8   1.4, 13.1          0.76        1      175           0.495      4.93
+=======  =====  =================  ==========  =====  ============  =========  =======
+
+(pulse 1: the first pulse's height as a share of the settled peak; ready: after the first full
+pulse.)
+On this bench the last flop's setup or hold falls to a few picoseconds at ss_cold and ff_hot, and
+at ss_hot the retiming leaves up to 3 runts; the bench's release lands at a fixed delay after a /8
+edge rather than through the controller, and its drains are a sine of fixed amplitude, so the
+margins differ from the wake bench's (at least 20.9 ps at code 8 over the five corners in the CI
+run). The divider does not divide 10.8 GHz at ss_hot nor 9.2 GHz at ff_hot under the gate's load at
+0.45 V a side. Both extend the open rows retime_hold and no_runt to the ends of the trim range.
