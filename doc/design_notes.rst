@@ -1080,7 +1080,9 @@ of which the planted faults took 326 s. The trim searches set the end of the mai
 wake runs, five searches of 7 codes each (about 110 s a code) shared the cores with the other
 benches for 10 minutes. The search now simulates the default code and both ends first, which the
 range rows need in any case, and then the codes where a straight line through the bracket's ends
-meets 10 GHz, so it takes about 6 codes in place of 7.
+meets 10 GHz, so it takes 5 or 6 codes in place of 7. With it, ``.ci/run`` in a fresh clone with an
+empty HOME took 1576 s (26.3 minutes, commit bac7aff, nothing else running), of which the planted
+faults took 299 s, and every figure of the run was the same as before.
 
 Retiming ladder that wakes open
 -------------------------------
