@@ -32,9 +32,9 @@ controller takes amp_ok through one flop and one counted edge and raises release
 carries through the divider's /8, /4 and /2 phases to its last flop on the 10 GHz clock; those
 stages are held closed until release, so one that wakes open cannot open the gate early. The gating
 latch then opens the CML AND, and ready follows from the gating latch's state. ready also needs
-release and an en that has been high for 3.2 to 4.9 ns (the timer alone, schematic, five corners), longer than release
-takes to fall after a disable, so a re-enable soon after a disable raises ready only with the new
-burst. ready falls as soon as en falls.
+release and an en that has been high for 3.2 to 4.9 ns (the timer alone, schematic, five
+corners), longer than release takes to fall after a disable, so a re-enable soon after a disable
+raises ready only with the new burst. ready falls as soon as en falls.
 
 While gated and in power-down, ckp sits below ckn, so a next stage with an input offset of either
 sign reads a steady 0.
