@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/jelwake.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists ctrl layout layout-png wake test sizing gate-sweep div-sens crossings sequences mismatch30 clean
+.PHONY: all netlists ctrl layout layout-png wake test sizing gate-sweep div-sens crossings sequences mismatch30 plots-model clean
 .DELETE_ON_ERROR:
 
 all: layout wake
@@ -47,6 +47,11 @@ ctrl: build/ctrl/ctrl.spice
 wake: netlists ctrl layout
 	signoff sim $(CONFIG) wake --corner tt --samples 0
 	python3 -m jelwake.plot build/signoff/jelwake.sim.wake/spec/wake/tt/wake.raw doc/wake_tt.png
+
+# the model's curves from the last whole run (make test): frequency against code, start-up, phase noise
+RUN_LABEL ?= signoff run signoff/jelwake.toml, extracted core
+plots-model:
+	python3 -m jelwake.model_plots build/signoff/jelwake doc --label "$(RUN_LABEL)"
 
 sizing: netlists layout
 	python3 -m jelwake.sizing --corner tt

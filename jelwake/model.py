@@ -1,150 +1,242 @@
-"""Start-up model of the core, checked against a transistor start-up at the same corner.
+"""Start-up, frequency and phase-noise model of the core, from the parameters of its block benches.
 
-The gate tank is a parallel RLC whose conductance is the tank loss less the core's negative
-conductance, both read from the core's Y-parameters. Its small-signal growth rate s is the real part
-of the closed tank's pole (jelwake.sizing.pole), which is (G_neg - G_tank) / (2 C) where the negative
-conductance does not change with frequency. The envelope follows
+Growth. The closed gate tank's pole gives the small-signal growth rate s0 (jelwake.sizing.pole). At
+a gate amplitude A the core's large-signal conductance G_n(A) (its describing function, taken where
+the closed tank's susceptance is zero) stands against the tank's loss G_t, and the envelope follows
 
-    dA/dt = s A (1 - (A / A_f)^2)
+    dA/dt = s(A) A,    s(A) = s0 (G_n(A) - G_t) / (G_n(0) - G_t)
 
-which grows as exp(s t) from the imbalance A_0 and saturates at the final amplitude A_f:
+It grows as exp(s0 t) while small and settles at the amplitude A_f where G_n(A_f) = G_t. The time
+from A_0 to a share k of A_f is the integral of dA / (A s(A)) from A_0 to k A_f.
 
-    A(t) = A_f / sqrt(1 + ((A_f / A_0)^2 - 1) exp(-2 s t))
+Frequency. At A_f the oscillator runs at f_f, where the core's large-signal susceptance cancels the
+gate inductor's. A trim code adds its bits' capacitance, sum_k (b_k(code) - b_k(default)) dC_k, to
+the core at A_f, and its frequency is where the closed tank's susceptance is zero again. Near f_f
+that is f_f (1 - w_f dC / (dB/dw)), which is the familiar -dC / 2C for a plain LC.
 
-so the envelope reaches a share k of A_f after
+Phase noise, 1/f^2 region, by Leeson's formula:
 
-    t_k = ln(((A_f / A_0)^2 - 1) / (1 / k^2 - 1)) / (2 s)
+    L(df) = 10 log10(2 F k T / P_osc (f_f / (2 Q df))^2)
+
+with P_osc = A_f^2 G_t / 2 the power that the tank's loss takes, Q = w_f (dB/dw) / (2 G_t) the
+loaded Q from the slope of the closed tank's susceptance (dB/dw = 2C for a plain LC), and
+F = (S_i + 4 k T G_t) / (4 k T G_t), S_i the gate port's short-circuit current noise from .noise.
+ngspice has no periodic noise analysis, so S_i is taken at the operating point, with no
+upconversion of flicker noise: the result is an estimate from .noise.
 """
 
-import argparse
+import json
 import math
-import os
-import pathlib
-import sys
 
 import numpy as np
 
-from jelwake import measure, ngspice, sizing
-from jelwake.raw import read_raw, vector
-
+BOLTZMANN = 1.380649e-23
+CELSIUS = 273.15
 NS = 1e-9
-KICK_END = 1.45 * NS
 START = 100e-6
 SHARE = 0.5
-CELLS = sizing.CELLS
+CODES = 16
+DEFAULT_CODE = 8
 
 
-class ModelError(RuntimeError):
+class ModelError(ValueError):
     pass
 
 
-def envelope(time, rate, start, final):
-    return final / np.sqrt(1 + ((final / start) ** 2 - 1) * np.exp(-2 * rate * time))
+# parameter file
+
+def _number(data, *keys):
+    value = data
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise ModelError(f"parameter {'.'.join(keys)} is missing")
+        value = value[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"parameter {'.'.join(keys)} is not a number: {value!r}")
+    return float(value)
 
 
-def time_to_share(rate, start, final, share=0.9):
+def _table(data, *keys, shape=None):
+    value = data
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise ModelError(f"parameter {'.'.join(keys)} is missing")
+        value = value[key]
+    try:
+        table = np.array(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"parameter {'.'.join(keys)} is not a table of numbers") from error
+    if table.size == 0 or not np.all(np.isfinite(table)) or (shape and table.shape != shape):
+        raise ModelError(f"parameter {'.'.join(keys)} has shape {table.shape} or a bad value")
+    return table
+
+
+def load(path):
+    """The parameters of params.json as plain numbers and arrays, checked."""
+    try:
+        data = json.loads(open(path).read())
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from error
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from error
+    amplitude = _table(data, "describing", "amplitude_v")
+    frequency = _table(data, "describing", "frequency_ghz")
+    shape = (len(frequency), len(amplitude))
+    params = {
+        "growth": _number(data, "pole", "growth_per_ns") / NS,
+        "f_pole": _number(data, "pole", "f_ghz") * 1e9,
+        "l_gate": _number(data, "tank", "l_gate_nh") * 1e-9,
+        "r_gate": _number(data, "tank", "r_gate_ohm"),
+        "amplitude": amplitude,
+        "frequency": frequency * 1e9,
+        "g": _table(data, "describing", "g_ms", shape=shape) * 1e-3,
+        "c": _table(data, "describing", "c_ff", shape=shape) * 1e-15,
+        "bits": _table(data, "bank", "bit_ff", shape=(4,)) * 1e-15,
+        "noise": _number(data, "noise", "current_a2hz"),
+        "temperature": _number(data, "noise", "temperature_c") + CELSIUS,
+    }
+    if params["growth"] <= 0:
+        raise ModelError(f"the pole does not grow ({params['growth'] * NS:.4g} per ns)")
+    if len(amplitude) < 3 or np.any(np.diff(amplitude) <= 0) or amplitude[0] <= 0:
+        raise ModelError("describing-function amplitudes must be positive and rising, at least 3")
+    if len(frequency) != 2 or frequency[1] <= frequency[0]:
+        raise ModelError("the describing function needs two rising frequencies")
+    if params["noise"] < 0 or params["l_gate"] <= 0 or params["r_gate"] < 0:
+        raise ModelError("negative noise, inductance or resistance")
+    return params
+
+
+# closed tank
+
+def tank_admittance(params, frequency):
+    omega = 2 * np.pi * frequency
+    return 1 / (params["r_gate"] + 1j * omega * params["l_gate"])
+
+
+def core_admittance(params, frequency):
+    """Large-signal admittance at every amplitude, linear in frequency between the two drives."""
+    low, high = params["frequency"]
+    share = (frequency - low) / (high - low)
+    g = params["g"][0] + share * (params["g"][1] - params["g"][0])
+    c = params["c"][0] + share * (params["c"][1] - params["c"][0])
+    return g + 1j * 2 * np.pi * frequency * c
+
+
+def balance(params):
+    """Per amplitude: the frequency where the closed tank's susceptance is zero, and the core's
+    negative conductance and the tank's loss there."""
+    low, high = params["frequency"]
+
+    def susceptance(frequency):
+        return (core_admittance(params, frequency) + tank_admittance(params, frequency)).imag
+
+    below, above = susceptance(low), susceptance(high)
+    if np.any(below * above > 0):
+        raise ModelError("the closed tank's susceptance does not cross zero between the two drives")
+    frequency = low + (high - low) * below / (below - above)
+    for _ in range(4):
+        step = 1e6
+        slope = (susceptance(frequency + step) - susceptance(frequency)) / step
+        frequency = frequency - susceptance(frequency) / slope
+    return frequency, -core_admittance(params, frequency).real, tank_admittance(params, frequency).real
+
+
+def final_amplitude(params):
+    """A_f, where the negative conductance falls to the tank loss, and its frequency f_f."""
+    frequency, g_neg, g_tank = balance(params)
+    excess = g_neg - g_tank
+    if excess[0] <= 0:
+        raise ModelError("the core has no excess conductance at the smallest amplitude")
+    under = np.flatnonzero(excess <= 0)
+    if under.size == 0:
+        raise ModelError(f"the excess stays positive up to {params['amplitude'][-1]:.3g} V: "
+                         "the describing function does not reach the final amplitude")
+    k = under[0]
+    share = excess[k - 1] / (excess[k - 1] - excess[k])
+    amplitude = params["amplitude"][k - 1] + share * (params["amplitude"][k] - params["amplitude"][k - 1])
+    return amplitude, frequency[k - 1] + share * (frequency[k] - frequency[k - 1])
+
+
+def growth_rate(params, amplitude):
+    """s(A), held at s0 below the smallest driven amplitude."""
+    _, g_neg, g_tank = balance(params)
+    excess = (g_neg - g_tank) / (g_neg[0] - g_tank[0])
+    return params["growth"] * np.interp(np.log(amplitude), np.log(params["amplitude"]), excess, left=1.0)
+
+
+def time_to_share(params, share=SHARE, start=START, points=4001):
+    """Time for the envelope to grow from start to share * A_f."""
+    final, _ = final_amplitude(params)
     if not 0 < start < share * final:
         raise ModelError(f"start amplitude {start:.3g} V is not below {share:.0%} of the final {final:.3g} V")
-    return math.log(((final / start) ** 2 - 1) / (1 / share ** 2 - 1)) / (2 * rate)
+    level = np.linspace(math.log(start), math.log(share * final), points)
+    return float(np.trapezoid(1 / growth_rate(params, np.exp(level)), level))
 
 
-def transistor_deck(header, netlist):
-    root = ngspice.ROOT
-    return f"""biased core start-up from a small imbalance
-{header}
-.include {netlist}
-.include {root}/spice/ind.spice
-.include {root}/spice/div8.spice
-.include {root}/spice/load.spice
-.include {root}/spice/jelwake.spice
-vdd vdd 0 {{vdd}}
-vload vdd_load 0 {{vdd}}
-ven en_src 0 pwl(0 0 0.1n 0 0.13n {{vdd}})
-ren en_src bias_en 200
-rrel release 0 1k
-vt3 t3 0 {{vdd}}
-rt0 trim0 0 1k
-rt1 trim1 0 1k
-rt2 trim2 0 1k
-rt3 t3 trim3 1k
-xosc bias_en bias_en release trim0 trim1 trim2 trim3 ckp ckn ready clkdiv amp_ok pon vdd 0 jelwake_analog
-xload ckp ckn vdd_load 0 load
-* a small kick once the bias has settled, in case nothing else unbalances the core
-ikick 0 xosc.gp pwl(0 0 1.2n 0 1.25n 0.1u 1.44n 0.1u {KICK_END * 1e9:.2f}n 0)
-.options method=gear reltol=1e-4
-.control
-tran 2p 7n
-let dp = v(xosc.dp)
-let dn = v(xosc.dn)
-let gate = v(xosc.gp) - v(xosc.gn)
-write startup.raw dp dn gate
-.endc
-.end
-"""
+def envelope(params, time, start=START, points=4001):
+    """A(t) from start at t = 0: the inverse of the time to each amplitude, up to 99.9% of A_f."""
+    final, _ = final_amplitude(params)
+    level = np.linspace(math.log(start), math.log(0.999 * final), points)
+    rate = 1 / growth_rate(params, np.exp(level))
+    elapsed = np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(level))))
+    time = np.asarray(time, dtype=float)
+    return np.where(time < elapsed[-1], np.exp(np.interp(time, elapsed, level)), 0.999 * final)
 
 
-def transistor_startup(folder, share_of_final=SHARE):
-    """Final gate amplitude and the time from 100 uV to a share of it, from the raw file.
+# frequency against code
 
-    The start is where the gate envelope passes 100 uV, interpolated on its logarithm, so the
-    figure does not depend on what gave the imbalance. The end is half the final amplitude: past
-    it the amplitude creeps for some nanoseconds while the divider and the gate start loading the
-    drains, which is not start-up.
-    """
-    raw = read_raw(folder / "startup.raw")
-    time = vector(raw, "time")
-    half = measure.half_cycles(time, vector(raw, "gate"))
-    peaks = np.column_stack((half.peak_time, half.peak))
-    if len(peaks) < 20:
-        raise ModelError("the transistor run has too few gate cycles")
-    final = float(np.median(peaks[peaks[:, 0] > time[-1] - 1.0 * NS][:, 1]))
-    over = np.flatnonzero(peaks[:, 1] >= START)
-    if over.size == 0 or over[0] == 0:
-        raise ModelError("the gate envelope does not pass 100 uV from below")
-    low, high = peaks[over[0] - 1], peaks[over[0]]
-    share = math.log(START / low[1]) / math.log(high[1] / low[1])
-    t_start = low[0] + share * (high[0] - low[0])
-    below = np.flatnonzero(peaks[:, 1] < share_of_final * final)
-    if below[-1] + 1 >= len(peaks):
-        raise ModelError("the gate envelope does not settle above the share of its final value")
-    low, high = peaks[below[-1]], peaks[below[-1] + 1]
-    share = (share_of_final * final - low[1]) / (high[1] - low[1])
-    t_end = low[0] + share * (high[0] - low[0])
-    return final, t_end - t_start
+def frequencies(params):
+    """f(code) for every code: where the closed tank's susceptance at A_f, with the code's change of
+    bank capacitance added, is zero."""
+    final, f_final = final_amplitude(params)
+    codes = np.arange(CODES)
+    bits = (codes[:, None] >> np.arange(4)) & 1
+    added = (bits - ((DEFAULT_CODE >> np.arange(4)) & 1)) @ params["bits"]
+    found = []
+    for extra in added:
+        frequency = f_final
+        for _ in range(6):
+            step = 1e6
+            here = closed_susceptance(params, final, frequency, extra)
+            slope = (closed_susceptance(params, final, frequency + step, extra) - here) / step
+            if slope <= 0:
+                raise ModelError("the closed tank's susceptance does not rise with frequency")
+            frequency -= here / slope
+        found.append(frequency)
+    return np.array(found)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="start-up model against transistors")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    folder = pathlib.Path(args.out or ngspice.ROOT / "build/model" / args.corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    if os.environ.get("SIGNOFF_NETLIST"):
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        netlist = folder / "cells.spice"
-        netlist.write_text(ngspice.cells(CELLS))
-    header = ngspice.header(args.corner)
-    try:
-        tank = sizing.measure(args.corner, netlist.read_text(), 8, folder=folder / "yparam")
-        ngspice.run(transistor_deck(header, netlist), folder, "startup")
-        final, t_transistor = transistor_startup(folder)
-        rate = tank["growth_per_ns"] / NS
-        if rate <= 0:
-            raise ModelError(f"the core's pole does not grow ({tank['growth_per_ns']:.3g} per ns)")
-        t_model = time_to_share(rate, START, final, SHARE)
-    except (ngspice.SimulationError, ModelError, measure.MeasureError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    print(f"f_pole_ghz = {tank['f_pole_ghz']:.4f}")
-    print(f"excess = {tank['excess']:.4f}")
-    print(f"growth_tau_ns = {1 / rate / NS:.4f}")
-    print(f"tstart_model_ns = {t_model / NS:.4f}")
-    print(f"tstart_ns = {t_transistor / NS:.4f}")
-    print(f"startup_error_pct = {100 * abs(t_model - t_transistor) / t_transistor:.3f}")
-    return 0
+def closed_susceptance(params, amplitude, frequency, added=0.0):
+    """Im of the core at an amplitude, with added capacitance, and the gate inductor."""
+    core = np.interp(amplitude, params["amplitude"], core_admittance(params, frequency).imag)
+    return core + 2 * np.pi * frequency * added + tank_admittance(params, frequency).imag
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+def steps_pct(found):
+    """Steps between adjacent codes in % of the lower frequency, positive where the frequency falls."""
+    found = np.asarray(found, dtype=float)
+    return 100 * (found[:-1] - found[1:]) / found[1:]
+
+
+# phase noise
+
+def susceptance_slope(params, amplitude, frequency, step=1e6):
+    """dB/dw of the closed tank at an amplitude."""
+    rise = (closed_susceptance(params, amplitude, frequency + step)
+            - closed_susceptance(params, amplitude, frequency - step))
+    return rise / (2 * 2 * np.pi * step)
+
+
+def leeson(params, offsets):
+    """Phase noise in dBc/Hz at the offsets, with the loaded Q, the power and the noise factor."""
+    final, f_final = final_amplitude(params)
+    g_tank = float(tank_admittance(params, f_final).real)
+    thermal = 4 * BOLTZMANN * params["temperature"] * g_tank
+    factor = (params["noise"] + thermal) / thermal
+    power = final ** 2 * g_tank / 2
+    q = 2 * np.pi * f_final * susceptance_slope(params, final, f_final) / (2 * g_tank)
+    if q <= 0:
+        raise ModelError(f"loaded Q {q:.3g} is not positive")
+    offsets = np.asarray(offsets, dtype=float)
+    density = 2 * factor * BOLTZMANN * params["temperature"] / power * (f_final / (2 * q * offsets)) ** 2
+    return 10 * np.log10(density), {"q_loaded": q, "p_osc": power, "noise_factor": factor}

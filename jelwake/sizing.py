@@ -83,15 +83,10 @@ def open_top():
     return body
 
 
-def deck(corner, cells_text, code, fstart, fstop, points):
+def open_lines(code, port_ground="1"):
+    """The open top level with its supplies, pins and load at a trim code, and the port's ac ground."""
     bits = [f"{{vdd*{(code >> k) & 1}}}" for k in range(4)]
-    return f"""core y-parameters with every block as its load
-{ngspice.header(corner)}
-.include spice/ind.spice
-.include spice/div8.spice
-.include spice/load.spice
-{cells_text}
-{open_top()}
+    return f"""{open_top()}
 vdd vdd 0 {{vdd}}
 vload vdd_load 0 {{vdd}}
 vben bias_en 0 {{vdd}}
@@ -103,7 +98,18 @@ vc3 c3 0 {bits[3]}
 xosc bias_en bias_en release c0 c1 c2 c3 ckp ckn ready clkdiv amp_ok pon vdd 0 jelwake_open
 xload ckp ckn vdd_load 0 load
 * ac ground at the centre tap for the port sources; the dc level is the bias cell's own
-cport xosc.gc 0 1
+cport xosc.gc 0 {port_ground}
+"""
+
+
+def deck(corner, cells_text, code, fstart, fstop, points):
+    return f"""core y-parameters with every block as its load
+{ngspice.header(corner)}
+.include spice/ind.spice
+.include spice/div8.spice
+.include spice/load.spice
+{cells_text}
+{open_lines(code)}
 vp xosc.gp xosc.gc dc 0 ac 1
 vn xosc.gn xosc.gc dc 0 ac 0
 .control
