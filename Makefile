@@ -38,8 +38,8 @@ build/ctrl/ctrl_synth.v: rtl/ctrl.sv flow/synth.tcl
 	@mkdir -p build/ctrl
 	yosys -c flow/synth.tcl -- build/ctrl/ctrl_synth.v > build/ctrl/synth.log
 
-build/ctrl/ctrl.spice: build/ctrl/ctrl_synth.v jelwake/ctrl_spice.py
-	python3 jelwake/ctrl_spice.py build/ctrl/ctrl_synth.v build/ctrl/ctrl.spice
+build/ctrl/ctrl.spice: build/ctrl/ctrl_synth.v flow/ctrl_cdl.tcl
+	CTRL_NETLIST=$< CTRL_CDL=$@ openroad -no_init -no_splash -exit flow/ctrl_cdl.tcl > build/ctrl/cdl.log 2>&1
 
 ctrl: build/ctrl/ctrl.spice
 

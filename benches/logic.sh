@@ -31,23 +31,32 @@ run() {
 }
 
 # gate netlist from the current rtl, so a change there is always simulated
-yosys -c flow/synth.tcl -- "$BUILD/ctrl_synth.v" > "$WORK/synth.log" 2>&1 \
+rm -f "$WORK/ctrl_synth.v" "$WORK/ctrl_cells.v"
+yosys -c flow/synth.tcl -- "$WORK/ctrl_synth.v" "$WORK/ctrl_cells.v" > "$WORK/synth.log" 2>&1 \
     || fail "synthesis failed, see $WORK/synth.log"
-GATES=("$CELLS/sg13g2_stdcell.v" "$CELLS/sg13g2_udp.v" "$BUILD/ctrl_synth.v")
+for netlist in "$WORK/ctrl_synth.v" "$WORK/ctrl_cells.v"; do
+    [ -s "$netlist" ] || fail "no $netlist from synthesis"
+done
+LIBRARY=("$CELLS/sg13g2_stdcell.v" "$CELLS/sg13g2_udp.v")
 
-run bench_rtl rtl/ctrl.sv tb/ctrl_tb.sv
-run bench_gates "${GATES[@]}" tb/ctrl_tb.sv
+# cells against the rtl in one run, then the reset alone on each
+run bench rtl/ctrl.sv "${LIBRARY[@]}" "$WORK/ctrl_cells.v" tb/ctrl_tb.sv
 run reset_rtl rtl/ctrl.sv tb/ctrl_reset_tb.sv
-run reset_gates "${GATES[@]}" tb/ctrl_reset_tb.sv
+run reset_gates "${LIBRARY[@]}" "$WORK/ctrl_synth.v" tb/ctrl_reset_tb.sv
 
-failures_rtl=$(figure failures "$WORK/bench_rtl.log")
-failures_gates=$(figure failures "$WORK/bench_gates.log")
+checks=$(figure checks_failed "$WORK/bench.log")
+comparisons=$(figure comparisons "$WORK/bench.log")
+[ "$comparisons" -gt 0 ] || fail "the cells were never compared with the rtl in $WORK/bench.log"
+disagreements=$(figure disagreements "$WORK/bench.log")
+failures=$(figure failures "$WORK/bench.log")
+[ "$failures" = $(( checks + disagreements )) ] || fail "failures is not checks plus disagreements in $WORK/bench.log"
 unknown_rtl=$(figure unknown_outputs "$WORK/reset_rtl.log")
 unknown_gates=$(figure unknown_outputs "$WORK/reset_gates.log")
 
-echo "failures_rtl = $failures_rtl"
-echo "failures_gates = $failures_gates"
+echo "checks_failed = $checks"
+echo "comparisons = $comparisons"
+echo "disagreements = $disagreements"
 echo "unknown_outputs_rtl = $unknown_rtl"
 echo "unknown_outputs_gates = $unknown_gates"
-echo "failures = $(( failures_rtl > failures_gates ? failures_rtl : failures_gates ))"
+echo "failures = $failures"
 echo "unknown_outputs = $(( unknown_rtl > unknown_gates ? unknown_rtl : unknown_gates ))"

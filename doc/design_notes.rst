@@ -1276,3 +1276,45 @@ edge rather than through the controller, and its drains are a sine of fixed ampl
 margins differ from the wake bench's (at least 20.9 ps at code 8 over the five corners in the CI
 run). The divider does not divide 10.8 GHz at ss_hot nor 9.2 GHz at ff_hot under the gate's load at
 0.45 V a side. Both extend the open rows retime_hold and no_runt to the ends of the trim range.
+
+Controller bench on the synthesised cells
+-----------------------------------------
+The controller's testbench simulates the cells that Yosys maps from the RTL beside the RTL itself,
+in one Icarus run with one stimulus. The synthesis script writes the mapped netlist a second time
+with the module renamed ctrl_cells, which runs on the kit's Verilog cell models. The testbench's
+checks apply to the cells' outputs, and release and bias_en of the cells and of the RTL are compared
+10 ps after every clock edge and after every edge of en and pon. Each mismatch counts as a failure
+beside the failed checks. The reset test (pon and en low, no clock) still runs once on the RTL and
+once on the cells. A missing netlist, an Icarus error or a missing figure line stops the bench with
+an error. ``bash benches/logic.sh``:
+
+==================  ==============  ==========================
+figure              controller      with ctrl_ignores_en_sync
+==================  ==============  ==========================
+checks failed       0               21
+comparisons         938             938
+disagreements       0               0
+failures            0               21
+unknown outputs     0               0
+==================  ==============  ==========================
+
+The planted fault ctrl_ignores_en_sync drops en_sync from the term that holds release. Once release
+is high it then stays high after en falls, until pon clears the registers at the end of the
+hold-off. The checks after a disable in RUN, WAIT and COUNT, through the hold-off and on a re-enable
+inside it fail. The cells follow the faulty RTL, so the two never disagree and logic_bench is caught
+by the checks alone.
+
+The transistor netlist of the controller is now written by OpenROAD's write_cdl from the mapped
+netlist, with the kit's CDL as masters, in place of a Python reader of the Yosys Verilog (321 lines,
+with a 65-line test and 53 lines of test cases). The kit's CDL and SPICE netlists give every one of
+their 84 cells the same port order, and the cells' supply pins are joined to vdd and vss by a global
+connection. write_cdl sorts the subcircuit's ports by name and leaves the supplies out, so the
+37-line script rewrites the header as clk en pon amp_ok bias_en release vdd vss after checking that
+it names the same ports, and fails otherwise. The wake bench at tt (``signoff sim
+signoff/jelwake.toml wake --corner tt --samples 0``, extracted core) gives the same figures with
+either netlist: wakeup 5.557 ns, 1 runt, 3 edges to release, retiming setup 64.4 ps and hold 32.9 ps,
+14.28 mW.
+
+One run of ``bash benches/flow.sh`` on this revision gives no DRC or antenna violation, a setup slack of
++0.031 ns at the slow corner (1.08 V, 125 C) and a hold slack of +0.082 ns at the fast corner
+(1.32 V, -40 C), with the 5% derate and the 0.74 ns clock.

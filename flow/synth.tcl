@@ -21,3 +21,9 @@ opt_clean -purge
 check -assert
 stat -liberty $liberty
 write_verilog -noattr -noexpr -nohex -nodec $output
+
+# same cells under another name, to simulate beside the rtl
+if {[llength $argv] > 1} {
+    yosys rename ctrl ctrl_cells
+    write_verilog -noattr -noexpr -nohex -nodec [lindex $argv 1]
+}

@@ -6,6 +6,7 @@ module ctrl_tb;
     localparam real SETTLE = 0.1;
     localparam real PON_DELAY = 0.1;
     localparam real HOLD_OFF = 6.0;
+    localparam real SAMPLE = 0.01;
 
     logic clk = 1'b0;
     logic clk_on = 1'b0;
@@ -14,12 +15,17 @@ module ctrl_tb;
     logic amp_ok = 1'b0;
     logic bias_en;
     logic release_out;
+    logic reference_bias_en;
+    logic reference_release;
 
     int   failures = 0;
+    int   disagreements = 0;
+    int   comparisons = 0;
     realtime last_edge = -1.0;
     realtime last_pon_fall = -1.0;
 
-    ctrl dut (
+    // synthesised cells under test, the rtl as reference
+    ctrl_cells dut (
         .clk      (clk),
         .en       (en),
         .pon      (pon),
@@ -27,6 +33,29 @@ module ctrl_tb;
         .bias_en  (bias_en),
         .\release (release_out)
     );
+
+    ctrl reference (
+        .clk      (clk),
+        .en       (en),
+        .pon      (pon),
+        .amp_ok   (amp_ok),
+        .bias_en  (reference_bias_en),
+        .\release (reference_release)
+    );
+
+    task automatic compare(input string when);
+        #SAMPLE;
+        comparisons++;
+        if (release_out !== reference_release || bias_en !== reference_bias_en) begin
+            disagreements++;
+            $display("DIFFER at %0.3f ns after %s: cells release %b bias_en %b, rtl release %b bias_en %b",
+                     $realtime, when, release_out, bias_en, reference_release, reference_bias_en);
+        end
+    endtask
+
+    always @(clk) compare("a clock edge");
+    always @(en) compare("an en edge");
+    always @(pon) compare("a pon edge");
 
     initial forever begin
         #HALF_PERIOD;
@@ -114,7 +143,10 @@ module ctrl_tb;
     initial begin
         #20000;
         $display("FAIL: watchdog after 20 us");
-        $display("failures = %0d", failures + 1);
+        $display("checks_failed = %0d", failures + 1);
+        $display("comparisons = %0d", comparisons);
+        $display("disagreements = %0d", disagreements);
+        $display("failures = %0d", failures + 1 + disagreements);
         $finish;
     end
 
@@ -239,7 +271,10 @@ module ctrl_tb;
         clk_on = 1'b1;
         edges(3);
 
-        $display("failures = %0d", failures);
+        $display("checks_failed = %0d", failures);
+        $display("comparisons = %0d", comparisons);
+        $display("disagreements = %0d", disagreements);
+        $display("failures = %0d", failures + disagreements);
         $finish;
     end
 
