@@ -1315,6 +1315,6 @@ signoff/jelwake.toml wake --corner tt --samples 0``, extracted core) gives the s
 either netlist: wakeup 5.557 ns, 1 runt, 3 edges to release, retiming setup 64.4 ps and hold 32.9 ps,
 14.28 mW.
 
-One run of ``bash benches/flow.sh`` on this revision gives no DRC or antenna violation, a setup slack of
-+0.031 ns at the slow corner (1.08 V, 125 C) and a hold slack of +0.082 ns at the fast corner
-(1.32 V, -40 C), with the 5% derate and the 0.74 ns clock.
+One run of ``bash benches/flow.sh`` on this revision gives no DRC or antenna violation, a setup
+slack of +0.031 ns at the slow corner (1.08 V, 125 C) and a hold slack of +0.082 ns at the fast
+corner (1.32 V, -40 C), with the 5% derate and the 0.74 ns clock.
