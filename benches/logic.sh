@@ -49,7 +49,8 @@ comparisons=$(figure comparisons "$WORK/bench.log")
 [ "$comparisons" -gt 0 ] || fail "the cells were never compared with the rtl in $WORK/bench.log"
 disagreements=$(figure disagreements "$WORK/bench.log")
 failures=$(figure failures "$WORK/bench.log")
-[ "$failures" = $(( checks + disagreements )) ] || fail "failures is not checks plus disagreements in $WORK/bench.log"
+[ "$failures" = $(( checks + disagreements )) ] \
+    || fail "failures is not checks plus disagreements in $WORK/bench.log"
 unknown_rtl=$(figure unknown_outputs "$WORK/reset_rtl.log")
 unknown_gates=$(figure unknown_outputs "$WORK/reset_gates.log")
 

@@ -1312,8 +1312,8 @@ connection. write_cdl sorts the subcircuit's ports by name and leaves the suppli
 37-line script rewrites the header as clk en pon amp_ok bias_en release vdd vss after checking that
 it names the same ports, and fails otherwise. The wake bench at tt (``signoff sim
 signoff/jelwake.toml wake --corner tt --samples 0``, extracted core) gives the same figures with
-either netlist: wakeup 5.557 ns, 1 runt, 3 edges to release, retiming setup 64.4 ps and hold 32.9 ps,
-14.28 mW.
+either netlist: wakeup 5.557 ns, 1 runt, 3 edges to release, retiming setup 64.4 ps and hold
+32.9 ps, 14.28 mW.
 
 One run of ``bash benches/flow.sh`` on this revision gives no DRC or antenna violation, a setup
 slack of +0.031 ns at the slow corner (1.08 V, 125 C) and a hold slack of +0.082 ns at the fast

@@ -48,8 +48,8 @@ module ctrl_tb;
         comparisons++;
         if (release_out !== reference_release || bias_en !== reference_bias_en) begin
             disagreements++;
-            $display("DIFFER at %0.3f ns after %s: cells release %b bias_en %b, rtl release %b bias_en %b",
-                     $realtime, when, release_out, bias_en, reference_release, reference_bias_en);
+            $display("DIFFER at %0.3f ns after %s: release %b bias_en %b, rtl %b %b", $realtime, when,
+                     release_out, bias_en, reference_release, reference_bias_en);
         end
     endtask
 
