@@ -130,14 +130,17 @@ def balance(params):
     def susceptance(frequency):
         return (core_admittance(params, frequency) + tank_admittance(params, frequency)).imag
 
+    # secant through the two drives, then Newton; a root a little outside them is extrapolated
     below, above = susceptance(low), susceptance(high)
-    if np.any(below * above > 0):
-        raise ModelError("the closed tank's susceptance does not cross zero between the two drives")
     frequency = low + (high - low) * below / (below - above)
     for _ in range(4):
         step = 1e6
         slope = (susceptance(frequency + step) - susceptance(frequency)) / step
         frequency = frequency - susceptance(frequency) / slope
+    span = high - low
+    if np.any(frequency < low - span) or np.any(frequency > high + span) or \
+            np.any(np.abs(susceptance(frequency)) > 1e-9):
+        raise ModelError("the closed tank's susceptance has no zero within one span of the two drives")
     return frequency, -core_admittance(params, frequency).real, tank_admittance(params, frequency).real
 
 

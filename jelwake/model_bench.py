@@ -24,7 +24,7 @@ DEFAULT_CODE = 8
 # describing function: differential gate amplitudes (V peak), each held for STEP
 AMPLITUDES = (0.002, 0.03, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.95, 1.1, 1.25, 1.4, 1.6)
 STEP = 0.6 * NS
-DRIVE_SPAN = 1.05
+DRIVE_SPAN = 1.08
 RAMP = 0.1 * NS
 WINDOW_CYCLES = 3
 SHARE = 0.5
