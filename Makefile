@@ -4,7 +4,13 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/jelwake.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists ctrl layout layout-png wake test sizing gate-sweep div-sens crossings sequences mismatch30 clean
+# signoff run whose wake raws plots-wake draws, and how the titles name it
+WAKE_RUN ?= build/signoff/jelwake
+WAKE_RUN_NAME ?= signoff run $(CONFIG)
+WAKE_CORNERS := tt ss_cold
+
+.PHONY: all netlists ctrl layout layout-png wake plots-wake branches test sizing gate-sweep div-sens crossings \
+  sequences mismatch30 clean
 .DELETE_ON_ERROR:
 
 all: layout wake
@@ -46,7 +52,25 @@ ctrl: build/ctrl/ctrl.spice
 # wake-up at typical, its figures and its waveform plot
 wake: netlists ctrl layout
 	signoff sim $(CONFIG) wake --corner tt --samples 0
-	python3 -m jelwake.plot build/signoff/jelwake.sim.wake/spec/wake/tt/wake.raw doc/wake_tt.png
+	python3 -m jelwake.plot build/signoff/jelwake.sim.wake/spec/wake/tt/wake.raw doc/wake_tt.png \
+	  --corner tt --run "signoff sim $(CONFIG) wake"
+
+# wake waveforms at tt and ss_cold from a signoff run's raws (WAKE_RUN=build/signoff/jelwake.sim.wake
+# and WAKE_RUN_NAME for a signoff sim)
+plots-wake:
+	@for corner in $(WAKE_CORNERS); do \
+	  test -s $(WAKE_RUN)/spec/wake/$$corner/wake.raw || \
+	    { echo "no $(WAKE_RUN)/spec/wake/$$corner/wake.raw: run $(WAKE_RUN_NAME) first"; exit 1; }; \
+	done
+	for corner in $(WAKE_CORNERS); do \
+	  python3 -m jelwake.plot $(WAKE_RUN)/spec/wake/$$corner/wake.raw doc/wake_$$corner.png \
+	    --corner $$corner --run "$(WAKE_RUN_NAME)" || exit 1; \
+	done
+
+# supply power of each block, RF power and efficiency, wake stimulus at tt with the extracted core
+branches: netlists ctrl layout
+	signoff extract $(CONFIG) core
+	python3 -m jelwake.branches --corner tt
 
 sizing: netlists layout
 	python3 -m jelwake.sizing --corner tt
