@@ -1276,3 +1276,48 @@ edge rather than through the controller, and its drains are a sine of fixed ampl
 margins differ from the wake bench's (at least 20.9 ps at code 8 over the five corners in the CI
 run). The divider does not divide 10.8 GHz at ss_hot nor 9.2 GHz at ff_hot under the gate's load at
 0.45 V a side. Both extend the open rows retime_hold and no_runt to the ends of the trim range.
+
+Supply power of each block and RF efficiency
+--------------------------------------------
+The supply power is split among the blocks by a review bench that CI does not run, ``make
+branches`` (``python3 -m jelwake.branches --corner tt``). It applies the wake bench's stimulus at tt
+to a copy of the top level, written into its run folder, in which each block's vdd pin is fed
+through its own 0 V source, and it gives the next-stage load its inputs through two more 0 V
+sources on the bench side. The core's branch is its own vdd pin and the drain inductor's centre
+tap, so it carries the tail currents. The core is its extracted layout (``signoff extract signoff/jelwake.toml core``,
+capacitance only), every other analog block a schematic with estimated wire loads, and the
+controller its standard cells. The run ends at 16 ns, 1 ns after en falls. Every figure is averaged
+over the last whole cycles of the divided clock before en falls (16 cycles of the core, 13.32 to
+14.93 ns, 9.92 GHz), because a part cycle of clkdiv moved the comparator's and the controller's
+figures by about 16%. The bench fails if an instance of the top level takes vdd without belonging
+to a block, or if the branches and the supply differ by more than 1%. On this revision they agree
+to within rounding.
+
+==========  =========================================================  ======  =====
+branch      contents                                                   mW      share
+==========  =========================================================  ======  =====
+core        pair and bank, tails through the drain inductor            4.074   28.6%
+bias                                                                   0.913   6.4%
+gate        retiming flops, gating latch, CML output and ready stages  5.383   37.7%
+divider     div8                                                       3.123   21.9%
+c2c                                                                    0.426   3.0%
+detector                                                               0.052   0.4%
+comparator                                                             0.148   1.0%
+controller  standard cells                                             0.144   1.0%
+total       supply                                                     14.262  100%
+==========  =========================================================  ======  =====
+
+The oscillation dissipates 0.384 mW in the drain inductor's series resistors (5.24 ohm a half) and
+0.315 mW in the gate inductor's (5.37 ohm a half), 0.698 mW in the tanks, taken as the mean of
+R (i - mean i)^2 over the same cycles, so the tail current's own loss is left out. That is 4.89% of
+the IP's 14.26 mW. The figure scales with the inductor model's loss, a fixed Q of 12 at 10 GHz.
+The gated clock delivers 4.12 uW into the next stage's inputs (the mean of v i into ckp and ckn
+over whole cycles of ckp - ckn in the same 2 ns), 0.029% of the IP's power. The inputs are the gates
+of the load's pair and 30 fF of wire a side, so nearly all of the clock current is reactive.
+
+``make plots-wake`` draws ``doc/wake_tt.png`` and ``doc/wake_ss_cold.png`` from the wake raw files
+of a signoff run and stops if either is missing. By default the run is ``signoff run
+signoff/jelwake.toml``, and ``WAKE_RUN`` and ``WAKE_RUN_NAME`` select another run and the name that
+the titles give it. The plots of this revision were drawn from ``signoff sim signoff/jelwake.toml
+wake --corner tt,ss_cold --samples 0``, which gave a wake-up of 5.56 ns at tt and 10.87 ns at
+ss_cold.
