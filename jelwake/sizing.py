@@ -14,6 +14,7 @@ import re
 import sys
 
 import numpy as np
+import scipy.linalg
 import skrf
 
 from jelwake import ngspice
@@ -173,32 +174,59 @@ def figures(ntw, l_gate=L_GATE, q=Q_IND):
     }
 
 
-def pole(ntw, l_gate=L_GATE, q=Q_IND, span=1.5e9, order=3):
+def rational(z, values, tolerance=1e-9, most=12):
+    """AAA rational approximation: support points, their values and weights of the barycentric form
+    r(z) = sum(w f / (z - z_k)) / sum(w / (z - z_k)), grown until it meets the samples within
+    tolerance (relative to the largest sample)."""
+    chosen = []
+    approximation = np.full(len(z), np.mean(values))
+    for _ in range(most):
+        chosen.append(int(np.argmax(np.abs(values - approximation))))
+        support, at_support = z[chosen], values[chosen]
+        rest = np.setdiff1d(np.arange(len(z)), chosen)
+        cauchy = 1 / (z[rest, None] - support[None, :])
+        loewner = (values[rest, None] - at_support[None, :]) * cauchy
+        weights = np.linalg.svd(loewner, full_matrices=False)[2][-1].conj()
+        approximation = values.copy()
+        approximation[rest] = (cauchy @ (weights * at_support)) / (cauchy @ weights)
+        if np.max(np.abs(values - approximation)) <= tolerance * np.max(np.abs(values)):
+            break
+    return support, at_support, weights
+
+
+def rational_zeros(support, at_support, weights):
+    """Zeros of the barycentric form, from its arrowhead pencil."""
+    size = len(support) + 1
+    arrow = np.zeros((size, size), complex)
+    arrow[0, 1:] = weights * at_support
+    arrow[1:, 0] = 1
+    arrow[1:, 1:] = np.diag(support)
+    identity = np.eye(size, dtype=complex)
+    identity[0, 0] = 0
+    found = scipy.linalg.eigvals(arrow, identity)
+    return found[np.isfinite(found)]
+
+
+def pole(ntw, l_gate=L_GATE, q=Q_IND):
     """The oscillation's pole: frequency and envelope growth rate of the closed gate tank.
 
     The core's negative conductance changes fast with frequency, so the pole sits well below the
-    frequency where the susceptance crosses zero. The core's admittance is fitted by a polynomial P
-    in x = (omega - omega_0) / (2 pi 1 GHz) around that crossing; along the jw axis
-    s = j (omega_0 + 2 pi 1 GHz x), so the same polynomial continued to complex x, closed by the gate
-    inductor's exact (r + s L), has its zero where (r + s L) P(x) + 1 = 0.
+    frequency where the susceptance crosses zero. The closed tank's admittance along the jw axis,
+    core plus the gate inductor's exact 1 / (r + s L), is fitted by a rational function of s, which
+    continues it off the axis far better than a polynomial, and the pole is its zero in the swept
+    band with the largest real part.
     """
     f = ntw.frequency.f
-    f_zero = figures(ntw, l_gate, q)["f_ghz"] * 1e9
-    near = np.abs(f - f_zero) <= span
-    if np.count_nonzero(near) < 2 * order + 1:
-        raise ngspice.SimulationError("too few frequency points around the resonance for the pole fit")
     scale = 2 * np.pi * 1e9
-    omega_0 = 2 * np.pi * f_zero
-    x = (2 * np.pi * f[near] - omega_0) / scale
-    core = np.poly1d(np.polyfit(x, differential(ntw)[near], order))
+    s = 2j * np.pi * f
     r_series = 2 * np.pi * F0 * l_gate / q
-    impedance = np.poly1d([1j * l_gate * scale, r_series + 1j * l_gate * omega_0])
-    roots = (impedance * core + 1).roots
-    root = roots[np.argmin(np.abs(roots))]
-    return {
-        "f_pole_ghz": (omega_0 + root.real * scale) / (2 * np.pi * 1e9),
-        "growth_per_ns": -root.imag * scale * 1e-9,
-    }
+    total = differential(ntw) + 1 / (r_series + s * l_gate)
+    zeros = rational_zeros(*rational(s / scale, total)) * scale
+    band = zeros[(zeros.imag >= 2 * np.pi * f[0]) & (zeros.imag <= 2 * np.pi * f[-1])]
+    if band.size == 0:
+        raise ngspice.SimulationError("the closed gate tank has no zero in the swept band")
+    root = band[np.argmax(band.real)]
+    return {"f_pole_ghz": root.imag / scale, "growth_per_ns": root.real * 1e-9}
 
 
 def measure(corner, cells_text, code=8, folder=None, fstart=6e9, fstop=14e9, points=161):

@@ -103,3 +103,24 @@ def test_gate_inductance_garbled_fails(tmp_path, text):
     top.write_text(text)
     with pytest.raises(sizing.ngspice.SimulationError):
         sizing.gate_inductance(top)
+
+
+def test_pole_of_a_conductance_that_rolls_off():
+    # g(s) = -g0 / (1 + s tau): the closed tank's zeros are the roots of
+    # (-g0 + s C (1 + s tau)) (r + s L) + (1 + s tau) = 0
+    l_gate = sizing.L_GATE
+    c = 1 / ((2 * np.pi * 10e9) ** 2 * l_gate)
+    g0, tau = 4e-3, 1 / (2 * np.pi * 8e9)
+    f = np.linspace(6e9, 14e9, 161)
+    s = 2j * np.pi * f
+    side = 2 * (-g0 / (1 + s * tau) + s * c)
+    y = np.zeros((len(f), 2, 2), complex)
+    y[:, 0, 0] = side
+    y[:, 1, 1] = side
+    ntw = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="hz"), s=skrf.network.y2s(y, z0=50))
+    r = 2 * np.pi * sizing.F0 * l_gate / sizing.Q_IND
+    roots = np.roots(np.polyadd(np.polymul([c * tau, c, -g0], [l_gate, r]), [tau, 1]))
+    root = roots[np.argmax(roots.imag)]
+    result = sizing.pole(ntw, l_gate)
+    assert result["growth_per_ns"] == pytest.approx(root.real * 1e-9, rel=1e-3)
+    assert result["f_pole_ghz"] == pytest.approx(root.imag / (2 * np.pi * 1e9), rel=1e-3)
