@@ -1363,3 +1363,73 @@ signoff/jelwake.toml``, and ``WAKE_RUN`` and ``WAKE_RUN_NAME`` select another ru
 the titles give it. The plots of this revision were drawn from ``signoff sim signoff/jelwake.toml
 wake --corner tt,ss_cold --samples 0``, which gave a wake-up of 5.56 ns at tt and 10.87 ns at
 ss_cold.
+
+Start-up model from block benches
+---------------------------------
+The model bench (``python3 -m jelwake.model_bench``, run by signoff at every corner) takes every
+parameter of the model from block runs at its corner, on the extracted core with the other cells as
+schematics, and writes them to params.json, which ``jelwake.model`` reads:
+
+- the Y-parameters of the core cut at its gates (code 8, 6 to 14 GHz), for the small-signal pole;
+- one-point Y runs at codes 0, 1, 2, 4 and 8, for the capacitance of each bank bit;
+- the gates driven differentially by a sine at the pole's frequency and at 1.08 times it, its
+  amplitude stepped from 2 mV to 1.6 V every 0.6 ns, for the core's large-signal admittance (a
+  describing function) from the fundamental over the last three cycles of each step;
+- a .noise run of the gate port's short-circuit current at the pole's frequency, with KLU off;
+- a .noise run of one rppd resistor, whose output must reach 4kTR; it gives 1.000 of 4kTR at every
+  corner, so the kit's poly resistors make noise in .noise, and the bench fails below 0.5.
+
+The envelope grows at the pole's rate scaled by the large-signal excess, G_n(A) - G_t, over its
+small-signal value, where G_n is the describing function's negative conductance at the frequency
+where the closed tank's susceptance is zero. It settles where G_n meets the tank loss. The
+transistor run that it is compared with starts from the operating point with every block biased and
+gets a 0.1 uA kick at the gate; the time runs from 100 uV to half the final gate amplitude.
+
+The first pass fitted the core's admittance by a cubic around the susceptance crossing to find the
+pole. That continuation off the jw axis is poorly conditioned: at tt the pole's time constant came
+out between 0.179 and 0.206 ns for spans of 0.5 to 2 GHz and orders 2 to 4, against 0.196 ns
+measured on the transistors' envelope, and the model was 8.8% slow at tt and 20.2% slow at ff_cold
+(``signoff sim signoff/jelwake.toml model``). The pole now comes from a rational (AAA) fit of the
+closed tank's admittance over the whole sweep, whose zero gives 0.192 ns at tt, 0.144 ns at ff_cold
+(0.146 ns on the transistors), 0.214 ns at ss_cold (0.218 ns) and 0.180 ns at ff_hot (0.184 ns).
+
+``signoff sim signoff/jelwake.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on this
+revision (model; its parameters from schematic runs with the extracted core):
+
+=======================================  =======  =======  =======  =======  =======
+figure                                   tt       ss_cold  ss_hot   ff_cold  ff_hot
+=======================================  =======  =======  =======  =======  =======
+pole (GHz)                               9.754    9.644    9.747    9.832    9.892
+growth time constant (ns)                0.192    0.214    0.291    0.144    0.180
+final gate amplitude, model (V)          1.042    0.906    0.773    1.274    1.125
+final gate amplitude, transistors (V)    1.017    0.845    0.712    1.277    1.113
+100 uV to half final, model (ns)         1.715    1.904    2.500    1.314    1.604
+100 uV to half final, transistors (ns)   1.689    1.842    2.459    1.294    1.599
+start-up error (%)                       1.53     3.41     1.64     1.54     0.28
+code 0 / 8 / 15, model (GHz)             10.52    10.51    10.58    10.51    10.58
+                                         10.00    9.97     10.01    9.99     10.05
+                                         9.60     9.56     9.57     9.60     9.64
+largest step between codes (%)           0.79     0.82     0.87     0.78     0.80
+loaded Q                                 17.6     18.9     18.1     15.8     15.5
+power in the gate tank's loss (uW)       349      265      192      522      402
+noise factor                             6.59     5.67     5.09     8.66     7.47
+phase noise at 1 MHz, estimate (dBc/Hz)  -109.0   -109.9   -107.0   -109.3   -107.1
+=======================================  =======  =======  =======  =======  =======
+
+The model's frequencies lie 0.5 to 1.4% above the trim bench's transistor runs (at tt, code 0:
+10.52 against 10.38 GHz; code 8: 10.00 against 9.93 GHz; code 15: 9.60 against 9.55 GHz), because
+the describing function is taken with the gates driven by a pure sine, while in the oscillator the
+gate voltage carries harmonics. The model's steps between codes are 0.5 to 0.9%, so some code lies
+within 1% of 10 GHz anywhere in the range.
+
+The phase noise is Leeson's 1/f^2 term with the loaded Q from the slope of the closed tank's
+susceptance at the final amplitude, the power in the gate tank's loss and a noise factor from the
+gate port's current noise at the operating point. ngspice has no periodic noise analysis, so the
+estimate has no cyclostationary noise and no upconversion of flicker noise, and its 1/f^3 corner is
+not known; at 1 MHz it is a lower bound on the true figure if that corner lies above 1 MHz.
+
+The planted fault trim_bits_swapped wires trim pin 0 to the bank's bit 3 and pin 3 to bit 0 at the
+top level. With it the model bench at tt (``python3 -m jelwake.model_bench`` on a patched copy)
+gives steps of up to 7.8% between codes, and code 1 lies below code 2, so the rows model_trim_step
+(2%) and model_trim_monotonic (0%) both fail. The trim bench would see it only as a frequency that
+is not monotonic in code, and only among the codes that its search visits.
