@@ -9,8 +9,8 @@ WAKE_RUN ?= build/signoff/jelwake
 WAKE_RUN_NAME ?= signoff run $(CONFIG)
 WAKE_CORNERS := tt ss_cold
 
-.PHONY: all netlists ctrl layout layout-png wake plots-wake plots-model branches test sizing gate-sweep div-sens \
-  crossings sequences mismatch30 clean
+.PHONY: all netlists ctrl layout layout-png wake plots-wake plots-model branches pdown-corners datasheet-tables test \
+  sizing gate-sweep div-sens crossings sequences mismatch30 clean
 .DELETE_ON_ERROR:
 
 all: layout wake
@@ -75,6 +75,15 @@ branches: netlists ctrl layout
 # the model's curves from a whole run: frequency against code, start-up, phase noise
 plots-model:
 	python3 -m jelwake.model_plots $(WAKE_RUN) doc --label "$(WAKE_RUN_NAME)"
+
+# power-down current at the corners where CI does not run it
+pdown-corners: netlists ctrl layout
+	signoff sim $(CONFIG) pdown --corner tt,ss_cold,ss_hot,ff_cold -j 2
+
+# the datasheet's result tables from a whole run and make pdown-corners
+datasheet-tables:
+	python3 -m jelwake.datasheet $(WAKE_RUN) build/signoff/jelwake.sim.pdown doc/results.rst \
+	  --label "$(WAKE_RUN_NAME)" --pdown-label "make pdown-corners"
 
 sizing: netlists layout
 	python3 -m jelwake.sizing --corner tt

@@ -1,0 +1,156 @@
+"""Result tables of the datasheet, written from the figures that a signoff run printed."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+SAMPLES = 10
+FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.M)
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def figures(path):
+    """The 'name = number' lines of a bench's log."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from error
+    found = {name: float(value) for name, value in FIGURE.findall(text)}
+    if not found:
+        raise DatasheetError(f"{path}: no 'name = number' line")
+    return found
+
+
+def bench(run, name, where, log):
+    return figures(pathlib.Path(run) / "spec" / name / where / log)
+
+
+def pick(found, name, path):
+    if name not in found:
+        raise DatasheetError(f"{path}: no figure {name}")
+    return found[name]
+
+
+def table(header, rows):
+    """A simple reStructuredText table."""
+    cells = [header] + rows
+    widths = [max(len(row[k]) for row in cells) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda row: "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule, ""])
+
+
+def corner_rows(run, pdown_run):
+    wake = {corner: bench(run, "wake", corner, "post.log") for corner in CORNERS}
+    down = {}
+    for corner in CORNERS:
+        folder = run if corner == "ff_hot" else pdown_run
+        down[corner] = bench(folder, "pdown", corner, "post.log")["idd_ua"]
+    bias = {corner: bench(run, "bias", corner, "post.log") for corner in CORNERS}
+    spec = [
+        ("wake-up, en to ready (ns)", "wakeup_ns", "{:.2f}"),
+        ("drain swing, settled (V pp)", "core_vpp", "{:.2f}"),
+        ("clock at the load (V pp)", "clock_vpp", "{:.2f}"),
+        ("enabled power (mW)", "power_mw", "{:.2f}"),
+        ("runts after release", "runts", "{:.0f}"),
+        ("largest core Vgs (V)", "vgs_max_v", "{:.2f}"),
+        ("largest core Vgd (V)", "vgd_max_v", "{:.2f}"),
+        ("largest core Vds (V)", "vds_max_v", "{:.2f}"),
+    ]
+    rows = [[label] + [form.format(pick(wake[c], name, f"wake {c}")) for c in CORNERS] for label, name, form in spec]
+    rows.append(["bias settled (ns)"] + [f"{pick(bias[c], 'settle_ns', f'bias {c}'):.2f}" for c in CORNERS])
+    rows.append(["power-down current (uA)"] + [f"{down[c]:.2f}" for c in CORNERS])
+    return table(["figure"] + list(CORNERS), rows)
+
+
+def mismatch_rows(run):
+    samples = [bench(run, "wake", f"tt_sample_{k}", "post.log") for k in range(1, SAMPLES + 1)]
+    rows = []
+    for label, name, form in (("wake-up (ns)", "wakeup_ns", "{:.2f}"), ("drain swing (V pp)", "core_vpp", "{:.2f}"),
+                              ("swing at ready (% of final)", "ready_swing_pct", "{:.0f}"),
+                              ("runts", "runts", "{:.0f}")):
+        values = [pick(sample, name, "wake sample") for sample in samples]
+        rows.append([label, form.format(min(values)), form.format(max(values))])
+    return table(["figure, 10 samples at tt", "least", "greatest"], rows)
+
+
+def trim_rows(run):
+    trim = {corner: bench(run, "trim", corner, "command.log") for corner in CORNERS}
+    spec = [
+        ("code 0 (GHz)", "f_code0_ghz", "{:.3f}"),
+        ("code 8, default (GHz)", "f_code8_ghz", "{:.3f}"),
+        ("code 15 (GHz)", "f_code15_ghz", "{:.3f}"),
+        ("best code", "best_code", "{:.0f}"),
+        ("error at the best code (%)", "error_pct", "{:.2f}"),
+    ]
+    rows = [[label] + [form.format(pick(trim[c], name, f"trim {c}")) for c in CORNERS] for label, name, form in spec]
+    return table(["figure"] + list(CORNERS), rows)
+
+
+def model_rows(run):
+    found = {corner: bench(run, "model", corner, "command.log") for corner in CORNERS}
+    spec = [
+        ("start-up, model (ns)", "tstart_model_ns", "{:.2f}"),
+        ("start-up, transistors (ns)", "tstart_ns", "{:.2f}"),
+        ("start-up error (%)", "startup_error_pct", "{:.1f}"),
+        ("growth time constant (ns)", "growth_tau_ns", "{:.3f}"),
+        ("final gate amplitude, model (V)", "final_gate_model_v", "{:.2f}"),
+        ("final gate amplitude, transistors (V)", "final_gate_v", "{:.2f}"),
+        ("code 0, model (GHz)", "f_code0_ghz", "{:.2f}"),
+        ("code 8, model (GHz)", "f_code8_ghz", "{:.2f}"),
+        ("code 15, model (GHz)", "f_code15_ghz", "{:.2f}"),
+        ("largest code step (%)", "step_max_pct", "{:.2f}"),
+        ("loaded Q", "q_loaded", "{:.1f}"),
+        ("power in the gate tank (uW)", "p_osc_uw", "{:.0f}"),
+        ("noise factor", "noise_factor", "{:.1f}"),
+        ("phase noise at 1 MHz, estimate (dBc/Hz)", "pn_1mhz_dbc", "{:.1f}"),
+    ]
+    rows = [[label] + [form.format(pick(found[c], name, f"model {c}")) for c in CORNERS] for label, name, form in spec]
+    return table(["figure"] + list(CORNERS), rows)
+
+
+def write(run, pdown_run, label, pdown_label):
+    return "\n".join([
+        f".. Generated by python3 -m jelwake.datasheet from {label}; not edited by hand.",
+        "",
+        f"Whole circuit at each corner: {label}, the core its extracted layout and every other cell a",
+        "schematic, default code, one run a corner. The power-down current is from that run at ff_hot",
+        f"and from {pdown_label} at the other corners.",
+        "",
+        corner_rows(run, pdown_run),
+        "Mismatch: the same run's 10 samples at tt, each started from its own imbalance.",
+        "",
+        mismatch_rows(run),
+        "Trim: the same run's trim search, transistors with the extracted core, 8 ns a code.",
+        "",
+        trim_rows(run),
+        "Model: the same run's model bench, its parameters from block runs at each corner.",
+        "",
+        model_rows(run),
+    ])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="a signoff run's folder, such as build/signoff/jelwake")
+    parser.add_argument("pdown_run", help="a run folder with the power-down bench at the other corners")
+    parser.add_argument("out")
+    parser.add_argument("--label", required=True, help="the run, as the text names it")
+    parser.add_argument("--pdown-label", required=True)
+    args = parser.parse_args(argv)
+    try:
+        text = write(args.run, args.pdown_run, args.label, args.pdown_label)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(args.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
