@@ -1,14 +1,53 @@
 jelwake datasheet
 =================
 
-jelwake is a 10 GHz LC clock source for the burst-mode transmitter of an optical link, in IHP SG13G2
-with sg13_lv MOS at 1.2 V. After the enable edge it starts its oscillator, qualifies the amplitude and
-opens a gated CML clock into the next stage.
+jelwake is a 10 GHz LC clock source for the burst-mode transmitter of an optical link, in IHP
+SG13G2 with sg13_lv MOS at 1.2 V. The link powers it down between bursts. After the enable edge it
+starts its oscillator, qualifies the amplitude and opens a gated CML clock into the next stage, and
+raises ready once the clock at the load is clean.
 
-Every figure below is from ``signoff run signoff/jelwake.toml`` on this revision (ngspice 45, the
-kit's models): the core is its extracted layout (capacitance only), and every other cell a
-schematic with estimated wire loads. Figures of the core alone are from ``signoff run
-signoff/core.toml`` (extracted layout).
+::
+
+                                     trim[3:0]
+                                         |
+  en --> ctrl --bias_en--> bias --vg, tails--> core --dp/dn--+--> det --> cmp --amp_ok--> ctrl
+          |                 | pon, vbn, vbc                  +--> div8 --/8--> c2c --clkdiv--> ctrl, cmp
+          |                 +--> every block                 |     | /8, /4, /2
+          +---- release -------------------------------------+--> gate --ckp/ckn--> next stage
+                                                                    +--> ready
+
+Each figure below says whether it is from the model, a schematic or an extracted layout, and which
+run made it. In every whole-circuit run the core is its extracted layout (capacitance only), every
+other analog cell a schematic with estimated wire loads, the controller its standard cells, and the
+inductors lumped models.
+
+Pins
+----
+
+=========  =========  ============================================================================
+pin        direction  function
+=========  =========  ============================================================================
+en         in         enable, CMOS; low is power-down
+trim[3:0]  in         static frequency code; 8 is the default, 0 the highest frequency
+ckp, ckn   out        gated CML clock; ckp sits below ckn while gated and in power-down
+ready      out        CMOS, high once the gated clock at the load is qualified; falls with en
+vdd, vss   supply     1.2 V
+=========  =========  ============================================================================
+
+Operating conditions
+--------------------
+
+=============================  =====================================================================
+condition                      range
+=============================  =====================================================================
+supply                         1.14 to 1.26 V
+temperature                    -20 to 85 C
+process                        typical, slow and fast MOS, with resistors and capacitors at their
+                               matching extremes (slow with wcs, fast with bcs)
+load                           a CML pair with a 1 mA tail and 30 fF of wire a side, on its own supply
+en                             CMOS edges of 30 ps or slower through 200 ohm
+trim                           static while en is high
+=============================  =====================================================================
 
 Operation
 ---------
@@ -17,24 +56,22 @@ The core is a fundamental differential oscillator: each half has a drain inducto
 and a source capacitor, and the halves are coupled by the centre-tapped inductors. Looking into a
 gate, the capacitive source turns the transistor into a negative resistance, and the gate inductor
 resonates with Cgs and Cs. The pair (100 um, 5 um fingers) and the source capacitors (400 fF) were
-chosen from the Y-parameters of the core cut at its gates, with every other block as its load. On
-the extracted core with the 2.05 nH gate inductor and 1.75 mA tails the excess ratio at code 8 is
-3.20 at ss_hot (``signoff run signoff/core.toml``). A 4-bit bank of MIM capacitors with NMOS
-switches across the gates sets the frequency; code 8 is the default and code 0 the highest
-frequency. The drawn core (pair, source capacitors and bank) is 68.8 x 97.2 um.
+chosen from the Y-parameters of the core cut at its gates, with every other block as its load. The
+drain inductor is 2 nH and the gate inductor 2.05 nH, each with a Q of 12 at 10 GHz, and the tails
+carry 1.75 mA each. A 4-bit bank of MIM capacitors with NMOS switches across the gates sets the
+frequency.
 
-When en rises, the bias starts at once and gives the core's tail sinks, the gate bias vg, the CML
-tail bias vbn, the clock-gate bias vbc and pon, which holds every block on for 5.8 to 8.3 ns after
-en falls. The core grows from the imbalance in its tank while the divider's stages leave their
+When en rises, the bias starts at once and gives the core's tails, the gate bias vg, the CML tail
+bias vbn, the clock-gate bias vbc and pon, which holds every block on for 5.8 to 8.3 ns after en
+falls. The core grows from the imbalance in its tank while the divider's stages leave their
 balanced state by themselves. The detector rectifies the drain swing, and the latched comparator,
 clocked by the divided clock, raises amp_ok when the swing passes about 0.35 V peak-to-peak. The
 controller takes amp_ok through one flop and one counted edge and raises release, which the gate
-carries through the divider's /8, /4 and /2 phases to its last flop on the 10 GHz clock; those
-stages are held closed until release, so one that wakes open cannot open the gate early. The gating
+carries through the divider's /8, /4 and /2 phases to its last flop on the 10 GHz clock. The gating
 latch then opens the CML AND, and ready follows from the gating latch's state. ready also needs
-release and an en that has been high for 3.2 to 4.9 ns (the timer alone, schematic, five
-corners), longer than release takes to fall after a disable, so a re-enable soon after a disable
-raises ready only with the new burst. ready falls as soon as en falls.
+release and an en that has been high for 3.2 to 4.9 ns, so a re-enable soon after a disable raises
+ready only with the new burst. ready falls as soon as en falls. The clock stops within a few
+divided periods of en falling, and the IP powers down at the end of the hold-off.
 
 While gated and in power-down, ckp sits below ckn, so a next stage with an input offset of either
 sign reads a steady 0.
@@ -42,15 +79,84 @@ sign reads a steady 0.
 Results
 -------
 
-The table of results, with the run that made each figure, is in the project's README. At tt the
-wake-up is 5.56 ns (10.87 ns at ss_cold), the settled drain swing 2.07 V peak-to-peak, the gated
-clock at the next-stage load 0.66 V peak-to-peak and the enabled power 14.3 mW; the power-down
-current at ff_hot is 1.31 uA.
+The main figures, with the limits of the specification:
+
+.. include:: summary.rst
+
+.. include:: results.rst
+
+Supply power of each block at tt, from ``make branches`` (the wake stimulus at tt, extracted core,
+schematic cells, averaged over two divided periods before en falls):
+
+==========  ====================================================  =====  =====
+branch      contents                                              mW     share
+==========  ====================================================  =====  =====
+core        pair and bank, tails through the drain inductor       4.07   28.6%
+bias                                                              0.91   6.4%
+gate        retiming stages, gating latch, CML output and ready   5.38   37.7%
+divider     div8                                                  3.12   21.9%
+c2c                                                               0.43   3.0%
+detector                                                          0.05   0.4%
+comparator                                                        0.15   1.0%
+controller  standard cells                                        0.14   1.0%
+total       from vdd                                              14.26  100%
+==========  ====================================================  =====  =====
+
+DC-to-RF efficiency at tt, from the same run: the oscillation dissipates 0.70 mW in the two
+inductors' series resistance (0.38 mW in the drain inductor, 0.32 mW in the gate inductor), 4.9% of
+the 14.26 mW that the IP draws. The gated clock delivers 4.1 uW of real power into the next stage's
+inputs, 0.03% of it; the inputs are gates and wire, so nearly all of the clock current is reactive.
+The tank figure follows from the inductor model's fixed Q.
+
+Area. The drawn core (pair, source capacitors and trim bank) is 68.8 x 97.2 um, 0.0067 mm², from its
+layout. The whole IP is estimated at about 0.13 mm²: two centre-tapped inductors of about 2 nH,
+taken as 180 x 180 um each on the top metals with 20 um of clearance, 0.08 mm²; the other analog
+blocks, taken as three times the core, 0.02 mm²; the controller, 40 x 40 um in the flow, 0.002 mm²;
+and routing between them. No inductor and no block other than the core was drawn, so this is an
+estimate.
+
+Device voltages. The kit's process specification gives a drain-source breakdown of at least 2.0 V
+for the 10 x 0.13 um NMOS and no gate-oxide limit that the tools here could read, so the supply plus
+10% (1.32 V) is taken as the rating for Vgs and Vgd. The core pair's largest terminal voltages over a
+burst are in the table above. Vgd exceeds 1.32 V at the fast corners; this is an open item.
+
+Phase noise. The model's estimate at 1 MHz offset is given in the table above for every corner. It
+is Leeson's 1/f^2 term, with the loaded Q from the slope of the closed tank's susceptance, the power
+in the gate tank's loss and a noise factor from the gate port's current noise in .noise at the
+operating point. ngspice has no periodic noise analysis, so the estimate includes no cyclostationary
+noise and no upconversion of flicker noise; it is not a simulated phase noise.
+
+Start-up model. The model takes the core's pole from the Y-parameters, its large-signal
+conductance against amplitude from driven runs (a describing function), the bank's capacitance per
+bit and the noise from block runs at each corner, and predicts the start-up envelope, the frequency
+at every code and the phase noise. Its start-up time from 100 uV to half the final amplitude is
+compared with a transistor run of the biased core in the model table above.
+
+Not run
+-------
+
+- No inductor was drawn or extracted: both inductors are lumped models with a fixed Q of 12 at
+  10 GHz and no self-resonance, skin effect or coupling to the substrate.
+- No layout was drawn beyond the core; every other block is a schematic with estimated wire loads.
+- ngspice has no periodic noise analysis: the phase noise is an estimate from .noise, and jitter was
+  not simulated.
+- The power-down current at the corners other than ff_hot, and the branch powers and efficiency,
+  come from review runs that CI does not make (``make pdown-corners``, ``make branches``).
+- Mismatch was run at tt only in CI (10 samples); a 30-sample run at ss_cold is a make target
+  (``make mismatch30``), with its last results in the design notes.
+- Supply noise, ESD and the package were not simulated.
 
 Plots
 -----
 
-``doc/wake_tt.png`` is the wake bench at tt: the drain swing, the gated clock at the
-next-stage load, the divided clock and the logic signals.
-The plot comes from the whole run named above. ``doc/core_layout.png`` is the drawn core
-(``make layout-png``).
+Each plot names the run that made it in its title.
+
+- ``wake_tt.png`` and ``wake_ss_cold.png``: the wake bench at tt and ss_cold, the drain swing, the
+  gated clock at the load, the divided clock and the logic signals (``make plots-wake``).
+- ``trim_codes.png``: frequency against trim code at every corner, the model as lines and the trim
+  bench's transistor runs as dots (``make plots-model``).
+- ``model_envelope_tt.png``: the model's start-up envelope against the transistors' gate peaks at
+  tt (``make plots-model``).
+- ``phase_noise.png``: the phase-noise estimate against offset at every corner (``make
+  plots-model``).
+- ``core_layout.png``: the drawn core (``make layout-png``).

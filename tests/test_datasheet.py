@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from jelwake import datasheet
@@ -51,3 +53,27 @@ def test_figures_read_and_missing(tmp_path):
     put(tmp_path, "model", "ss_hot", "command.log", {"tstart_ns": 2.0})
     with pytest.raises(datasheet.DatasheetError, match="tstart_model_ns"):
         datasheet.write(tmp_path, tmp_path, "run A", "run B")
+
+
+def test_summary_from_a_report(tmp_path):
+    (tmp_path / "jelwake.limits.toml").write_text(
+        '[[spec]]\nname = "wakeup"\nfigure = "wake.wakeup_ns"\nmax = 8\nunit = "ns"\n'
+        '[[spec]]\nname = "pn"\nfigure = "model.pn_1mhz_dbc"\nmax = -100\nunit = "dBc/Hz"\nstretch = true\n')
+    (tmp_path / "jelwake.toml").write_text(
+        '[[spec]]\nname = "hold"\nfigure = "wake.hold_ps"\nmin = 25\nunit = "ps"\n')
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    items = [{"name": "wakeup", "status": "fail", "text": "10.9 ns (at most 8) at ss_cold; 5 values", "pending": "x"},
+             {"name": "hold", "status": "pass", "text": "30 ps (at least 25) at tt"}]
+    (run / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+    (run / "spec/values.csv").write_text("row,where,value,unit,netlist\npn,tt,-109.0,dBc/Hz,schematic\n"
+                                         "pn,ss_hot,-98.5,dBc/Hz,schematic\n")
+    text = datasheet.summary(run, tmp_path / "jelwake.toml")
+    lines = {line.split()[0]: line for line in text.splitlines() if line and not line.startswith("=")}
+    assert "10.9 ns (at most 8) at ss_cold" in lines["wakeup"] and lines["wakeup"].endswith("open")
+    assert lines["hold"].endswith("met")
+    # the worst of an at-most row is its largest value, here a miss
+    assert "-98.5" in lines["pn"] and lines["pn"].endswith("stretch, missed")
+    (run / "report.json").write_text("{}")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.summary(run, tmp_path / "jelwake.toml")
