@@ -114,6 +114,9 @@ def model_rows(run):
         ("phase noise at 1 MHz, estimate (dBc/Hz)", "pn_1mhz_dbc", "{:.1f}"),
     ]
     rows = [[label] + [form.format(pick(found[c], name, f"model {c}")) for c in CORNERS] for label, name, form in spec]
+    wake = {corner: bench(run, "wake", corner, "post.log") for corner in CORNERS}
+    rows.insert(3, ["en to 90% swing, wake bench (ns)"]
+                + [f"{pick(wake[c], 'tstart_ns', f'wake {c}'):.2f}" for c in CORNERS])
     return table(["figure"] + list(CORNERS), rows)
 
 
@@ -186,7 +189,9 @@ def write(run, pdown_run, label, pdown_label):
         "Trim: the same run's trim search, transistors with the extracted core, 8 ns a code.",
         "",
         trim_rows(run),
-        "Model: the same run's model bench, its parameters from block runs at each corner.",
+        "Model: the same run's model bench, its parameters from block runs at each corner. Its start-up",
+        "runs from 100 uV to half the final gate amplitude, on the model and on a transistor run of the",
+        "biased core; the wake bench's time from en to 90% of the final swing is given beside it.",
         "",
         model_rows(run),
     ])

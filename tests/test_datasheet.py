@@ -21,7 +21,7 @@ def put(run, name, where, log, values):
 
 def fill(run):
     for corner in datasheet.CORNERS:
-        put(run, "wake", corner, "post.log", {**WAKE, "wakeup_ns": 5.0 + datasheet.CORNERS.index(corner)})
+        put(run, "wake", corner, "post.log", {**WAKE, "tstart_ns": 2.8, "wakeup_ns": 5.0 + datasheet.CORNERS.index(corner)})
         put(run, "bias", corner, "post.log", {"settle_ns": 1.4})
         put(run, "pdown", corner, "post.log", {"idd_ua": 0.5 if corner != "ff_hot" else 1.31})
         put(run, "trim", corner, "command.log", TRIM)

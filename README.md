@@ -29,39 +29,17 @@ than release takes to fall, so a quick re-enable does not report the burst befor
 
 ## Results
 
-Every figure is from `signoff run signoff/jelwake.toml` on this revision, the run that CI makes:
-ngspice 45 with the kit's models, the core extracted from its drawn layout (capacitance only) and
-every other cell as a schematic with estimated wire loads. The core's own figures are from `signoff
-run signoff/core.toml` (extracted layout). A worst figure is given with its corner; "open" rows
-stand in `signoff/pending`.
+Every figure is from `signoff run signoff/jelwake.toml` on this revision, the run that CI makes,
+unless the table says otherwise. The whole-circuit figures are from ngspice 45 with the kit's
+models, the core extracted from its drawn layout (capacitance only) and every other cell a
+schematic with estimated wire loads ("extracted core"). Model figures come from the Python model,
+whose parameters are taken from block runs at the same corner in the same run. A worst figure is
+given with its corner; "open" rows stand in `signoff/pending`. The datasheet, `doc/datasheet.rst`,
+has every row and the figures at each corner.
 
-| row | limit | figure | status |
-|---|---|---|---|
-| wake-up, enable to ready with 90% swing | at most 8 ns | 5.56 ns at tt, 4.87 and 5.68 ns at ff_cold and ff_hot; 10.87 and 9.02 ns at ss_cold and ss_hot | open at the slow corners |
-| wake-up, 10 mismatch samples at tt | at most 8 ns | 5.22 to 6.36 ns | met |
-| wake-up at typical (stretch) | at most 5 ns | 5.56 ns | missed, stretch |
-| trim error at the best code | at most 1% | 0.23% (ss_cold) | met |
-| trim range beyond 10 GHz, codes 0 and 15 | at least 2% each side | 3.56% above (ff_cold), 3.61% below (ff_hot) | met |
-| core swing at the slow corners | at least 0.6 V | 1.45 V (ss_hot) | met |
-| enabled power at tt | at most 16 mW | 14.3 mW | met |
-| power-down current at ff_hot | at most 2 uA | 1.31 uA | met |
-| swing at ready, share of final | at least 80% | 100% at every corner and sample | met |
-| runts of the gated clock | 0 | 1 at tt, ss_cold and ss_hot, 0 at the fast corners; 1 in 8 of 10 samples | open |
-| gated clock at the next stage, tt | at least 0.4 V | 0.66 V | met |
-| gated clock at the next stage, every corner | at least 0.4 V | 0.43 V (ss_hot) | met |
-| bias start-up | at most 1.5 ns | 0.97 to 3.28 ns (worst at ff_hot) | open |
-| model start-up against transistors, tt | at most 15% | 11.5% | met |
-| phase noise at 1 MHz (stretch, model) | -100 dBc/Hz | not built | open |
-| controller bench failures, reset unknowns | 0 | 0, 0 | met |
-| controller flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.031 ns, 0.082 ns | met |
-| drawn core: DRC, LVS, excess ratio at code 8 | 0, match, at least 3 | 0, match, 3.20 (ss_hot) | met |
-
-The project's own rows (design-review cases) that are still open: the divided clock locks 0.98 to
-5.36 ns after the swing passes the detector threshold rather than before it, the last retiming
-flop's hold is 20.9 ps at ff_hot against 25 ps, the outputs are still up to 0.095 V above their
-gated level half a period after the last pulse at ss_cold, and release comes 5 and 6 divided-clock
-edges after amp_ok at ss_cold and ss_hot rather than 3. The core pair's gate reaches 1.55 V above its
-drain at ff_cold, above the 1.32 V taken as its rating. The drawn core is 68.8 x 97.2 um.
+| row | limit | figure | kind | status |
+|---|---|---|---|---|
+RESULTS_TABLE
 
 ## Ports
 
@@ -92,16 +70,31 @@ failure is on the list of open items in `signoff/pending`, which the run prints.
 at tt, ss_hot and ff_cold). In `signoff/jelwake.toml` the core has its layout, so every
 whole-circuit bench simulates the extracted core with the other cells as schematics.
 
-Longer runs that CI does not make are make targets, and the results of those that were run are
-kept in `doc/design_notes.rst`: `make sizing` (Y-parameter figures of the core), `make gate-sweep` (the gate
-on the divider's phases at every corner and both ends of the trim range), `make div-sens` (the
-divider on a growing drive at every corner), `make crossings` (the wake, bias, detector and c2c
-benches at the crossings of the specification's ranges), `make sequences` (enable pulses, a disable
-in each state and a re-enable in the hold-off), `make mismatch30` (wake at ss_cold with 30 samples of
-a second seed set) and `make layout-png` (the picture of the drawn core). On this revision
-`make crossings`, `make mismatch30`, `make sequences`, `make div-sens` and `make gate-sweep` were
-run; `make mismatch30` and the wake bench at the crossings ran before the retiming ladder's hold
-was added, and after it 8 samples of the same seed set were run again.
+The planted faults of `signoff/jelwake.toml` are patches under `tests/faults/` that signoff applies
+to a copy of the project: two circuit faults (the gate's ready comparator parked the wrong way in
+power-down, and the trim pins wired to the bank's bits in reverse order, which the model's code
+steps catch) and one controller fault (release held without the synchronised enable). The vbn
+clamp fault is a listed miss. `signoff/core.toml` plants one layout fault (the B halves of the pair
+taking their gate jog to the A halves' track, which LVS refuses).
+
+Longer runs that CI does not make are make targets, and the results of those that were run are kept
+in `doc/design_notes.rst`:
+
+| target | what it runs |
+|---|---|
+| `make plots-wake`, `make plots-model` | the datasheet's plots from the whole run's raw files and model curves |
+| `make branches` | the supply power of each block, the tanks' RF power and the clock power at the load, at tt |
+| `make pdown-corners` | the power-down bench at the corners where CI does not run it |
+| `make datasheet-tables` | the datasheet's result tables from the whole run and `make pdown-corners` |
+| `make sizing` | Y-parameter figures of the core |
+| `make gate-sweep` | the gate on the divider's phases at every corner and both ends of the trim range |
+| `make div-sens` | the divider on a growing drive at every corner |
+| `make crossings` | the wake, bias, detector and c2c benches at the crossings of the specification's ranges |
+| `make sequences` | enable pulses, a disable in each state and a re-enable in the hold-off |
+| `make mismatch30` | wake at ss_cold with 30 samples of a second seed set |
+| `make layout-png` | the picture of the drawn core |
+
+RUNS_DONE
 `python3 -m jelwake.next_stage RAW` gives the edges that a next stage with an input offset of each
 sign would make from a wake run.
 
@@ -113,7 +106,7 @@ sign would make from a wake run.
 | layout/ | Magic Tcl script of the drawn core |
 | spice/ | levels above the leaves (div2, div8, jelwake), the inductor model and the next-stage load |
 | benches/ | ngspice decks and the controller's bench scripts |
-| jelwake/ | Python: raw reader, measurement, Y-parameter sizing, start-up model, trim search, enable-sequence check, layout helpers |
+| jelwake/ | Python: raw reader, measurement, Y-parameter sizing, the model and its block benches, trim search, enable-sequence check, datasheet tables and plots, layout helpers |
 | rtl/, tb/, flow/ | controller, its benches, its OpenROAD flow |
 | signoff/ | sign-off configurations (whole circuit and drawn core), the locked limits, open items |
 | tests/ | pytest cases; tests/faults/ holds planted faults for sign-off |
