@@ -48,6 +48,12 @@ def table(header, rows):
     return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule, ""])
 
 
+def per_corner(found, what, spec):
+    """One row a (label, figure, format) of spec, one column a corner."""
+    return [[label] + [form.format(pick(found[c], name, f"{what} {c}")) for c in CORNERS]
+            for label, name, form in spec]
+
+
 def corner_rows(run, pdown_run):
     wake = {corner: bench(run, "wake", corner, "post.log") for corner in CORNERS}
     down = {}
@@ -65,8 +71,7 @@ def corner_rows(run, pdown_run):
         ("largest core Vgd (V)", "vgd_max_v", "{:.2f}"),
         ("largest core Vds (V)", "vds_max_v", "{:.2f}"),
     ]
-    rows = [[label] + [form.format(pick(wake[c], name, f"wake {c}")) for c in CORNERS] for label, name, form in spec]
-    rows.append(["bias settled (ns)"] + [f"{pick(bias[c], 'settle_ns', f'bias {c}'):.2f}" for c in CORNERS])
+    rows = per_corner(wake, "wake", spec) + per_corner(bias, "bias", [("bias settled (ns)", "settle_ns", "{:.2f}")])
     rows.append(["power-down current (uA)"] + [f"{down[c]:.2f}" for c in CORNERS])
     return table(["figure"] + list(CORNERS), rows)
 
@@ -91,8 +96,7 @@ def trim_rows(run):
         ("best code", "best_code", "{:.0f}"),
         ("error at the best code (%)", "error_pct", "{:.2f}"),
     ]
-    rows = [[label] + [form.format(pick(trim[c], name, f"trim {c}")) for c in CORNERS] for label, name, form in spec]
-    return table(["figure"] + list(CORNERS), rows)
+    return table(["figure"] + list(CORNERS), per_corner(trim, "trim", spec))
 
 
 def model_rows(run):
@@ -113,10 +117,9 @@ def model_rows(run):
         ("noise factor", "noise_factor", "{:.1f}"),
         ("phase noise at 1 MHz, estimate (dBc/Hz)", "pn_1mhz_dbc", "{:.1f}"),
     ]
-    rows = [[label] + [form.format(pick(found[c], name, f"model {c}")) for c in CORNERS] for label, name, form in spec]
     wake = {corner: bench(run, "wake", corner, "post.log") for corner in CORNERS}
-    rows.insert(3, ["en to 90% swing, wake bench (ns)"]
-                + [f"{pick(wake[c], 'tstart_ns', f'wake {c}'):.2f}" for c in CORNERS])
+    rows = per_corner(found, "model", spec)
+    rows[3:3] = per_corner(wake, "wake", [("en to 90% swing, wake bench (ns)", "tstart_ns", "{:.2f}")])
     return table(["figure"] + list(CORNERS), rows)
 
 
