@@ -5,8 +5,8 @@ jelwake power-down current after a wake and a disable
 vdd vdd 0 {vdd}
 vload vdd_load 0 {vdd}
 
-* wake at 0.5 ns, disable at 10 ns, then 1 us idle
-ven en_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 10n {vdd} 10.03n 0)
+* wake at 0.5 ns, disable at 13 ns, after ready has risen at the slow corners too, then 1 us idle
+ven en_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 13n {vdd} 13.03n 0)
 ren en_src en 200
 
 vt3 t3 0 {vdd}
