@@ -18,6 +18,9 @@ rt3 t3 trim3 1k
 xdut en trim0 trim1 trim2 trim3 ckp ckn ready vdd 0 jelwake
 xload ckp ckn vdd_load 0 load
 
+* the wake bench's imbalance, so that the core starts at the slow corners as it does there
+ikick 0 xdut.xanalog.gp pwl(0 0 0.2n 0 0.25n 1u 0.5n 1u 0.51n 0)
+
 .options method=gear reltol=1e-4
 .control
 * steps of up to 2 ns in the idle; while the core runs the error control keeps them near 3 ps
