@@ -1433,3 +1433,25 @@ top level. With it the model bench at tt (``python3 -m jelwake.model_bench`` on 
 gives steps of up to 7.8% between codes, and code 1 lies below code 2, so the rows model_trim_step
 (2%) and model_trim_monotonic (0%) both fail. The trim bench would see it only as a frequency that
 is not monotonic in code, and only among the codes that its search visits.
+
+Review runs of the model revision
+---------------------------------
+The wake bench at the crossings, after the retiming ladder's hold (``signoff sim benches/review.toml
+wake --corner ss_cold,ff_hot_low,ss_mos_bcs,ff_mos_wcs``, extracted core, schematic cells):
+
+==================  =======  ==========  ==========  ==========
+figure              ss_cold  ff_hot_low  ss_mos_bcs  ff_mos_wcs
+==================  =======  ==========  ==========  ==========
+wake-up (ns)        10.87    6.15        8.63        5.47
+runts               1        0           2           0
+edges to release    5        4           4           3
+retime setup (ps)   53.6     59.1        73.3        64.9
+retime hold (ps)    44.0     22.3        5.7         37.2
+hold-off margin     3.97     1.80        1.68        4.08
+core Vgd (V)        1.15     1.18        1.21        1.31
+==================  =======  ==========  ==========  ==========
+
+ss_cold gives the CI run's figures. With slow MOS and fast passives the wake-up is 0.85 ns later
+than before the hold and the last flop's hold is 5.7 ps, one more runt than before; with fast MOS
+and slow passives the whole circuit now wakes in 5.47 ns, where the bias bench alone had not settled
+within its run.
