@@ -1451,7 +1451,7 @@ hold-off margin     3.97     1.80        1.68        4.08
 core Vgd (V)        1.15     1.18        1.21        1.31
 ==================  =======  ==========  ==========  ==========
 
-ss_cold gives the CI run's figures. With slow MOS and fast passives the wake-up is 0.85 ns later
+ss_cold gives the CI run's figures. With slow MOS and fast passives the wake-up is about 0.8 ns later
 than before the hold and the last flop's hold is 5.7 ps, one more runt than before; with fast MOS
 and slow passives the whole circuit now wakes in 5.47 ns, where the bias bench alone had not settled
 within its run.
