@@ -21,6 +21,12 @@ xload ckp ckn vdd_load 0 load
 * the wake bench's imbalance, so that the core starts at the slow corners as it does there
 ikick 0 xdut.xanalog.gp pwl(0 0 0.2n 0 0.25n 1u 0.5n 1u 0.51n 0)
 
+* a 10 GHz tick on a spare capacitor holds the time step near the core's until the burst has ended:
+* with the idle's 2 ns limit alone the steps grew to 0.7 ns while the swing was still small, and the
+* integration damped the slow corners' start away
+btick tick 0 v = (time < 15n) * sin(2 * pi * 10e9 * time)
+ctick tick 0 1p
+
 .options method=gear reltol=1e-4
 .control
 * steps of up to 2 ns in the idle; while the core runs the error control keeps them near 3 ps

@@ -1455,3 +1455,15 @@ ss_cold gives the CI run's figures. With slow MOS and fast passives the wake-up 
 than before the hold and the last flop's hold is 5.7 ps, one more runt than before; with fast MOS
 and slow passives the whole circuit now wakes in 5.47 ns, where the bias bench alone had not settled
 within its run.
+
+Power-down bench at the slow corners
+------------------------------------
+Run at the corners where CI does not run it (``make pdown-corners``), the power-down bench failed at
+ss_cold and ss_hot: ready had not risen when en fell at 10 ns, and after en was moved to 13 ns the
+core had still not started. The bench lets the time step grow to 2 ns so that its 1 us idle is
+cheap, and with the core's swing still near zero the steps grew to 0.7 ns (297 steps in the first
+14 ns at ss_cold), so the integration damped the start away. The bench now has the wake bench's
+imbalance pulse, en falls at 13 ns, and a 1 V, 10 GHz tick on a spare 1 pF capacitor, off after
+15 ns, holds the time step near the core's through the burst. At ss_cold ready then rises before en
+falls and the current 1 us after the burst is 7.2 nA (``signoff sim signoff/jelwake.toml pdown
+--corner ss_cold``).
