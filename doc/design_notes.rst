@@ -1467,3 +1467,98 @@ imbalance pulse, en falls at 13 ns, and a 1 V, 10 GHz tick on a spare 1 pF capac
 15 ns, holds the time step near the core's through the burst. At ss_cold ready then rises before en
 falls and the current 1 us after the burst is 7.2 nA (``signoff sim signoff/jelwake.toml pdown
 --corner ss_cold``).
+
+Divider current and gate-drain voltage
+--------------------------------------
+The rows divider_current (2 mA at tt while dividing, ``make div-sens``) and core_gate_drain_voltage
+(the magnitude of the core pair's Vgd at most 1.32 V) were attempted on this revision, and none of
+the attempts was taken. Wake figures are from the wake bench of ``signoff sim`` (extracted core, the
+other cells as schematics), where the present circuit gives 5.56 ns at tt, 10.87 ns at ss_cold,
+9.02 ns at ss_hot, 4.87 ns at ff_cold and 5.68 ns at ff_hot. Runs marked "6 ns" are the same deck
+stopped at 6 ns. Runs marked "KLU" are the same deck with ``.options klu``, outside the project's
+benches. With it the present circuit gives the default solver's figures to the last digit at tt and
+ss_cold, and the CI run's at ff_hot, and a run takes under a minute in place of 5 to 9.
+
+The gate-drain voltage peaks with the drain high and the gate low. At ff_cold the settled drains run
+from 0.58 to 1.86 V and the gates from 0.33 to 1.57 V around 0.98 V, so the magnitude of Vgd reaches
+1.51 V there (1.55 V in the hold-off after en falls), while the opposite peak, gate high and drain
+low, is only 0.99 V. The imbalance comes from vg sitting 0.28 V below the drains' dc level. With vg
+at vdd both peaks equal the sum of the two amplitudes, about 1.25 V at ff_cold. At the enable edge
+the gates are still clamped to vss with the drains at vdd, so the figure never reads below vdd,
+which is what it shows at the slow corners.
+
+Attempts at the gate-drain voltage:
+
+- vg at about 0.9 vdd (RVG1 1 um in place of 3.6 um, the boost divider alike) gives 1.43 V at
+  ff_cold (6 ns).
+- vg at 0.97 vdd (RVG1 0.5 um and RVG2 100 um, the boost divider alike) meets the row at every
+  corner (table below). The excess ratio at code 8 rises from 3.20 to 3.44 at ss_hot and from 4.72
+  to 4.99 at tt (``python3 -m jelwake.sizing``, extracted core). Code 8 moves 0.43 to 0.53% lower in
+  frequency at tt, ss_hot and ff_hot (small-signal), which the trim range covers. It was not taken,
+  because wake-up at tt is 0.29 ns later, the last retiming flop's hold at the fast corners falls by
+  2.3 ps, the rise after the burst at ss_hot grows from 0.004 to 0.062 V, and vbc at ss_cold settles
+  about 0.5 ns later, too late for the bias bench to measure within its 6 ns run (3.05 ns now). With
+  vg at 0.94 vdd (RVG2 40 um) ff_cold gives 1.31 V (6 ns) and tt the same 5.84 ns.
+- A clamp of two diode-connected NMOS in series from each drain to its own gate (a core change, 6 ns
+  at ff_cold) gives 1.53 V with 1 um devices and 1.46 V with 4 um. The upper device's source sits
+  near 1 V, so its threshold rises with the body effect, and a stack wide enough to hold the swing
+  would add its capacitance to both tanks and move the trim range.
+
+Tail sinks of 30 and 25 units in place of 35 give 1.39 and 1.27 V at ff_cold (6 ns), but the excess
+ratio at ss_hot then falls to 2.83 and 2.43. The sinks carry 1.31 mA at ss_hot and 2.28 mA at
+ff_cold (bias alone, sp and sn held at 0.55 V), because the reference current follows vdd - Vgs over
+rppd. Holding ss_hot while bringing ff_cold to about 1.8 mA needs a flatter reference. A Vgs over
+rppd reference simulated alone stays within 0.90 (slow corners) and 1.06 (ff_cold) of its tt
+current, but it needs a start-up of its own and was not put into the bias.
+
+==========================  ==============  ==============  ==============  ==============  ==============
+present / vg at 0.97 vdd    tt              ss_cold         ss_hot          ff_cold         ff_hot
+==========================  ==============  ==============  ==============  ==============  ==============
+largest abs Vgd (V)         1.26 / 1.21     1.15 / 1.15     1.15 / 1.15     1.55 / 1.27     1.39 / 1.27
+largest abs Vgs (V)         0.86 / 0.95     0.83 / 0.90     0.76 / 0.83     1.00 / 1.08     0.89 / 0.97
+largest abs Vds (V)         1.19 / 1.17     1.13 / 1.13     1.12 / 1.12     1.39 / 1.28     1.28 / 1.22
+wake-up (ns)                5.56 / 5.84     10.87 / 10.14   9.02 / 9.49     4.87 / 5.04     5.68 / 4.73
+core_vpp (V)                2.07 / 1.91     1.72 / 1.71     1.45 / 1.49     2.50 / 2.24     2.23 / 1.98
+last flop hold (ps)         32.9 / 30.2     44.0 / 30.8     30.7 / 29.6     22.2 / 19.9     20.9 / 18.7
+rise after the burst (V)    0 / 0           0.095 / 0.091   0.004 / 0.062   0 / 0           0 / 0
+power (mW)                  14.28 / 14.10   10.32 / 10.31   9.39 / 9.51     19.99 / 19.65   18.45 / 18.11
+==========================  ==============  ==============  ==============  ==============  ==============
+
+(Wake bench of ``signoff sim``. The present ff_hot column is the KLU run.)
+
+The wake-up at tt is set by the phase of clkdiv. In the present circuit the divider has not yet
+locked when amp_ok rises (3.19 ns after enable), and one short free-running period (0.57 ns) brings
+the controller's next edge to 3.39 ns. With vg at 0.97 vdd the swing passes the threshold 0.2 ns
+sooner and the divider locks 0.55 ns sooner, so that edge comes a full period after the comparator's
+decision (3.65 ns) and release follows 0.28 ns later. At ss_cold the first clkdiv edge sets the
+wake-up, and the faster growth brings it from 6.18 to 5.44 ns.
+
+Attempts at the divider current (``make div-sens`` on parametric copies of div8 and the latch),
+supply current while dividing and t_divide:
+
+==================================  ============  ============  ============  ============  ============
+divider                             tt            ss_cold       ss_hot        ff_cold       ff_hot
+==================================  ============  ============  ============  ============  ============
+present, m = 8, 2, 1                2.44, 6.02    1.83, 5.65    1.97, 5.23    2.83, 6.14    3.12, 5.92
+first stage m = 6                   1.98, 5.93    1.49, 6.35    1.59, 7.65    2.30, 6.04    2.54, 6.51
+first stage m = 7, second m = 1     1.97, 6.31    1.47, 7.46    no division   2.30, 6.53    2.53, 5.60
+clock devices 2.2 and 1.15 um       2.23, 5.61    1.71, 5.93    1.84, 6.54    2.50, 6.24    2.81, 5.62
+clock devices 1.9 and 1.0 um        2.06, 5.73    1.60, 6.84    no division   2.26, 5.82    2.58, 5.83
+m = 7 with 2.2 and 1.15 um          2.02, 4.00    1.55, 6.85    no division   2.27, 6.23    2.56, 6.02
+==================================  ============  ============  ============  ============  ============
+
+(Current in mA and t_divide in ns. The clock devices are the latch unit's track and hold devices,
+2.7 and 1.4 um now, changed in every stage.)
+
+The first stage carries 1.73 of the 2.44 mA at tt, the second 0.50 mA and the last 0.21 mA. Only the
+first stage at m = 6 meets 2 mA and divides on this bench at every corner, but not in the whole
+circuit. Wake-up moves from 5.56 to 5.72 ns at tt and from 10.87 to 11.03 ns at ss_cold, because the
+weaker first stage locks later and the first clkdiv edge at ss_cold comes at 6.40 ns in place of
+6.18 ns. With less load on the drains the swing grows, and the largest Vgd magnitude reaches 1.33 V
+at tt and 1.63 V at ff_cold (KLU). At ss_hot the divided clock never settles at an eighth of the
+drains by 15 ns (KLU). Together with vg at 0.97 vdd it gives 5.82 ns at tt and 10.60 ns at ss_cold
+(KLU, where the default solver found no operating point, with trouble at node en as in "Operating
+point of some mismatch samples"), 1.325 V at ff_cold and again no division at ss_hot. Narrower clock
+devices save less than their width, because the devices sit in triode, and lose ss_hot before they
+reach 2 mA. A divider within 2 mA at tt needs a first stage that keeps its lock at ss_hot with about
+1.3 mA, which none of the tail-less latches tried here does.
