@@ -1499,6 +1499,12 @@ Attempts at the gate-drain voltage:
   2.3 ps, the rise after the burst at ss_hot grows from 0.004 to 0.062 V, and vbc at ss_cold settles
   about 0.5 ns later, too late for the bias bench to measure within its 6 ns run (3.05 ns now). With
   vg at 0.94 vdd (RVG2 40 um) ff_cold gives 1.31 V (6 ns) and tt the same 5.84 ns.
+- A vg that rises only at the fast corners, from both vg dividers at a quarter of their current,
+  each with a PMOS pull-up from its switched top whose gate is on vbn (10 um on vg, 80 um on the
+  boost tap), sits at 1.09 V at tt, 0.94 and 0.97 V at the slow corners and 1.20 V at the fast ones
+  (bias alone). It gives 1.30 V at ff_cold and 10.69 ns at ss_cold, but 6.40 ns at tt, a full clkdiv
+  period later (KLU). Without the pull-up on the boost tap, vg stays at the old level through the
+  boost and ff_cold reaches 1.53 V during the growth.
 - A clamp of two diode-connected NMOS in series from each drain to its own gate (a core change, 6 ns
   at ff_cold) gives 1.53 V with 1 um devices and 1.46 V with 4 um. The upper device's source sits
   near 1 V, so its threshold rises with the body effect, and a stack wide enough to hold the swing
