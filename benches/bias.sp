@@ -18,7 +18,7 @@ xload ckp ckn vdd_load 0 load
 
 .options method=gear reltol=1e-4
 .control
-tran 2p 6n
+tran 2p 7n
 let out_vbn = v(xdut.xanalog.vbn)
 let out_vg = v(xdut.xanalog.vg)
 let out_pon = v(xdut.pon)

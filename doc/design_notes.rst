@@ -1204,27 +1204,29 @@ ff_hot      0.89       1.06       0.79        1.15
 
 Open rows: best figures and where their attempts are
 ----------------------------------------------------
-Best figures are from the CI run of this revision (extracted core) unless said.
+Figures are from the wake and bias benches with vg at 0.97 vdd (``signoff sim``, extracted core, the
+other cells as schematics) unless said; earlier best figures are given where they were better.
 
 =====================================  ===========================================  ==========================================================
-row                                    best figure                                  attempts recorded in
+row                                    figure                                       attempts recorded in
 =====================================  ===========================================  ==========================================================
-wakeup (8 ns)                          9.02 ns at ss_hot, 10.87 ns at ss_cold;      "Wake-up (8 ns), attempts on this revision" (5), "Retiming
-                                       8.55 ns at ss_cold with dc-coupled /8 and    ladder that wakes open" (2), "Last retiming flop and the
-                                       /4 clocks (more runts)                       closing tail" (runs 2 to 4)
+wakeup (8 ns)                          10.14 ns at ss_cold, 9.49 ns at ss_hot;      "Wake-up (8 ns), attempts on this revision" (5), "Retiming
+                                       9.02 ns at ss_hot before vg moved; 8.55 ns   ladder that wakes open" (2), "Last retiming flop and the
+                                       at ss_cold with dc-coupled /8 and /4 clocks  closing tail" (runs 2 to 4), "Divider current and
+                                       (more runts)                                 gate-drain voltage"
 no_runt, no_runt_mismatch (0)          1 at tt and the slow corners; 0 in 2 of 10   "Open rows and their attempts" (3, first gate), "Open items
-                                       samples                                      and their attempts" (5), "Gate with one more ck period",
+                                       samples before vg moved                      and their attempts" (5), "Gate with one more ck period",
                                                                                     "Last retiming flop and the closing tail" (7)
-bias_start (1.5 ns)                    0.97 to 3.28 ns                              "Wake-up (8 ns), attempts on this revision", bias start (3)
+bias_start (1.5 ns)                    0.99 to 3.81 ns; 0.97 to 3.28 ns before vg   "Wake-up (8 ns), attempts on this revision", bias start (3)
+                                       moved
 edges_to_release (3)                   3 at tt and the fast corners, 5 and 6 at     the same section, release edges (3)
                                        the slow corners
-divide_before_threshold (0 ns)         -0.98 ns at tt, -5.36 ns at ss_hot           "Divider started by its later stages" (5)
-retime_hold (25 ps)                    20.9 ps at ff_hot; run 4 of the closing-     "Last retiming flop and the closing tail" (7)
+divide_before_threshold (0 ns)         -0.64 ns at tt, -4.13 ns at ss_hot           "Divider started by its later stages" (5)
+retime_hold (25 ps)                    18.7 ps at ff_hot; run 4 of the closing-     "Last retiming flop and the closing tail" (7)
                                        tail section met it at four corners
-outputs_outside_burst (0 V)            0.095 V at ss_cold; 0.028 V at ss_hot in     "Last retiming flop and the closing tail" (7)
-                                       run 1 of that section
-core_gate_drain_voltage (1.32 V)       1.55 V at ff_cold                            "Core device voltages" (the case only; no circuit change
-                                                                                    tried)
+outputs_outside_burst (0 V)            0.091 V at ss_cold, 0.062 V at ss_hot        "Last retiming flop and the closing tail" (7)
+divider_current (2 mA)                 2.44 mA at tt; 1.98 mA with the first stage  "Divider current and gate-drain voltage" (3)
+                                       at m = 6, which loses ss_hot
 =====================================  ===========================================  ==========================================================
 
 Swing from the threshold to 90% of final
@@ -1471,8 +1473,9 @@ falls and the current 1 us after the burst is 7.2 nA (``signoff sim signoff/jelw
 Divider current and gate-drain voltage
 --------------------------------------
 The rows divider_current (2 mA at tt while dividing, ``make div-sens``) and core_gate_drain_voltage
-(the magnitude of the core pair's Vgd at most 1.32 V) were attempted on this revision, and none of
-the attempts was taken. Wake figures are from the wake bench of ``signoff sim`` (extracted core, the
+(the magnitude of the core pair's Vgd at most 1.32 V) were attempted on this revision. The second
+attempt at the gate-drain voltage, vg at 0.97 vdd, was then taken (see the end of this section);
+the divider's attempts were not. Wake figures are from the wake bench of ``signoff sim`` (extracted core, the
 other cells as schematics), where the present circuit gives 5.56 ns at tt, 10.87 ns at ss_cold,
 9.02 ns at ss_hot, 4.87 ns at ff_cold and 5.68 ns at ff_hot. Runs marked "6 ns" are the same deck
 stopped at 6 ns. Runs marked "KLU" are the same deck with ``.options klu``, outside the project's
@@ -1568,3 +1571,11 @@ point of some mismatch samples"), 1.325 V at ff_cold and again no division at ss
 devices save less than their width, because the devices sit in triode, and lose ss_hot before they
 reach 2 mA. A divider within 2 mA at tt needs a first stage that keeps its lock at ss_hot with about
 1.3 mA, which none of the tail-less latches tried here does.
+
+vg at 0.97 vdd was taken after these runs, because it keeps the pair's Vgd within 1.32 V at every
+corner and brings the worst wake-up from 10.87 to 10.14 ns at ss_cold, at the costs listed above
+(5.84 ns at tt, which the specification's 8 ns still covers; open rows that move the wrong way:
+retime_hold, outputs_outside_burst at ss_hot, bias_start at ss_cold). The bias bench now runs to
+7 ns, so that vbc's later settling at ss_cold is measured: 0.99 to 3.81 ns over the corners (worst at
+ss_cold, ``signoff sim signoff/jelwake.toml bias``). core_gate_drain_voltage is now a row of
+signoff/jelwake.toml on the wake bench's figure.

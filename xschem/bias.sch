@@ -177,14 +177,14 @@ C {lab_pin.sym} 500 1800 0 0 {name=l208 sig_type=std_logic lab=pon_b}
 C {lab_pin.sym} 540 1830 0 1 {name=l209 sig_type=std_logic lab=vgtop}
 C {lab_pin.sym} 540 1800 0 1 {name=l210 sig_type=std_logic lab=vdd}
 T {divider enable} 550 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 1800 0 0 {name=RVG1 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 1800 0 0 {name=RVG1 w=1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 1770 0 1 {name=l211 sig_type=std_logic lab=vgtop}
 C {lab_pin.sym} 780 1830 0 1 {name=l212 sig_type=std_logic lab=vg}
-T {vg near 1.0 V at 1.2 V} 810 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 1800 0 0 {name=RVG2 w=1e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vg at about 0.97 vdd: the gates sit near the drains' dc level, so |Vgd| of the pair stays under 1.32 V at the fast corners} 810 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 1800 0 0 {name=RVG2 w=1e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1770 0 1 {name=l213 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1040 1830 0 1 {name=l214 sig_type=std_logic lab=vss}
-T {about 200 uA, 0.8 kohm source for a fast start} 1070 1840 0 0 0.2 0.2 {}
+T {long low side: little current, and the tap's source is RVG1 alone for a fast start} 1070 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1800 0 0 {name=MCLG l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1770 0 1 {name=l215 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1280 1800 0 0 {name=l216 sig_type=std_logic lab=pon_b}
@@ -318,11 +318,11 @@ C {lab_pin.sym} -20 4200 0 0 {name=l1302 sig_type=std_logic lab=soft_b}
 C {lab_pin.sym} 20 4230 0 1 {name=l1303 sig_type=std_logic lab=vgtb}
 C {lab_pin.sym} 20 4200 0 1 {name=l1304 sig_type=std_logic lab=vdd}
 T {vg boost divider} 30 4240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 4200 0 0 {name=RVB1 w=8e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 4200 0 0 {name=RVB1 w=8e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 4170 0 1 {name=l1305 sig_type=std_logic lab=vgtb}
 C {lab_pin.sym} 260 4230 0 1 {name=l1306 sig_type=std_logic lab=vgtap}
 T {the vg divider at an eighth of its resistance, switches eight times wider, so the same level} 290 4240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 4200 0 0 {name=RVB2 w=8e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 4200 0 0 {name=RVB2 w=8e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 4170 0 1 {name=l1307 sig_type=std_logic lab=vgtap}
 C {lab_pin.sym} 520 4230 0 1 {name=l1308 sig_type=std_logic lab=vgbb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 4200 0 0 {name=MVBN l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
