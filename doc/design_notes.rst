@@ -1375,7 +1375,7 @@ schematics, and writes them to params.json, which ``jelwake.model`` reads:
 - the Y-parameters of the core cut at its gates (code 8, 6 to 14 GHz), for the small-signal pole;
 - one-point Y runs at codes 0, 1, 2, 4 and 8, for the capacitance of each bank bit;
 - the gates driven differentially by a sine at the pole's frequency and at 1.08 times it, its
-  amplitude stepped from 2 mV to 1.6 V every 0.6 ns, for the core's large-signal admittance (a
+  amplitude stepped from 2 mV to 1.5 V every 0.5 ns, for the core's large-signal admittance (a
   describing function) from the fundamental over the last three cycles of each step;
 - a .noise run of the gate port's short-circuit current at the pole's frequency, with KLU off;
 - a .noise run of one rppd resistor, whose output must reach 4kTR; it gives 1.000 of 4kTR at every
@@ -1395,8 +1395,9 @@ measured on the transistors' envelope, and the model was 8.8% slow at tt and 20.
 closed tank's admittance over the whole sweep, whose zero gives 0.192 ns at tt, 0.144 ns at ff_cold
 (0.146 ns on the transistors), 0.214 ns at ss_cold (0.218 ns) and 0.180 ns at ff_hot (0.184 ns).
 
-``signoff sim signoff/jelwake.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on this
-revision (model; its parameters from schematic runs with the extracted core):
+``signoff sim signoff/jelwake.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` before vg
+moved to 0.97 vdd (model; its parameters from schematic runs with the extracted core; the datasheet
+has the figures of the final circuit):
 
 =======================================  =======  =======  =======  =======  =======
 figure                                   tt       ss_cold  ss_hot   ff_cold  ff_hot
@@ -1579,3 +1580,24 @@ retime_hold, outputs_outside_burst at ss_hot, bias_start at ss_cold). The bias b
 7 ns, so that vbc's later settling at ss_cold is measured: 0.99 to 3.81 ns over the corners (worst at
 ss_cold, ``signoff sim signoff/jelwake.toml bias``). core_gate_drain_voltage is now a row of
 signoff/jelwake.toml on the wake bench's figure.
+
+CI time with the model bench
+----------------------------
+The first whole run with the model from block benches took 2372 s (``.ci/run`` on a fresh clone,
+commit a21089a), against 1576 s before it. The model bench took about 300 s a corner in place of 75,
+the power-down bench 542 s at ff_hot in place of 366 (the longer burst and the tick), and the
+faults took 724 s, because each fault's rerun has two jobs and the swapped trim bits rerun the model
+at five corners, while the two power-down faults each reran the power-down bench. Three changes
+followed:
+
+- The trim bench runs each code for 6 ns in place of 8 ns and takes the frequency over the last
+  2 ns. On the run above, the frequency over 4 to 6 ns lies within 0.1% of that over 6 to 8 ns for
+  every simulated code at every corner (at most 0.10% at ss_cold, 0.02% elsewhere).
+- The describing function holds each of 11 amplitudes for 0.5 ns in place of 13 for 0.6 ns, and the
+  model bench runs its three long runs at once. At tt the model's figures move by at most 0.07%
+  (start-up 1.5925 against 1.5948 ns, code 15 9.457 against 9.451 GHz, phase noise -107.72 against
+  -107.69 dBc/Hz).
+- The two power-down faults are aimed at ramp_idd, the supply current with en low after a supply
+  ramp at ff_hot (a 100 s bench), in place of the power-down bench: gate_cb_parked_low gives
+  172.2 uA there and is caught; vbn_no_clamp gives 1.69 uA (1.45 uA without it) and stays a listed
+  miss, as it was on the power-down bench (1.62 against 1.30 uA).

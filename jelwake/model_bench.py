@@ -22,8 +22,8 @@ BITS = (1, 2, 4, 8)
 DEFAULT_CODE = 8
 
 # describing function: differential gate amplitudes (V peak), each held for STEP
-AMPLITUDES = (0.002, 0.03, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.95, 1.1, 1.25, 1.4, 1.6)
-STEP = 0.6 * NS
+AMPLITUDES = (0.002, 0.05, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.25, 1.5)
+STEP = 0.5 * NS
 DRIVE_SPAN = 1.08
 RAMP = 0.1 * NS
 WINDOW_CYCLES = 3
@@ -237,7 +237,7 @@ def bank_bits(corner, cells_text, frequency, folder):
     return [capacitance(1 << bit) - base for bit in range(4)]
 
 
-def parameters(corner, header, netlist, folder, jobs=2):
+def parameters(corner, header, netlist, folder, jobs=3):
     """Run the block benches and the transistor start-up; returns (params, transistor figures)."""
     cells_text = netlist.read_text()
     temperature = float(ngspice.corner(corner)["temp"])
