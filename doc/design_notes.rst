@@ -1599,5 +1599,5 @@ followed:
   -107.69 dBc/Hz).
 - The two power-down faults are aimed at ramp_idd, the supply current with en low after a supply
   ramp at ff_hot (a 100 s bench), in place of the power-down bench: gate_cb_parked_low gives
-  172.2 uA there and is caught; vbn_no_clamp gives 1.69 uA (1.45 uA without it) and stays a listed
+  172.2 uA there and is caught; vbn_no_clamp gives 1.69 uA (1.46 uA without it) and stays a listed
   miss, as it was on the power-down bench (1.62 against 1.30 uA).
