@@ -38,7 +38,7 @@ def test_admittance_window_and_drive_checked():
 
 
 def test_describing_reads_each_step(raw_file, tmp_path):
-    time = np.arange(0, len(model_bench.AMPLITUDES) * model_bench.STEP, 0.5e-12)
+    time = np.arange(0, len(model_bench.AMPLITUDES) * model_bench.STEP + 1e-12, 0.5e-12)
     level = np.array(model_bench.AMPLITUDES)[np.minimum((time / model_bench.STEP).astype(int),
                                                         len(model_bench.AMPLITUDES) - 1)]
     g = -3e-3 + 2e-3 * level

@@ -132,7 +132,7 @@ def test_deck_includes_by_absolute_path():
     assert text.splitlines()[0] == "jelwake trim code 8"
     assert f".include {trim.ROOT / 'spice/jelwake.spice'}" in text
     assert ".include /abs/header.spice" in text
-    assert ".tran 2p 8n" in text
+    assert ".tran 2p 6n" in text
     assert trim.INSTANCE in text.splitlines()
 
 
