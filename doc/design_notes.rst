@@ -1434,7 +1434,9 @@ not known; at 1 MHz it is a lower bound on the true figure if that corner lies a
 The planted fault trim_bits_swapped wires trim pin 0 to the bank's bit 3 and pin 3 to bit 0 at the
 top level. With it the model bench at tt (``python3 -m jelwake.model_bench`` on a patched copy)
 gives steps of up to 7.8% between codes, and code 1 lies below code 2, so the rows model_trim_step
-(2%) and model_trim_monotonic (0%) both fail. The trim bench would see it only as a frequency that
+(2%) and model_trim_monotonic (0%) both fail. The default code then sits at 10.30 GHz at tt in place
+of 9.87 GHz, outside the 2% of model_default_code, the tt-only row on which the fault is aimed so
+that its rerun is one corner long. The trim bench would see it only as a frequency that
 is not monotonic in code, and only among the codes that its search visits.
 
 Review runs of the model revision
@@ -1601,3 +1603,10 @@ followed:
   ramp at ff_hot (a 100 s bench), in place of the power-down bench: gate_cb_parked_low gives
   172.2 uA there and is caught; vbn_no_clamp gives 1.69 uA (1.46 uA without it) and stays a listed
   miss, as it was on the power-down bench (1.62 against 1.30 uA).
+
+The second whole run with these changes took 1843 s (commit 6d5ad66): the specification's benches
+1392 s and the faults 412 s, of which the swapped trim bits took 408 s, because the fault's rerun of
+the model at five corners has two jobs. That fault is now aimed at model_default_code, a row at tt
+on the model bench (the default code within 2% of 10 GHz, DR7), which the fault moves to +3.0%
+(10.30 GHz) and the circuit leaves at -1.27% (9.87 GHz); it still breaks model_trim_step at every
+corner.

@@ -20,6 +20,7 @@ from jelwake.raw import RawError, read_raw, vector
 NS = 1e-9
 BITS = (1, 2, 4, 8)
 DEFAULT_CODE = 8
+TARGET = 10e9
 
 # describing function: differential gate amplitudes (V peak), each held for STEP
 AMPLITUDES = (0.002, 0.05, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.25, 1.5)
@@ -331,6 +332,7 @@ def main(argv=None):
     print(f"startup_error_pct = {100 * abs(t_model - transistor['tstart']) / transistor['tstart']:.3f}")
     print(f"f_code0_ghz = {found[0] / 1e9:.4f}")
     print(f"f_code8_ghz = {found[model.DEFAULT_CODE] / 1e9:.4f}")
+    print(f"code8_offset_pct = {100 * (found[model.DEFAULT_CODE] / TARGET - 1):.4f}")
     print(f"f_code15_ghz = {found[-1] / 1e9:.4f}")
     print(f"step_max_pct = {np.max(np.abs(steps)):.4f}")
     print(f"step_min_pct = {np.min(steps):.4f}")
