@@ -79,32 +79,35 @@ sign reads a steady 0.
 Results
 -------
 
-The main figures, with the limits of the specification:
+Every row of the specification and of the project, as the CI run of commit 9a38340 judged it
+(``signoff run signoff/jelwake.toml``; the later commits change only documents and plots):
 
 .. include:: summary.rst
 
+The figures at each corner, from the same run:
+
 .. include:: results.rst
 
-Supply power of each block at tt, from ``make branches`` (the wake stimulus at tt, extracted core,
-schematic cells, averaged over two divided periods before en falls):
+Supply power of each block at tt, from ``make branches`` on commit 9a38340 (the wake stimulus at tt,
+extracted core, schematic cells, averaged over two divided periods before en falls):
 
 ==========  ====================================================  =====  =====
 branch      contents                                              mW     share
 ==========  ====================================================  =====  =====
-core        pair and bank, tails through the drain inductor       4.07   28.6%
-bias                                                              0.91   6.4%
-gate        retiming stages, gating latch, CML output and ready   5.38   37.7%
-divider     div8                                                  3.12   21.9%
-c2c                                                               0.43   3.0%
+core        pair and bank, tails through the drain inductor       4.29   30.5%
+bias                                                              0.75   5.3%
+gate        retiming stages, gating latch, CML output and ready   5.23   37.2%
+divider     div8                                                  3.02   21.5%
+c2c                                                               0.42   3.0%
 detector                                                          0.05   0.4%
 comparator                                                        0.15   1.0%
 controller  standard cells                                        0.14   1.0%
-total       from vdd                                              14.26  100%
+total       from vdd                                              14.04  100%
 ==========  ====================================================  =====  =====
 
-DC-to-RF efficiency at tt, from the same run: the oscillation dissipates 0.70 mW in the two
-inductors' series resistance (0.38 mW in the drain inductor, 0.32 mW in the gate inductor), 4.9% of
-the 14.26 mW that the IP draws. The gated clock delivers 4.1 uW of real power into the next stage's
+DC-to-RF efficiency at tt, from the same run: the oscillation dissipates 0.61 mW in the two
+inductors' series resistance (0.32 mW in the drain inductor, 0.29 mW in the gate inductor), 4.3% of
+the 14.04 mW that the IP draws. The gated clock delivers 4.0 uW of real power into the next stage's
 inputs, 0.03% of it; the inputs are gates and wire, so nearly all of the clock current is reactive.
 The tank figure follows from the inductor model's fixed Q.
 
@@ -118,7 +121,8 @@ estimate.
 Device voltages. The kit's process specification gives a drain-source breakdown of at least 2.0 V
 for the 10 x 0.13 um NMOS and no gate-oxide limit that the tools here could read, so the supply plus
 10% (1.32 V) is taken as the rating for Vgs and Vgd. The core pair's largest terminal voltages over a
-burst are in the table above. Vgd exceeds 1.32 V at the fast corners; this is an open item.
+burst are in the table above: at most 1.08 V of Vgs, 1.27 V of Vgd and 1.28 V of Vds (ff_cold), all
+within the rating at every corner.
 
 Phase noise. The model's estimate at 1 MHz offset is given in the table above for every corner. It
 is Leeson's 1/f^2 term, with the loaded Q from the slope of the closed tank's susceptance, the power
@@ -144,12 +148,16 @@ Not run
   come from review runs that CI does not make (``make pdown-corners``, ``make branches``).
 - Mismatch was run at tt only in CI (10 samples); a 30-sample run at ss_cold is a make target
   (``make mismatch30``), with its last results in the design notes.
+- The wake bench at the crossings of the ranges, the 30-sample mismatch run, the enable sequences,
+  the divider on a growing drive and the gate's phase sweep were last run before the gate bias
+  moved to 0.97 vdd; their results are in the design notes.
 - Supply noise, ESD and the package were not simulated.
 
 Plots
 -----
 
-Each plot names the run that made it in its title.
+Each plot names the run that made it in its title: the CI run of commit 9a38340 for all but the
+drawn core.
 
 - ``wake_tt.png`` and ``wake_ss_cold.png``: the wake bench at tt and ss_cold, the drain swing, the
   gated clock at the load, the divided clock and the logic signals (``make plots-wake``).

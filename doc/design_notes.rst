@@ -1204,8 +1204,8 @@ ff_hot      0.89       1.06       0.79        1.15
 
 Open rows: best figures and where their attempts are
 ----------------------------------------------------
-Figures are from the wake and bias benches with vg at 0.97 vdd (``signoff sim``, extracted core, the
-other cells as schematics) unless said; earlier best figures are given where they were better.
+Figures are from the CI run of commit 9a38340 (extracted core, the other cells as schematics) unless
+said; earlier best figures are given where they were better.
 
 =====================================  ===========================================  ==========================================================
 row                                    figure                                       attempts recorded in
@@ -1214,8 +1214,8 @@ wakeup (8 ns)                          10.14 ns at ss_cold, 9.49 ns at ss_hot;  
                                        9.02 ns at ss_hot before vg moved; 8.55 ns   ladder that wakes open" (2), "Last retiming flop and the
                                        at ss_cold with dc-coupled /8 and /4 clocks  closing tail" (runs 2 to 4), "Divider current and
                                        (more runts)                                 gate-drain voltage"
-no_runt, no_runt_mismatch (0)          1 at tt and the slow corners; 0 in 2 of 10   "Open rows and their attempts" (3, first gate), "Open items
-                                       samples before vg moved                      and their attempts" (5), "Gate with one more ck period",
+no_runt, no_runt_mismatch (0)          1 at tt and the slow corners and in every    "Open rows and their attempts" (3, first gate), "Open items
+                                       sample; 0 in 2 of 10 before vg moved         and their attempts" (5), "Gate with one more ck period",
                                                                                     "Last retiming flop and the closing tail" (7)
 bias_start (1.5 ns)                    0.99 to 3.81 ns; 0.97 to 3.28 ns before vg   "Wake-up (8 ns), attempts on this revision", bias start (3)
                                        moved
@@ -1610,3 +1610,7 @@ the model at five corners has two jobs. That fault is now aimed at model_default
 on the model bench (the default code within 2% of 10 GHz, DR7), which the fault moves to +3.0%
 (10.30 GHz) and the circuit leaves at -1.27% (9.87 GHz); it still breaks model_trim_step at every
 corner.
+
+With vg at 0.97 vdd, ``make branches`` on commit 9a38340 gives 14.04 mW from vdd at tt: core 4.29,
+bias 0.75, gate 5.23, divider 3.02, c2c 0.42, detector 0.05, comparator 0.15 and controller 0.14 mW.
+The tanks dissipate 0.61 mW (4.3%) and the load takes 4.0 uW (0.03%).
