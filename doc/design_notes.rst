@@ -1614,3 +1614,7 @@ corner.
 With vg at 0.97 vdd, ``make branches`` on commit 9a38340 gives 14.04 mW from vdd at tt: core 4.29,
 bias 0.75, gate 5.23, divider 3.02, c2c 0.42, detector 0.05, comparator 0.15 and controller 0.14 mW.
 The tanks dissipate 0.61 mW (4.3%) and the load takes 4.0 uW (0.03%).
+
+``make pdown-corners`` on commit 9a38340 gives the current 1 us after a burst as 28.5 nA at tt,
+7.1 nA at ss_cold, 32.7 nA at ss_hot and 44.0 nA at ff_cold, every CMOS net within 3e-5% of a
+rail; CI gives 1.30 uA at ff_hot.

@@ -189,7 +189,7 @@ def write(run, pdown_run, label, pdown_label):
         "Mismatch: the same run's 10 samples at tt, each started from its own imbalance.",
         "",
         mismatch_rows(run),
-        "Trim: the same run's trim search, transistors with the extracted core, 8 ns a code.",
+        "Trim: the same run's trim search, transistors with the extracted core, 6 ns a code.",
         "",
         trim_rows(run),
         "Model: the same run's model bench, its parameters from block runs at each corner. Its start-up",

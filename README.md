@@ -29,13 +29,13 @@ than release takes to fall, so a quick re-enable does not report the burst befor
 
 ## Results
 
-Every figure is from `signoff run signoff/jelwake.toml` in the CI run of commit 9a38340 (the
-later commits change only documents and plots), unless the table says otherwise. The whole-circuit figures are from ngspice 45 with the kit's
-models, the core extracted from its drawn layout (capacitance only) and every other cell a
-schematic with estimated wire loads ("extracted core"). Model figures come from the Python model,
-whose parameters are taken from block runs at the same corner in the same run. A worst figure is
-given with its corner; "open" rows stand in `signoff/pending`. The datasheet, `doc/datasheet.rst`,
-has every row and the figures at each corner.
+Every figure is from `signoff run signoff/jelwake.toml` in the CI run of commit 9a38340 (the later
+commits change only documents and plots), unless the table says otherwise. The whole-circuit figures
+are from ngspice 45 with the kit's models, the core extracted from its drawn layout (capacitance
+only) and every other cell a schematic with estimated wire loads ("extracted core"). Model figures
+come from the Python model, whose parameters are taken from block runs at the same corner in the
+same run. A worst figure is given with its corner; "open" rows stand in `signoff/pending`. The
+datasheet, `doc/datasheet.rst`, has every row and the figures at each corner.
 
 | row | limit | figure | kind | status |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ has every row and the figures at each corner.
 | gated clock at the next stage, tt | at least 0.4 V | 0.65 V | extracted core | met |
 | gated clock at the next stage, every corner | at least 0.4 V | 0.44 V (ss_hot) | extracted core | met |
 | bias start-up | at most 1.5 ns | 0.99 to 3.81 ns (worst at ss_cold) | extracted core | open |
-| model start-up against transistors, tt | at most 15% | 0.78% (0.3 to 3.4% at the other corners) | model | met |
+| model start-up against transistors, tt | at most 15% | 0.78% (0.5 to 2.0% at the other corners) | model | met |
 | phase noise at 1 MHz (stretch) | -100 dBc/Hz | -105.9 dBc/Hz (ff_hot) to -109.1 dBc/Hz, an estimate from .noise | model | met, stretch |
 | controller bench failures, reset unknowns | 0 | 0, 0 | RTL and cells, Icarus | met |
 | controller flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.031 ns, 0.082 ns | OpenROAD | met |
