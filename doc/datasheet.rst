@@ -80,7 +80,8 @@ Results
 -------
 
 Every row of the specification and of the project, as the CI run of commit 9a38340 judged it
-(``signoff run signoff/jelwake.toml``; the later commits change only documents and plots):
+(``signoff run signoff/jelwake.toml``; the later commits change only documents, plots and a
+caption of the table generator):
 
 .. include:: summary.rst
 

@@ -30,12 +30,13 @@ than release takes to fall, so a quick re-enable does not report the burst befor
 ## Results
 
 Every figure is from `signoff run signoff/jelwake.toml` in the CI run of commit 9a38340 (the later
-commits change only documents and plots), unless the table says otherwise. The whole-circuit figures
-are from ngspice 45 with the kit's models, the core extracted from its drawn layout (capacitance
-only) and every other cell a schematic with estimated wire loads ("extracted core"). Model figures
-come from the Python model, whose parameters are taken from block runs at the same corner in the
-same run. A worst figure is given with its corner; "open" rows stand in `signoff/pending`. The
-datasheet, `doc/datasheet.rst`, has every row and the figures at each corner.
+commits change only documents, plots and a caption of the table generator), unless the table says
+otherwise. The whole-circuit figures are from ngspice 45 with the kit's models, the core extracted
+from its drawn layout (capacitance only) and every other cell a schematic with estimated wire loads
+("extracted core"). Model figures come from the Python model, whose parameters are taken from block
+runs at the same corner in the same run. A worst figure is given with its corner; "open" rows stand
+in `signoff/pending`. The datasheet, `doc/datasheet.rst`, has every row and the figures at each
+corner.
 
 | row | limit | figure | kind | status |
 |---|---|---|---|---|
