@@ -45,23 +45,24 @@ class ModelError(ValueError):
 
 # parameter file
 
-def _number(data, *keys):
+def _lookup(data, keys):
     value = data
     for key in keys:
         if not isinstance(value, dict) or key not in value:
             raise ModelError(f"parameter {'.'.join(keys)} is missing")
         value = value[key]
+    return value
+
+
+def _number(data, *keys):
+    value = _lookup(data, keys)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ModelError(f"parameter {'.'.join(keys)} is not a number: {value!r}")
     return float(value)
 
 
 def _table(data, *keys, shape=None):
-    value = data
-    for key in keys:
-        if not isinstance(value, dict) or key not in value:
-            raise ModelError(f"parameter {'.'.join(keys)} is missing")
-        value = value[key]
+    value = _lookup(data, keys)
     try:
         table = np.array(value, dtype=float)
     except (TypeError, ValueError) as error:

@@ -196,7 +196,7 @@ def resistor_noise_ratio(folder, temperature):
     _, density = spectrum(pathlib.Path(folder) / "resistor_noise.txt")
     if resistance[0] <= 0:
         raise BenchError(f"rppd check resistance {resistance[0]:.4g} ohm")
-    return float(density[0] ** 2 / (4 * BOLTZMANN * (temperature + 273.15) * resistance[0]))
+    return float(density[0] ** 2 / (4 * BOLTZMANN * (temperature + model.CELSIUS) * resistance[0]))
 
 
 def transistor_startup(folder, share=SHARE):
