@@ -62,16 +62,19 @@ carry 1.75 mA each. A 4-bit bank of MIM capacitors with NMOS switches across the
 frequency.
 
 When en rises, the bias starts at once and gives the core's tails, the gate bias vg, the CML tail
-bias vbn, the clock-gate bias vbc and pon, which holds every block on for 5.8 to 8.3 ns after en
-falls. The core grows from the imbalance in its tank while the divider's stages leave their
-balanced state by themselves. The detector rectifies the drain swing, and the latched comparator,
-clocked by the divided clock, raises amp_ok when the swing passes about 0.35 V peak-to-peak. The
-controller takes amp_ok through one flop and one counted edge and raises release, which the gate
-carries through the divider's /8, /4 and /2 phases to its last flop on the 10 GHz clock. The gating
-latch then opens the CML AND, and ready follows from the gating latch's state. ready also needs
-release and an en that has been high for 3.2 to 4.9 ns, so a re-enable soon after a disable raises
-ready only with the new burst. ready falls as soon as en falls. The clock stops within a few
-divided periods of en falling, and the IP powers down at the end of the hold-off.
+bias vbn, the clock-gate bias vbc and pon, which holds every block on for a hold-off after en falls
+(5.8 to 8.3 ns; the bias cell alone, schematic, five corners). The core grows from the imbalance in
+its tank while the divider's stages leave their balanced state by themselves. The detector
+rectifies the drain swing, and the latched comparator, clocked by the divided clock, raises amp_ok
+when the swing passes its threshold (about 0.35 V peak-to-peak static, 0.48 to 0.62 V on a slow
+ramp; the detector and comparator alone, schematic, tt and ss_hot). The controller takes amp_ok
+through one flop and one counted edge and raises release, which the gate carries through the
+divider's /8, /4 and /2 phases to its last flop on the 10 GHz clock. The gating latch then opens the
+CML AND, and ready follows from the gating latch's state. ready also needs release and an en that
+has been high for 3.2 to 4.9 ns (the timer alone, schematic, five corners), so a re-enable soon
+after a disable raises ready only with the new burst. ready falls as soon as en falls. The clock
+stops within a few divided periods of en falling, and the IP powers down at the end of the
+hold-off.
 
 While gated and in power-down, ckp sits below ckn, so a next stage with an input offset of either
 sign reads a steady 0.

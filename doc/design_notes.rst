@@ -1381,6 +1381,10 @@ schematics, and writes them to params.json, which ``jelwake.model`` reads:
 - a .noise run of one rppd resistor, whose output must reach 4kTR; it gives 1.000 of 4kTR at every
   corner, so the kit's poly resistors make noise in .noise, and the bench fails below 0.5.
 
+The driven runs first held the centre tap with the 1 F capacitor of the Y-parameter deck, and every
+transient stopped with "timestep too small" at its first femtoseconds (node sp, tt). A 10 pF
+capacitor holds the tap as well at the drive's frequency (0.8 ohm at 20 GHz) and the runs complete.
+
 The envelope grows at the pole's rate scaled by the large-signal excess, G_n(A) - G_t, over its
 small-signal value, where G_n is the describing function's negative conductance at the frequency
 where the closed tank's susceptance is zero. It settles where G_n meets the tank loss. The
