@@ -30,6 +30,7 @@ from jelwake.raw import RawError, plain_name, read_raw, vector
 NS = 1e-9
 RIPPLE_WINDOW = 0.1 * NS
 RETIME_EDGE = "rise"
+KICK_WINDOW = 50e-12
 
 
 def wake(raw, supply, threshold):
@@ -93,10 +94,19 @@ def wake(raw, supply, threshold):
     divider = crossings(time, clkdiv, middle, "rise")
     edges = int(np.count_nonzero((divider > t_amp_ok) & (divider <= t_open)))
     clkdiv_period = float(np.median(np.diff(divider[(divider > t_ready) & (divider < t_off)])))
+    t_first_edge = first_crossing(time, clkdiv, middle, "rise", after=t_en, what="clkdiv")
+
+    # the controller's amp_ok flop samples on the first rising clkdiv edge after amp_ok
+    t_taken = first_crossing(time, clkdiv, middle, "rise", after=t_amp_ok, what="clkdiv after amp_ok")
 
     # retiming into the last flop, over the release edge and the disable edge
     setup, hold = retiming_margin(time, vector(raw, "rt_data"), vector(raw, "rt_clock"), RETIME_EDGE,
                                   start=t_release, stop=t_close)
+
+    # the kick: the gates' differential step in the half period after the kick's plate rises
+    t_kick = first_crossing(time, vector(raw, "kick_plate"), middle, "rise", after=t_en, what="the kick's plate")
+    gates = np.abs(vector(raw, "gp") - vector(raw, "gn"))
+    kick = float(np.max(gates[(time >= t_kick) & (time <= t_kick + KICK_WINDOW)]))
 
     # core device voltages while running
     burst = (time >= t_en) & (time <= t_pon_off)
@@ -114,6 +124,8 @@ def wake(raw, supply, threshold):
         "power_mw": power * 1e3,
         "runts": runts,
         "t_bias_ns": (t_bias - t_en) / NS,
+        "kick_mv": kick * 1e3,
+        "t_first_edge_ns": (t_first_edge - t_en) / NS,
         "t_divide_ns": (t_divide - t_en) / NS,
         "t_threshold_ns": (t_threshold - t_en) / NS,
         "t_amp_ok_ns": (t_amp_ok - t_en) / NS,
@@ -122,6 +134,9 @@ def wake(raw, supply, threshold):
         "edges_to_release": edges,
         "amp_ok_after_threshold_ns": (t_amp_ok - t_threshold) / NS,
         "divide_before_threshold_ns": (t_threshold - t_divide) / NS,
+        "divide_before_count_ns": (t_taken - t_divide) / NS,
+        "release_to_open_ns": (t_open - t_release) / NS,
+        "ladder_excess_ns": (t_open - t_release - clkdiv_period) / NS,
         "ready_after_pulse_ns": (t_ready - t_full) / NS,
         "outside_rise_v": outside_rise,
         "holdoff_margin_ns": (t_pon_off - t_last - clkdiv_period) / NS,

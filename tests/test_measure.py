@@ -53,6 +53,7 @@ def wake_vectors(
     amplitude=0.4,
     ready=3.0 * NS,
     release=2.6 * NS,
+    opening=10 * PS,
     amp_ok=0.5 * NS,
     equal_after=None,
     idd_sign=1,
@@ -71,7 +72,7 @@ def wake_vectors(
     core = swing * np.sin(2 * np.pi * (time - T_EN) / PERIOD)
 
     # gated clock from release to just after en falls
-    start = T_EN + release + 60 * PS
+    start = T_EN + release + opening + 50 * PS
     halves = int((t_off + 0.2 * NS - start) / (PERIOD / 2)) | 1
     clock = gated_clock(time, start, [PERIOD / 2] * halves, [0.3] * halves, 0.3)
     if equal_after is not None:
@@ -104,6 +105,7 @@ def wake_vectors(
         "v(ckn)": 0.9 - clock / 2,
         "v(clkdiv)": VDD / 2 * (1 + np.tanh(20 * np.sin(2 * np.pi * 1.25e9 * (time - T_EN - 0.1 * NS)))),
         "v(amp_ok)": step(time, T_EN + amp_ok),
+        "v(kick_plate)": step(time, T_EN + 0.3 * NS),
         "v(vbn)": 0.65 * (1 - np.exp(-since / (0.2 * NS))),
         "v(vdd)": np.full(time.size, VDD),
         "i(idd)": idd_sign * (10e-3 * en / VDD + 1e-9),
@@ -146,12 +148,18 @@ def test_wake_known_answers(raw_file, tmp_path, monkeypatch, capsys):
     assert figures["t_bias_ns"] == pytest.approx(0.2 * math.log(20), rel=0.01)
     assert figures["t_threshold_ns"] == pytest.approx(-0.3 * math.log(1 - 0.35 / 0.8), rel=0.03)
     assert figures["t_amp_ok_ns"] == pytest.approx(0.5, abs=1e-3)
+    # gp - gn peaks a quarter period after the plate rises, at 0.8 (1 - exp(-0.325 / 0.3)) V
+    assert figures["kick_mv"] == pytest.approx(529.2, rel=0.005)
     assert figures["t_release_ns"] == pytest.approx(2.6, abs=1e-3)
     assert figures["edges_to_release"] == 3
     expected = 0.5 + 0.3 * math.log(1 - 0.35 / 0.8)
     assert figures["amp_ok_after_threshold_ns"] == pytest.approx(expected, abs=0.01)
     assert figures["t_open_ns"] == pytest.approx(2.61, abs=2e-3)
     assert figures["t_divide_ns"] < 0.9
+    assert figures["t_first_edge_ns"] == pytest.approx(0.1, abs=2e-3)
+    assert figures["divide_before_count_ns"] == pytest.approx(0.9 - figures["t_divide_ns"], abs=2e-3)
+    assert figures["release_to_open_ns"] == pytest.approx(0.01, abs=2e-3)
+    assert figures["ladder_excess_ns"] == pytest.approx(0.01 - 0.8, abs=2e-3)
     assert figures["divide_before_threshold_ns"] == pytest.approx(
         figures["t_threshold_ns"] - figures["t_divide_ns"], abs=1e-6)
     assert figures["ready_after_pulse_ns"] == pytest.approx(3.0 - 2.66, abs=2e-3)
@@ -175,6 +183,21 @@ def test_output_rise_outside_the_burst(raw_file, tmp_path, monkeypatch, capsys):
     code, figures, _ = run_post("wake", tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["outside_rise_v"] == pytest.approx(0.1, abs=3e-3)
+
+
+def test_count_takes_amp_ok_at_the_next_clkdiv_edge(raw_file, tmp_path, monkeypatch, capsys):
+    # clkdiv rises 0.1 ns after en and every 0.8 ns, so amp_ok at 1.5 ns is taken at 1.7 ns
+    code, figures, _ = wake(raw_file, tmp_path, monkeypatch, capsys, amp_ok=1.5 * NS)
+    assert code == 0
+    assert figures["divide_before_count_ns"] == pytest.approx(1.7 - figures["t_divide_ns"], abs=2e-3)
+
+
+def test_slow_ladder_excess(raw_file, tmp_path, monkeypatch, capsys):
+    # release 1.21 ns before the gate opens: a clkdiv period and 0.41 ns
+    code, figures, _ = wake(raw_file, tmp_path, monkeypatch, capsys, release=1.4 * NS, opening=1.21 * NS)
+    assert code == 0
+    assert figures["release_to_open_ns"] == pytest.approx(1.21, abs=2e-3)
+    assert figures["ladder_excess_ns"] == pytest.approx(0.41, abs=2e-3)
 
 
 def test_amp_ok_before_threshold_is_negative(raw_file, tmp_path, monkeypatch, capsys):
@@ -251,7 +274,7 @@ def test_no_ready_fails(raw_file, tmp_path, monkeypatch, capsys):
     assert "ready" in err
 
 
-@pytest.mark.parametrize("name", ["amp_ok", "gate_open"])
+@pytest.mark.parametrize("name", ["amp_ok", "gate_open", "kick_plate"])
 def test_missing_vector_fails(raw_file, tmp_path, monkeypatch, capsys, name):
     vectors = wake_vectors()
     del vectors[f"v({name})"]
