@@ -7,7 +7,7 @@ ren en_src bias_en 200
 vclk clk_src 0 pulse(0 {vdd} 0.6n 50p 50p 0.35n 0.8n)
 rclk clk_src clkdiv 100
 
-xbias bias_en sp sn vg vbn pon vbc vdd 0 bias
+xbias bias_en sp sn vg vbn pon vbc tails_on vdd 0 bias
 rsp sp vdd 600
 rsn sn vdd 600
 rdp vdd dp 5

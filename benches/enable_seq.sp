@@ -22,7 +22,7 @@ xdut en trim0 trim1 trim2 trim3 ckp ckn ready vdd 0 jelwake
 xload ckp ckn vdd_load 0 load
 
 * the same imbalance before each wake as in the wake bench
-ikick 0 xdut.xanalog.gp pwl(0 0 0.2n 0 0.25n 1u 0.5n 1u 0.51n 0
+iseed 0 xdut.xanalog.gp pwl(0 0 0.2n 0 0.25n 1u 0.5n 1u 0.51n 0
 + 11.7n 0 11.75n 1u 12n 1u 12.01n 0
 + 25.7n 0 25.75n 1u 26n 1u 26.01n 0)
 

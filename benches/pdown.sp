@@ -19,7 +19,7 @@ xdut en trim0 trim1 trim2 trim3 ckp ckn ready vdd 0 jelwake
 xload ckp ckn vdd_load 0 load
 
 * the wake bench's imbalance, so that the core starts at the slow corners as it does there
-ikick 0 xdut.xanalog.gp pwl(0 0 0.2n 0 0.25n 1u 0.5n 1u 0.51n 0)
+iseed 0 xdut.xanalog.gp pwl(0 0 0.2n 0 0.25n 1u 0.5n 1u 0.51n 0)
 
 * a 10 GHz tick on a spare capacitor holds the time step near the core's until the burst has ended:
 * with the idle's 2 ns limit alone the steps grew to 0.7 ns while the swing was still small, and the

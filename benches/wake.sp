@@ -23,8 +23,8 @@ xload ckp ckn vdd_load 0 load
 
 * the imbalance: a current pulse into gp that ends at the enable edge and leaves about 100 uV
 * between the gates (calibrated at tt)
-ikick 0 xdut.xanalog.gp pwl(0 0 0.2n 0 0.25n {kick} 0.5n {kick} 0.51n 0)
-.param kick=1u
+iseed 0 xdut.xanalog.gp pwl(0 0 0.2n 0 0.25n {imbalance} 0.5n {imbalance} 0.51n 0)
+.param imbalance=1u
 
 * mismatch sensor: two equal devices that differ only in a mismatch sample, where the kick is
 * switched off so that the sample starts from its own imbalance
@@ -38,7 +38,7 @@ xsense2 sense2 sense2 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 op
 let mismatch = abs(i(vsense1) - i(vsense2))
 if mismatch > 1e-12
-  alterparam kick = 0
+  alterparam imbalance = 0
   reset
 end
 echo "mismatch sensor: $&mismatch A"
@@ -55,10 +55,11 @@ let gp = v(xdut.xanalog.gp)
 let gn = v(xdut.xanalog.gn)
 let sp = v(xdut.xanalog.sp)
 let sn = v(xdut.xanalog.sn)
+let kick_plate = v(xdut.xanalog.xkick.plate)
 * the gating latch's state, and the last retiming flop's data and clock
 let gate_open = v(xdut.xanalog.xgate.gp) - v(xdut.xanalog.xgate.gn)
 let rt_data = v(xdut.xanalog.xgate.a2p) - v(xdut.xanalog.xgate.a2n)
 let rt_clock = v(xdut.xanalog.xgate.ckac_p) - v(xdut.xanalog.xgate.ckac_n)
-write wake.raw en ready release dp dn gp gn sp sn ckp ckn clkdiv amp_ok vbn pon vdd idd gate_open rt_data rt_clock
+write wake.raw en ready release dp dn gp gn sp sn kick_plate ckp ckn clkdiv amp_ok vbn pon vdd idd gate_open rt_data rt_clock
 .endc
 .end

@@ -18,12 +18,13 @@ WAKE = ROOT / "benches/wake.sp"
 INDUCTOR = ROOT / "spice/ind.spice"
 EXTRACTED = ROOT / "build/extracted/core.spice"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SCHEMATIC_CELLS = ("bias", "gate", "cml_latch", "c2c", "det", "cmp")
+SCHEMATIC_CELLS = ("bias", "gate", "cml_latch", "c2c", "det", "cmp", "kick")
 NS = 1e-9
 
 # block of every instance that takes vdd
 BLOCKS = {
     "xcore": "core",
+    "xkick": "core",
     "xld": "core",
     "xbias": "bias",
     "xgate": "gate",

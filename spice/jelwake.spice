@@ -10,7 +10,7 @@ xanalog bias_en en release trim0 trim1 trim2 trim3 ckp ckn ready clkdiv amp_ok p
 
 * every analog block, without the controller
 .subckt jelwake_analog bias_en en release trim0 trim1 trim2 trim3 ckp ckn ready clkdiv amp_ok pon vdd vss
-xbias bias_en sp sn vg vbn pon vbc vdd vss bias
+xbias bias_en sp sn vg vbn pon vbc tails_on vdd vss bias
 
 * oscillator: core, drain inductor centre-tapped at vdd, gate inductor fed from vg through r_ct
 xcore gp gn dp dn sp sn trim0 trim1 trim2 trim3 vdd vss core
@@ -18,6 +18,8 @@ xld dp dn vdd ind l=2n
 xlg gp gn gc ind l=2.05n
 * r_ct about 100 ohm: no differential current, damps the common mode
 xrct vg gc vss rppd w=4e-6 l=1.5e-6 m=1 b=0
+* start-up kick on the gates as the tails come on
+xkick tails_on gp gn vdd vss kick
 
 * gated clock from the drains, retimed through the divider's phases
 xgate dp dn release en q8p q8n q4p q4n q2p q2n pon ckp ckn ready vbc vdd vss gate

@@ -11,6 +11,7 @@ C {opin.sym} 360 -200 0 0 {name=p_vg lab=vg}
 C {opin.sym} 480 -200 0 0 {name=p_vbn lab=vbn}
 C {opin.sym} 600 -200 0 0 {name=p_pon lab=pon}
 C {opin.sym} 720 -200 0 0 {name=p_vbc lab=vbc}
+C {opin.sym} 840 -200 0 0 {name=p_tails_on lab=tails_on}
 C {iopin.sym} 1080 -200 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} 1200 -200 0 0 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MH1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -133,14 +134,14 @@ C {lab_pin.sym} 1020 600 0 0 {name=l84 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 630 0 1 {name=l85 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1060 600 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=MSN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 1 {name=l87 sig_type=std_logic lab=kick_b}
+C {lab_pin.sym} 1320 570 0 1 {name=l87 sig_type=std_logic lab=tails_on}
 C {lab_pin.sym} 1280 600 0 0 {name=l88 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1320 630 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 600 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MSP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l92 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 20 830 0 1 {name=l93 sig_type=std_logic lab=kick_b}
+C {lab_pin.sym} 20 830 0 1 {name=l93 sig_type=std_logic lab=tails_on}
 C {lab_pin.sym} 20 800 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 800 0 0 {name=MKE l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 770 0 1 {name=l95 sig_type=std_logic lab=vdd}
@@ -150,13 +151,13 @@ C {lab_pin.sym} 280 800 0 1 {name=l98 sig_type=std_logic lab=vdd}
 T {start-up leg, off in power-down} 290 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 800 0 0 {name=MKS l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 770 0 1 {name=l99 sig_type=std_logic lab=kmid}
-C {lab_pin.sym} 500 800 0 0 {name=l100 sig_type=std_logic lab=kick_b}
+C {lab_pin.sym} 500 800 0 0 {name=l100 sig_type=std_logic lab=tails_on}
 C {lab_pin.sym} 540 830 0 1 {name=l101 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 800 0 1 {name=l102 sig_type=std_logic lab=vdd}
 T {about 1 mA while vbn is low} 550 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 800 0 0 {name=MKG l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 770 0 1 {name=l103 sig_type=std_logic lab=kmid}
-C {lab_pin.sym} 760 800 0 0 {name=l104 sig_type=std_logic lab=kick_b}
+C {lab_pin.sym} 760 800 0 0 {name=l104 sig_type=std_logic lab=tails_on}
 C {lab_pin.sym} 800 830 0 1 {name=l105 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 800 800 0 1 {name=l106 sig_type=std_logic lab=vdd}
 T {vg gets its share of the start-up charge} 810 840 0 0 0.2 0.2 {}
@@ -250,7 +251,7 @@ C {lab_pin.sym} 20 2400 0 1 {name=l925 sig_type=std_logic lab=vss}
 T {vbc clamp while off} 30 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 2400 0 0 {name=MKC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 2370 0 1 {name=l926 sig_type=std_logic lab=kmid}
-C {lab_pin.sym} 240 2400 0 0 {name=l927 sig_type=std_logic lab=kick_b}
+C {lab_pin.sym} 240 2400 0 0 {name=l927 sig_type=std_logic lab=tails_on}
 C {lab_pin.sym} 280 2430 0 1 {name=l928 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 280 2400 0 1 {name=l929 sig_type=std_logic lab=vdd}
 T {vbc shares the start-up charge} 290 2440 0 0 0.2 0.2 {}
