@@ -57,7 +57,7 @@ and a source capacitor, and the halves are coupled by the centre-tapped inductor
 gate, the capacitive source turns the transistor into a negative resistance, and the gate inductor
 resonates with Cgs and Cs. The pair (100 um, 5 um fingers) and the source capacitors (400 fF) were
 chosen from the Y-parameters of the core cut at its gates, with every other block as its load. The
-drain inductor is 2 nH and the gate inductor 2.05 nH, each with a Q of 12 at 10 GHz, and the tails
+drain inductor is 2 nH and the gate inductor 1.95 nH, each with a Q of 12 at 10 GHz, and the tails
 carry 1.75 mA each. A 4-bit bank of MIM capacitors with NMOS switches across the gates sets the
 frequency.
 

@@ -15,7 +15,7 @@ xbias bias_en sp sn vg vbn pon vbc tails_on vdd vss bias
 * oscillator: core, drain inductor centre-tapped at vdd, gate inductor fed from vg through r_ct
 xcore gp gn dp dn sp sn trim0 trim1 trim2 trim3 vdd vss core
 xld dp dn vdd ind l=2n
-xlg gp gn gc ind l=2.05n
+xlg gp gn gc ind l=1.95n
 * r_ct about 100 ohm: no differential current, damps the common mode
 xrct vg gc vss rppd w=4e-6 l=1.5e-6 m=1 b=0
 * start-up kick on the gates as the tails come on
