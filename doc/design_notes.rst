@@ -1622,3 +1622,28 @@ The tanks dissipate 0.61 mW (4.3%) and the load takes 4.0 uW (0.03%).
 ``make pdown-corners`` on commit 9a38340 gives the current 1 us after a burst as 28.5 nA at tt,
 7.1 nA at ss_cold, 32.7 nA at ss_hot and 44.0 nA at ff_cold, every CMOS net within 3e-5% of a
 rail; CI gives 1.30 uA at ff_hot.
+
+Start-up kick
+-------------
+The core used to grow from the bench's 100 uV pulse, which took about 1.7 ns of the wake-up at
+ss_cold. The kick cell (``xschem/kick.sch``) now steps the bottom plate of a cap_cmim on gp from vss
+to vdd through two small inverters, and a matching capacitor on gn keeps its plate at vss. The
+inverters take tails_on, the bias's own sense of vbn (it rises once vbn passes about 0.45 V and
+turns the start-up leg off), so the step comes after the tails carry their current and the cell is
+at vss in power-down. The wake bench prints the step as kick_mv, the largest gp - gn in the half
+period after the plate rises.
+
+With 5 fF the step was 15.0 mV at tt, and the wake bench's time from en to 90% of the final swing
+fell from 2.5 to 1.65 ns at tt and from 3.14 to 2.14 ns at ss_cold (``signoff sim
+signoff/jelwake.toml wake --corner tt,ss_cold``, extracted core, previous divider). The wake-up did
+not improve, because the divider's first edges still come after the swing has passed the threshold:
+6.85 ns at tt (six clkdiv edges from amp_ok to the gate's opening) and 10.78 ns at ss_cold. The
+capacitor is now 7 fF (2.16 um square) for about 20 mV.
+
+Both gates carry the kick's capacitance and its wire estimate, 8 fF a side, and code 8 fell 1.5% at
+tt (9.87 to 9.72 GHz), three times the figure estimated for the plan, because each gate sees the
+full 8 fF. Code 0 then lay only 1.85% above 10 GHz (trim bench at tt), so the gate inductor moved
+from 2.05 to 1.95 nH. At tt code 0 is 10.317 GHz (3.17% above), code 15 9.508 GHz (4.92% below) and
+code 8 9.877 GHz; 2.0 nH gave 2.51% above. The excess ratio at code 8 on the extracted core is 3.26
+at ss_hot (``python3 -m jelwake.sizing --corner ss_hot`` on the extracted netlist), against 3.44
+before.
