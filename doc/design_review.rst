@@ -166,3 +166,71 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
      - serious
      - the output hold engages before the tails stop and lets go after they start
      - row ``outputs_outside_burst`` (wake runs through the hold-off and the power-down that follows)
+   * - R11
+     - The divider's first edge came 2.3 ns after the core's full swing at ss_cold, because its stages
+       rested after pon while their clock gates charged behind kilohm resistors.
+     - serious
+     - the chain toggles from pon: every stage starts from a defined imbalance, and every coupled
+       clock gate follows its bias through a low-resistance path until the bias has settled, with
+       nothing drawing current in power-down
+     - ``make div-sens`` (first clkdiv edge after pon with no drive, the first stage's free-running
+       frequency, the smallest drive for exact division at 9.3, 10 and 10.5 GHz, the divider's
+       current); the wake bench's t_first_edge_ns; rows ``divider_current``, ``edges_to_release``
+       and ``wakeup``
+   * - R12
+     - amp_ok qualified a swing below the specification's 0.6 V floor, because the detector's
+       threshold was about 0.5 V differential.
+     - serious
+     - threshold at 0.8 to 1.0 V differential at every corner
+     - row ``detector_threshold`` (the detector bench at five corners)
+   * - R13
+     - Growth from the bench's 100 uV took about 1.7 ns at ss_cold.
+     - serious
+     - a designed kick on the gates as the tails come on (form in R16)
+     - the wake bench's kick_mv at every corner; rows ``wakeup``, ``wakeup_mismatch`` and
+       ``core_gate_drain_voltage``
+   * - R14
+     - The first pulse after release reached 76% of the settled peak at tt and 57% at ss_cold.
+     - serious
+     - the enable launched a full ck period ahead of the first pulse (R18)
+     - rows ``no_runt`` and ``no_runt_mismatch``, open in ``signoff/pending``
+   * - R15
+     - Release waited a second /8 period in the ladder (1.54 ns from release to the gate's opening
+       at ss_cold).
+     - serious
+     - the /8 flop takes release at its first edge at every corner and code
+     - row ``ladder_latency`` (release to the gating latch's opening at most one clkdiv period and
+       0.5 ns)
+   * - R16
+     - A capacitor precharged to vdd would share only vdd - vg with the gate tank, about 1 mV.
+     - serious
+     - an inverter steps the bottom plate of a small cap_cmim on one gate, with a matching capacitor
+       on the other; the gate inductor is re-centred for their capacitance
+     - rows ``trim_range_above`` and ``trim_range_below`` with the kick; the wake bench's kick_mv
+   * - R17
+     - Lock at 100 mV a side cannot come before the threshold at ss_cold, so the comparator's and
+       the count's first edges can be free-running.
+     - serious
+     - the count needs lock by the clkdiv edge at which the controller takes amp_ok; lock before the
+       threshold stays the aim
+     - rows ``divide_before_count`` and ``divide_before_count_mismatch``; ``divide_before_threshold``
+   * - R18
+     - The gate's fixes could not settle the gating latch within the power row.
+     - serious
+     - the earlier launch within 0.7 mA, the divider within 3.0 mA
+     - rows ``power_enabled`` and ``divider_current``; ``make branches``
+   * - R19
+     - The power table did not add up.
+     - minor
+     - rebuilt from its lines
+     - row ``power_enabled``; the datasheet's breakdown from ``make branches``
+   * - R20
+     - A comparator on the /4 phase saves 0.2 ns, not 0.4, and needs a second CML-to-CMOS stage.
+     - minor
+     - not built
+     - the wake-up budget
+   * - R21
+     - Ready's budget was too short (0.27 to 0.39 ns from the gate's opening).
+     - minor
+     - 0.4 ns in the budget
+     - row ``wakeup``
