@@ -1622,3 +1622,74 @@ The tanks dissipate 0.61 mW (4.3%) and the load takes 4.0 uW (0.03%).
 ``make pdown-corners`` on commit 9a38340 gives the current 1 us after a burst as 28.5 nA at tt,
 7.1 nA at ss_cold, 32.7 nA at ss_hot and 44.0 nA at ff_cold, every CMOS net within 3e-5% of a
 rail; CI gives 1.30 uA at ff_hot.
+
+Detector threshold at 0.9 V
+---------------------------
+The detector's threshold was the 25 uA bleed's drop in a 1 kohm resistor, and amp_ok rose at 0.31 V
+peak-to-peak of dp - dn at tt on the det_threshold bench, under the specification's 0.6 V swing
+floor (R12). The threshold now lies between 0.86 and 0.91 V at the five corners.
+
+Both comparator inputs are again hold nodes of 100 fF, each 2 kohm from its follower source, so
+that the StrongARM's kickback lands on a capacitor. The threshold has two parts that move against
+each other over the corners. The first is the drop of a 13 uA bleed in RTH, which follows the bias
+current (vdd - Vgs over rppd), so it is largest at the fast corners. The second is taken on the
+replica side: a 10 kohm divider from vdd (RTOP, switched off while pon is low) to the replica's
+source (RRP) holds vref about a fifth of the replica's Vgs above rpeak, and Vgs is largest at the
+slow corners. The rest of the pair's bleed (26 uA) sits at the follower sources and carries no drop.
+The replica's bleed carries the divider's 45 uA as well, so its followers run at the pair's current.
+The hold node's charging time constant is 0.2 ns, as before.
+
+The det_threshold bench drives det and cmp from the drains through 100 ohm with a 10 GHz sine at a
+common mode of vdd, whose peak-to-peak swing reaches 0.6 V at 6 ns and then grows by 15 mV a ns,
+about 1.3% of 0.9 V in a clkdiv period. clkdiv is a 1.25 GHz pulse with 50 ps edges through
+100 ohm, the bias is the real cell with the tail stand-in of det_quiet, and amp_ok drives the
+controller's two gates. ``python3 -m jelwake.det_threshold`` takes the swing at the rising clkdiv
+edge at which the comparator decided (the last one before amp_ok rises, which must follow within a
+period) and fails when the swing grew by 2% or more over that period, which bounds the error.
+
+From ``signoff sim signoff/jelwake.toml det_threshold --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``
+(schematic):
+
+============================  =====  =======  ======  =======  ======
+figure                        tt     ss_cold  ss_hot  ff_cold  ff_hot
+============================  =====  =======  ======  =======  ======
+threshold (V pp)              0.886  0.910    0.910   0.910    0.862
+growth in one period (%)      1.35   1.31     1.31    1.31     1.38
+det and cmp supply (uA)       246    188      202     305      317
+============================  =====  =======  ======  =======  ======
+
+The threshold is within 2.7% of 0.886 V, and the growth bounds each figure to 1.4% below it. Three
+corners share one figure because the drive and clkdiv are the same at each, so they decide at the
+same edge. det_quiet stays met at every corner (amp_ok at most 0.4 mV). The wake bench's
+``--threshold`` is 0.89 V.
+
+The detector and comparator draw 0.25 mA at tt on that bench, against 0.17 mA for both on
+``make branches`` of commit 9a38340 (0.05 and 0.15 mW). The divider and the replica's larger bleed
+are the difference.
+
+``signoff sim signoff/jelwake.toml wake --corner tt --samples 0`` (extracted core, every other cell
+a schematic) gives a wake-up of 6.66 ns against 5.84 ns on the CI run of 9a38340: t_threshold
+2.37 ns, t_amp_ok 3.95 ns, amp_ok_after_threshold 1.58 ns, 14.19 mW. The swing passes 0.89 V
+0.46 ns before the clkdiv edge at 2.82 ns. On det_threshold at tt with the drive ramped from zero
+to 1.89 V in 0.45 ns and then held (a run outside the bench's settings), vrect - vref crosses zero
+0.28 ns after the swing passes 0.89 V, and amp_ok follows its clkdiv edge by 0.3 ns. In the whole
+circuit the comparator therefore decides a period later, at the edge at 3.63 ns. A shorter hold time constant or a faster comparator
+would win the edge back; neither was tried.
+
+Attempts, each on det_threshold (schematic, ``signoff sim``):
+
+1. A 6 kohm threshold resistor carrying the 18 uA bleed, with the hold capacitors moved to the
+   follower sources so the charging stays fast: 0.897 V at tt, 0.767 V at ss_hot, 1.075 V at
+   ff_cold, 1.005 V at ss_cold, and no decision by 1.14 V at ff_hot. The threshold followed the bias
+   current (about ±27%), and with only wire and gate capacitance behind 6 kohm each decision kicked
+   the comparator inputs by up to 0.16 V, so at ss_cold it missed a 20 mV difference at a common
+   mode of 0.53 V.
+2. The same high-impedance inputs with the offset from a divider to vdd on the replica side: amp_ok
+   never rose at tt or ss_cold, because the kickback (0.4 V excursions) pumped the mean of vref up
+   by 0.2 V.
+3. Hold nodes back on the comparator inputs (100 fF behind 2 kohm) and the divider as the whole
+   offset: 0.611 (ff_hot) to 0.957 V (ss_cold). This part follows Vgs and moves opposite to the
+   first.
+4. The divider together with the bleed's drop in RTH (the present structure): 1.04 to 1.08 V with
+   the whole 40 uA bleed through RTH and no decision by 1.14 V at the fast corners, 0.838 to 0.898 V
+   with 20 uA through RTH, and 0.862 to 0.910 V with 13 uA through RTH and a larger divider share.

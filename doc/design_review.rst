@@ -166,3 +166,11 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
      - serious
      - the output hold engages before the tails stop and lets go after they start
      - row ``outputs_outside_burst`` (wake runs through the hold-off and the power-down that follows)
+   * - R12
+     - amp_ok qualified a swing below the specification's floor: the detector's threshold was about
+       0.5 V differential, under the 0.6 V that the swing row sets at the slow corner.
+     - serious
+     - threshold at 0.8 to 1.0 V peak to peak of dp - dn at every corner, from the bleed's drop in
+       RTH and a divider share of the replica's Vgs; 0.86 to 0.91 V on the schematic
+     - row ``detector_threshold`` (det_threshold: det and cmp on a slowly growing 10 GHz drive with a
+       running clkdiv, every corner); the wake bench's t_threshold at 0.89 V

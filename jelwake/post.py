@@ -230,7 +230,9 @@ def main(argv=None):
     parser.add_argument("bench", choices=("wake", "pdown", "bias"))
     parser.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/BENCH.raw)")
     parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
-    parser.add_argument("--threshold", type=float, default=0.35, help="detector threshold, V differential peak to peak")
+    parser.add_argument("--threshold", type=float, default=0.89,
+                        help="detector threshold in V, peak to peak of dp - dn, at which t_threshold is taken "
+                             "(det_threshold.threshold_vpp at tt)")
     args = parser.parse_args(argv)
 
     try:

@@ -24,6 +24,9 @@ PERIOD = 100 * PS
 T_EN = 0.5 * NS
 ROOT = Path(__file__).resolve().parents[1]
 
+# the synthetic core settles at 0.8 V peak to peak, under the default threshold
+SMALL_THRESHOLD = ("--threshold", "0.35")
+
 
 def step(time, at, high=VDD, edge=20 * PS):
     return high * np.clip((time - at) / edge + 0.5, 0, 1)
@@ -128,6 +131,8 @@ def run_post(bench, folder, monkeypatch, capsys, *options):
 
 def wake(raw_file, tmp_path, monkeypatch, capsys, *options, **shape):
     raw_file("wake.raw", wake_vectors(**shape))
+    if "--threshold" not in options:
+        options = (*SMALL_THRESHOLD, *options)
     return run_post("wake", tmp_path, monkeypatch, capsys, *options)
 
 
@@ -172,7 +177,7 @@ def test_output_rise_outside_the_burst(raw_file, tmp_path, monkeypatch, capsys):
     vectors["v(ckp)"] = vectors["v(ckp)"] + bump / 2
     vectors["v(ckn)"] = vectors["v(ckn)"] - bump / 2
     raw_file("wake.raw", vectors)
-    code, figures, _ = run_post("wake", tmp_path, monkeypatch, capsys)
+    code, figures, _ = run_post("wake", tmp_path, monkeypatch, capsys, *SMALL_THRESHOLD)
     assert code == 0
     assert figures["outside_rise_v"] == pytest.approx(0.1, abs=3e-3)
 
@@ -209,6 +214,13 @@ def test_threshold_option(raw_file, tmp_path, monkeypatch, capsys):
     code, figures, _ = wake(raw_file, tmp_path, monkeypatch, capsys, "--threshold", "0.7")
     assert code == 0
     assert figures["t_threshold_ns"] == pytest.approx(-0.3 * math.log(1 - 0.7 / 0.8), rel=0.02)
+
+
+def test_default_threshold(raw_file, tmp_path, monkeypatch, capsys):
+    raw_file("wake.raw", wake_vectors(amplitude=0.6))
+    code, figures, _ = run_post("wake", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["t_threshold_ns"] == pytest.approx(-0.3 * math.log(1 - 0.89 / 1.2), rel=0.02)
 
 
 def test_equal_levels_after_gate_closes(raw_file, tmp_path, monkeypatch, capsys):
@@ -297,7 +309,7 @@ def test_module_runs_from_the_project_root(raw_file, tmp_path):
     raw_file("wake.raw", wake_vectors())
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
     result = subprocess.run(
-        [sys.executable, "-m", "jelwake.post", "wake"], cwd=ROOT, env=environment, capture_output=True, text=True
+        [sys.executable, "-m", "jelwake.post", "wake", *SMALL_THRESHOLD], cwd=ROOT, env=environment, capture_output=True, text=True
     )
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
