@@ -178,11 +178,13 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
        current); the wake bench's t_first_edge_ns; rows ``divider_current``, ``edges_to_release``
        and ``wakeup``
    * - R12
-     - amp_ok qualified a swing below the specification's 0.6 V floor, because the detector's
-       threshold was about 0.5 V differential.
+     - amp_ok qualified a swing below the specification's floor: the detector's threshold was about
+       0.5 V differential, under the 0.6 V that the swing row sets at the slow corner.
      - serious
-     - threshold at 0.8 to 1.0 V differential at every corner
-     - row ``detector_threshold`` (the detector bench at five corners)
+     - threshold at 0.8 to 1.0 V peak to peak of dp - dn at every corner, from the bleed's drop in
+       RTH and a divider share of the replica's Vgs; 0.86 to 0.91 V on the schematic
+     - row ``detector_threshold`` (det_threshold: det and cmp on a slowly growing 10 GHz drive with a
+       running clkdiv, every corner); the wake bench's t_threshold at 0.89 V
    * - R13
      - Growth from the bench's 100 uV took about 1.7 ns at ss_cold.
      - serious
