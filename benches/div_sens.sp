@@ -1,31 +1,34 @@
-divider on a growing drain swing: div8 with the gate's flop loads and c2c
+divider from the bias: div8 with its c2c, the gate's flop loads and the bias cell started by bias_en
 .param fin=10e9
-.param amax=0.35
-.param drive=1
-.param start=0.1m
-.param tau=0.2n
-.param tgrow=3n
+.param amp=0
 
 vsup vdd 0 {vdd}
 
-* vbc stand-in: 200 uA into four 1x0.26 um diodes, and an 800 uA boost from a diode at the same
-* density through a switch for its first 3 ns, as in the bias
-ibc vdd vbc pwl(0 0 0.1n 0 0.3n 200u)
-xbc vbc vbc 0 0 sg13_lv_nmos w=4u l=0.26u ng=4 m=1
-cbc vbc 0 140f
-ibb vdd cbtap pwl(0 0 0.1n 0 0.3n 800u)
-xbb cbtap cbtap 0 0 sg13_lv_nmos w=16u l=0.26u ng=8 m=1
-xbs cbtap boost vbc 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
-vboost boost 0 pwl(0 0 0.1n 0 0.12n {vdd} 3n {vdd} 3.1n 0)
+* bias_en from a cmos driver through 1 kohm, 50 ps edge
+ven en_src 0 pwl(0 0 0.1n 0 0.15n {vdd})
+ren en_src bias_en 1k
+xbias bias_en sp sn vg vbn pon vbc vdd 0 bias
 
-* vbn stand-in for c2c: 400 uA into eight 1 um diodes
-ibias vdd vbn pwl(0 0 0.1n 0 0.3n 400u)
-xref vbn vbn 0 0 sg13_lv_nmos w=8u l=0.26u ng=8 m=1
-vpon pon 0 pwl(0 0 0.1n 0 0.12n {vdd})
+* core tails and gate tank in place of the core
+xrsp vdd sp 0 rppd w=4e-6 l=3.8e-6 m=1 b=0
+xrsn vdd sn 0 rppd w=4e-6 l=3.8e-6 m=1 b=0
+xcvg vg 0 cap_cmim w=13e-6 l=13e-6 m=1
+* detector and comparator tails on vbn
+xcvbn vbn 0 cap_cmim w=8e-6 l=8e-6 m=1
 
-* drains: logistic envelope, exponential from start with tau, saturating at amax a side
-bsrcp srcp 0 v={vdd} + {drive} * {amax} / (1 + ({amax} / {start} - 1) * exp(-(time - {tgrow}) / {tau})) * sin(2 * pi * {fin} * time)
-bsrcn srcn 0 v={vdd} - {drive} * {amax} / (1 + ({amax} / {start} - 1) * exp(-(time - {tgrow}) / {tau})) * sin(2 * pi * {fin} * time)
+* the gate's load on vbc: its dc tails as gate capacitance, and its two clock gates that charge
+* through 1.1 um rhigh behind 150 fF to the drains
+xgt 0 vbc 0 0 sg13_lv_nmos w=49u l=0.26u ng=8 m=1
+xgrp vbc gacp 0 rhigh w=0.5e-6 l=1.1e-6 m=1 b=0
+xgcp vdd gacp cap_cmim w=10e-6 l=10e-6 m=1
+xgmp 0 gacp 0 0 sg13_lv_nmos w=24u l=0.13u ng=4 m=1
+xgrn vbc gacn 0 rhigh w=0.5e-6 l=1.1e-6 m=1 b=0
+xgcn vdd gacn cap_cmim w=10e-6 l=10e-6 m=1
+xgmn 0 gacn 0 0 sg13_lv_nmos w=24u l=0.13u ng=4 m=1
+
+* drains: a constant sine a side about vdd through 75 ohm
+bsrcp srcp 0 v={vdd} + {amp} * sin(2 * pi * {fin} * time)
+bsrcn srcn 0 v={vdd} - {amp} * sin(2 * pi * {fin} * time)
 rsp srcp dp 75
 rsn srcn dn 75
 
@@ -48,9 +51,10 @@ cload clkdiv 0 35f
 
 .options method=gear reltol=1e-4
 .control
-save v(dp) v(dn) v(clkdiv) i(vmeas)
-tran 1p 12n 0 2p
+save v(dp) v(dn) v(pon) v(clkdiv) v(q2p) v(q2n) v(xdiv.xmaster.ckg) v(xdiv.xmaster.ckng) i(vmeas)
+tran 1p 6n 0 2p
 let idiv = i(vmeas)
-write div_sens.raw v(dp) v(dn) v(clkdiv) idiv
+let ckgate = v(xdiv.xmaster.ckg) - v(xdiv.xmaster.ckng)
+write div_sens.raw v(dp) v(dn) v(pon) v(clkdiv) v(q2p) v(q2n) ckgate idiv
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Divider on a growing drain swing and free-running, at each corner, outside sign-off (make div-sens)."""
+"""Divider bench at each corner, outside sign-off (make div-sens)."""
 
 import argparse
 import concurrent.futures
@@ -13,88 +13,166 @@ from jelwake.raw import RawError, read_raw, vector
 
 DECK = ngspice.ROOT / "benches/div_sens.sp"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+FREQUENCIES = (9.3e9, 10e9, 10.5e9)
 NS = 1e-9
+FREE_STOP = 6 * NS
+DRIVEN_STOP = 5 * NS
+# division is judged on the last 1.5 ns; drive a side at the drains, searched geometrically
+WINDOW = 1.5 * NS
+DRIVE_LOW = 0.02
+DRIVE_HIGH = 0.35
+STEPS = 4
 
 
-def deck_text(corner, values):
+def deck_text(corner, values, stop):
     body = DECK.read_text()
     for name, value in values.items():
         body, found = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", body, flags=re.M)
         if found != 1:
             raise SystemExit(f"{DECK}: no single '.param {name}=' line")
+    body, found = re.subn(r"^tran 1p \S+ ", f"tran 1p {stop / NS:g}n ", body, flags=re.M)
+    if found != 1:
+        raise SystemExit(f"{DECK}: no single 'tran 1p' line")
     title, rest = body.split("\n", 1)
-    return f"{title}\n{ngspice.header(corner)}\n{ngspice.cells(('cml_latch', 'c2c'))}\n{rest}"
+    return f"{title}\n{ngspice.header(corner)}\n{ngspice.cells(('bias', 'cml_latch', 'c2c'))}\n{rest}"
 
 
-def simulate(corner, name, values):
+def simulate(corner, name, values, stop):
     folder = ngspice.ROOT / "build/div_sens" / f"{corner}_{name}"
-    ngspice.run(deck_text(corner, values), folder, "div_sens")
+    ngspice.run(deck_text(corner, values, stop), folder, "div_sens")
     raw = read_raw(folder / "div_sens.raw")
-    return (vector(raw, "time"), vector(raw, "clkdiv"), vector(raw, "dp") - vector(raw, "dn"),
-            vector(raw, "idiv"))
+    return {name: vector(raw, name) for name in ("time", "pon", "clkdiv", "q2p", "q2n", "dp", "dn",
+                                                 "ckgate", "idiv")}
 
 
-def amplitude_at(time, drive, when):
-    """Input amplitude a side at a given time, from the half-cycle peaks of dp - dn."""
-    halves = half_cycles(time, drive)
-    if halves.peak.size < 2:
-        raise MeasureError("no oscillation at the divider input")
-    return float(np.interp(when, halves.peak_time, halves.peak)) / 2
+def divides(time, output, drive, ratio, since):
+    """True when every period of output (a differential signal) after since is ratio drive periods."""
+    try:
+        locked = divide_time(time, np.asarray(output) + 0.5, drive, 1.0, ratio=ratio, least=4)
+    except MeasureError as error:
+        if "does not settle" in str(error):
+            return False
+        raise
+    return locked <= since
 
 
-def growing(corner, supply, fin, start):
-    name = f"grow_{float(fin) / 1e9:g}"
-    time, clock, drive, current = simulate(corner, name, {"fin": fin, "tgrow": start})
-    t_divide = divide_time(time, clock, drive, supply)
-    halves = half_cycles(time, drive)
-    above = halves.peak_time[halves.peak >= 2 * 0.09]
-    if above.size == 0:
-        raise MeasureError("the input never reaches 0.09 V a side")
+def amplitude(time, values, start):
+    """Mean half-cycle peak of a differential signal after start, halved: the amplitude a side."""
+    halves = half_cycles(time, values)
+    peaks = halves.peak[halves.peak_time > start]
+    if peaks.size < 4:
+        raise MeasureError("no drive at the divider input")
+    return float(np.mean(peaks)) / 2
+
+
+def free_running(time, output, start, least=0.05):
+    """Frequency of a differential output after start, from its rising zero crossings."""
+    halves = half_cycles(time, output)
+    if np.count_nonzero((halves.peak_time > start) & (halves.peak > 2 * least)) < 4:
+        raise MeasureError("the first stage does not free-run")
+    edges = crossings(time, output, 0.0, "rise")
+    edges = edges[edges > start]
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def edges_after_pon(time, pon, clock, supply):
+    """Delays from pon rising to the first and second rising edges of clock, both at supply/2."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or np.shape(pon) != time.shape or np.shape(clock) != time.shape:
+        raise MeasureError("edges after pon need time, pon and clock vectors of one length")
+    if not (np.all(np.isfinite(pon)) and np.all(np.isfinite(clock))):
+        raise MeasureError("edges after pon need finite vectors")
+    start = crossings(time, np.asarray(pon), supply / 2, "rise")
+    if start.size == 0:
+        raise MeasureError("pon never rises")
+    edges = crossings(time, np.asarray(clock), supply / 2, "rise")
+    edges = edges[edges > start[0]]
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} rising clkdiv edges after pon, 2 needed")
+    return float(edges[0] - start[0]), float(edges[1] - start[0])
+
+
+def start_figures(corner):
+    supply = ngspice.corner(corner)["vdd"]
+    run = simulate(corner, "free", {"amp": 0}, FREE_STOP)
+    time = run["time"]
+    first, second = edges_after_pon(time, run["pon"], run["clkdiv"], supply)
+    edges = crossings(time, run["clkdiv"], supply / 2, "rise")
+    late = edges[edges > time[-1] - 3 * NS]
+    if late.size < 2:
+        raise MeasureError("clkdiv stops with no drive")
     return {
-        "first_edge_ns": crossings(time, clock, supply / 2, "rise")[0] / NS,
-        "t_divide_ns": t_divide / NS,
-        "min_input_mv": 1000 * amplitude_at(time, drive, t_divide),
-        "margin_ns": (above[0] - t_divide) / NS,
-        "idd_ma": 1000 * window_mean(time, current, time[-1] - 2 * NS, time[-1]),
+        "first_edge_ns": first / NS,
+        "second_edge_ns": second / NS,
+        "f_stage1_ghz": free_running(time, run["q2p"] - run["q2n"], time[-1] - 2 * NS) / 1e9,
+        "f_clkdiv_ghz": (late.size - 1) / (late[-1] - late[0]) / 1e9,
+        "idd_free_ma": 1000 * window_mean(time, run["idiv"], time[-1] - NS, time[-1]),
     }
 
 
-def free_running(corner, supply):
-    time, clock, _, _ = simulate(corner, "free", {"drive": "0"})
-    edges = crossings(time, clock, supply / 2, "rise")
-    edges = edges[edges > time[-1] / 2]
-    if edges.size < 3:
-        raise MeasureError("clkdiv does not free-run with no input")
-    return {"f_free_ghz": (edges.size - 1) / (edges[-1] - edges[0]) / 1e9,
-            "first_edge_free_ns": crossings(time, clock, supply / 2, "rise")[0] / NS}
+def locks(corner, frequency, drive):
+    run = simulate(corner, f"{frequency / 1e9:g}_{1000 * drive:.0f}", {"fin": frequency, "amp": drive},
+                   DRIVEN_STOP)
+    time = run["time"]
+    since = time[-1] - WINDOW
+    stage = divides(time, run["q2p"] - run["q2n"], run["dp"] - run["dn"], 2, since)
+    return stage, {
+        "gate_mv": 1000 * amplitude(time, run["ckgate"], since),
+        "drain_mv": 1000 * amplitude(time, run["dp"] - run["dn"], since),
+        "idd_ma": 1000 * window_mean(time, run["idiv"], since, time[-1]),
+    }
 
 
-def corner_figures(corner, fin, start):
-    supply = ngspice.corner(corner)["vdd"]
-    figures = {}
-    for job in (lambda: growing(corner, supply, fin, start), lambda: free_running(corner, supply)):
-        try:
-            figures.update(job())
-        except (MeasureError, RawError, ngspice.SimulationError) as error:
-            figures.setdefault("errors", []).append(str(error))
+def smallest_drive(corner, frequency):
+    """Geometric bisection by count between DRIVE_LOW and DRIVE_HIGH a side at the drains."""
+    locked, figures = locks(corner, frequency, DRIVE_HIGH)
+    if not locked:
+        return None
+    low, high = DRIVE_LOW, DRIVE_HIGH
+    for _ in range(STEPS):
+        middle = np.sqrt(low * high)
+        locked, found = locks(corner, frequency, middle)
+        if locked:
+            high, figures = middle, found
+        else:
+            low = middle
     return figures
+
+
+def corner_figures(corner):
+    figures, errors = {}, []
+    try:
+        figures.update(start_figures(corner))
+    except (MeasureError, RawError, ngspice.SimulationError) as error:
+        errors.append(str(error))
+    for frequency in FREQUENCIES:
+        label = f"{frequency / 1e9:g}"
+        try:
+            found = smallest_drive(corner, frequency)
+        except (MeasureError, RawError, ngspice.SimulationError) as error:
+            errors.append(f"{label} GHz: {error}")
+            continue
+        if found is None:
+            errors.append(f"{label} GHz: no division by 2 at {1000 * DRIVE_HIGH:.0f} mV a side")
+            continue
+        figures[f"gate_{label}_mv"] = found["gate_mv"]
+        figures[f"drain_{label}_mv"] = found["drain_mv"]
+        if frequency == 10e9:
+            figures["idd_dividing_ma"] = found["idd_ma"]
+    return figures, errors
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corners", default=",".join(CORNERS))
-    parser.add_argument("--frequency", default="10e9")
-    parser.add_argument("--grow-start", default="3n", help="time at which the input passes 0.1 mV")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     corners = args.corners.split(",")
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
-        results = list(pool.map(lambda corner: corner_figures(corner, args.frequency, args.grow_start), corners))
+        results = list(pool.map(corner_figures, corners))
     failed = 0
-    for corner, figures in zip(corners, results):
-        errors = figures.pop("errors", [])
-        text = " ".join(f"{name}={value:.3f}" for name, value in figures.items())
-        print(f"{corner} fin={float(args.frequency) / 1e9:g}GHz {text}")
+    for corner, (figures, errors) in zip(corners, results):
+        print(f"{corner} " + " ".join(f"{name}={value:.3f}" for name, value in figures.items()))
         for error in errors:
             print(f"{corner} error: {error}")
         failed += bool(errors)

@@ -1,7 +1,7 @@
-* master-slave divide-by-2 of two cml_latch cells with the hold helper on and the full load
+* master-slave divide-by-2 of two cml_latch cells with the hold helper on and the long load
 .subckt div2 inp inn outp outn vbn pon vdd vss
-* master transparent while inp is high, fed back inverted
-xmaster outn outp inp inn midp midn vbn loadmp loadmn vbn vdd vss cml_latch
+* master wired with its outputs swapped, so that its preset leaves it high and the slave moves first
+xmaster outp outn inp inn midn midp vbn loadmp loadmn vbn pon vdd vss cml_latch m=2
 * slave transparent while inp is low
-xslave midp midn inn inp outp outn vbn loadsp loadsn vbn vdd vss cml_latch
+xslave midp midn inn inp outp outn vbn loadsp loadsn vbn pon vdd vss cml_latch m=2
 .ends div2

@@ -380,6 +380,40 @@ C {lab_pin.sym} 280 4570 0 1 {name=l1343 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 4600 0 0 {name=l1344 sig_type=std_logic lab=boost_b}
 C {lab_pin.sym} 280 4630 0 1 {name=l1345 sig_type=std_logic lab=soft}
 C {lab_pin.sym} 280 4600 0 1 {name=l1346 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4800 0 0 {name=MVSE l=0.13u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4770 0 1 {name=l1348 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 4800 0 0 {name=l1349 sig_type=std_logic lab=pon_b}
+C {lab_pin.sym} 20 4830 0 1 {name=l1350 sig_type=std_logic lab=vse}
+C {lab_pin.sym} 20 4800 0 1 {name=l1351 sig_type=std_logic lab=vdd}
+T {vbc start, off in power-down} 30 4840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 4800 0 0 {name=MVSS l=0.13u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 4770 0 1 {name=l1352 sig_type=std_logic lab=vse}
+C {lab_pin.sym} 240 4800 0 0 {name=l1353 sig_type=std_logic lab=vst_b}
+C {lab_pin.sym} 280 4830 0 1 {name=l1354 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 280 4800 0 1 {name=l1355 sig_type=std_logic lab=vdd}
+T {about 3 mA until vbc is near its level} 290 4840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4800 0 0 {name=MVSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4770 0 1 {name=l1356 sig_type=std_logic lab=vst_s}
+C {lab_pin.sym} 500 4800 0 0 {name=l1357 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 540 4830 0 1 {name=l1358 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 4800 0 1 {name=l1359 sig_type=std_logic lab=vss}
+T {vbc sense at the diodes' length, so the start ends at the same share of vbc at every corner} 550 4840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 4800 0 0 {name=MVSP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 4770 0 1 {name=l1360 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 4800 0 0 {name=l1361 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 4830 0 1 {name=l1362 sig_type=std_logic lab=vst_s}
+C {lab_pin.sym} 800 4800 0 1 {name=l1363 sig_type=std_logic lab=vdd}
+T {weak load, no current while vbc is at vss} 810 4840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4800 0 0 {name=MVIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 4770 0 1 {name=l1364 sig_type=std_logic lab=vst_b}
+C {lab_pin.sym} 1020 4800 0 0 {name=l1365 sig_type=std_logic lab=vst_s}
+C {lab_pin.sym} 1060 4830 0 1 {name=l1366 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 4800 0 1 {name=l1367 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 4800 0 0 {name=MVIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 4770 0 1 {name=l1368 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 4800 0 0 {name=l1369 sig_type=std_logic lab=vst_s}
+C {lab_pin.sym} 1320 4830 0 1 {name=l1370 sig_type=std_logic lab=vst_b}
+C {lab_pin.sym} 1320 4800 0 1 {name=l1371 sig_type=std_logic lab=vdd}
 T {bias: resistor-referenced mirror with a start-up leg and a power-on hold-off} 0 -320 0 0 0.3 0.3 {}
 T {every block follows pon, which stays high 5.8 to 8.3 ns after bias_en falls} 0 -350 0 0 0.3 0.3 {}
 T {as, ad, ps and pd are left at 0 so that the kit derives them from w and ng} 0 -380 0 0 0.3 0.3 {}

@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from jelwake.div_sens import amplitude, divides, edges_after_pon, free_running
+from jelwake.measure import MeasureError
+
+DRIVE = 10e9
+STEP = 1e-12
+
+
+def halved(time, lock_time, before=1.7):
+    """Differential first-stage output at half the drive after lock_time, at drive/before ahead of it."""
+    phase = np.where(time < lock_time, DRIVE / before * time,
+                     DRIVE / before * lock_time + DRIVE / 2 * (time - lock_time))
+    return 0.3 * np.sin(2 * np.pi * phase)
+
+
+def test_divides_after_lock():
+    time = np.arange(0, 5e-9, STEP)
+    drive = np.sin(2 * np.pi * DRIVE * time)
+    output = halved(time, 2e-9)
+    assert divides(time, output, drive, 2, 3e-9)
+    assert not divides(time, output, drive, 2, 1.5e-9)
+
+
+@pytest.mark.parametrize("ratio", [1.8, 2.3])
+def test_wrong_ratio_does_not_divide(ratio):
+    time = np.arange(0, 5e-9, STEP)
+    drive = np.sin(2 * np.pi * DRIVE * time)
+    output = 0.3 * np.sin(2 * np.pi * DRIVE / ratio * time)
+    assert not divides(time, output, drive, 2, 3e-9)
+
+
+def test_divides_garbled_input_fails():
+    time = np.arange(0, 5e-9, STEP)
+    drive = np.sin(2 * np.pi * DRIVE * time)
+    output = halved(time, 1e-9)
+    with pytest.raises(MeasureError):
+        divides(time, output[:-3], drive, 2, 3e-9)
+    output[10] = np.nan
+    with pytest.raises(MeasureError):
+        divides(time, output, drive, 2, 3e-9)
+    with pytest.raises(MeasureError):
+        divides(np.array([]), np.array([]), np.array([]), 2, 3e-9)
+
+
+def test_amplitude_known_answer():
+    time = np.arange(0, 3e-9, STEP)
+    # 80 mV a side is 160 mV peak differential
+    assert amplitude(time, 0.16 * np.sin(2 * np.pi * DRIVE * time), 1e-9) == pytest.approx(0.08, rel=0.01)
+
+
+def test_amplitude_flat_fails():
+    time = np.arange(0, 3e-9, STEP)
+    with pytest.raises(MeasureError):
+        amplitude(time, np.zeros_like(time), 1e-9)
+
+
+def test_free_running_known_answer():
+    time = np.arange(0, 4e-9, STEP)
+    output = 0.2 * np.sin(2 * np.pi * 4.6e9 * time + 0.3)
+    assert free_running(time, output, 1e-9) == pytest.approx(4.6e9, rel=0.005)
+
+
+def test_free_running_small_wiggle_fails():
+    # balanced stage with a few millivolts of ripple does not count as free-running
+    time = np.arange(0, 4e-9, STEP)
+    with pytest.raises(MeasureError):
+        free_running(time, 0.01 * np.sin(2 * np.pi * 4.6e9 * time), 1e-9)
+
+
+def pon_and_clock(time, pon_at, rises, width=0.4e-9, supply=1.2):
+    pon = np.where(time >= pon_at, supply, 0.0)
+    clock = np.zeros_like(time)
+    for rise in rises:
+        clock[(time >= rise) & (time < rise + width)] = supply
+    return pon, clock
+
+
+def test_edges_after_pon_known_answer():
+    time = np.arange(0, 4e-9, STEP)
+    pon, clock = pon_and_clock(time, 0.3e-9, [1.1e-9, 1.9e-9, 2.7e-9])
+    first, second = edges_after_pon(time, pon, clock, 1.2)
+    assert first == pytest.approx(0.8e-9, abs=2e-12)
+    assert second == pytest.approx(1.6e-9, abs=2e-12)
+
+
+def test_edges_after_pon_swapped_edge():
+    # the inverted clock rises where the clock falls, 0.4 ns later
+    time = np.arange(0, 4e-9, STEP)
+    pon, clock = pon_and_clock(time, 0.3e-9, [1.1e-9, 1.9e-9, 2.7e-9])
+    first, _ = edges_after_pon(time, pon, 1.2 - clock, 1.2)
+    assert first == pytest.approx(1.2e-9, abs=2e-12)
+
+
+def test_edges_after_pon_missing_fails():
+    time = np.arange(0, 4e-9, STEP)
+    pon, clock = pon_and_clock(time, 0.3e-9, [1.1e-9])
+    with pytest.raises(MeasureError):
+        edges_after_pon(time, pon, clock, 1.2)
+    with pytest.raises(MeasureError):
+        edges_after_pon(time, np.zeros_like(time), clock, 1.2)
+    with pytest.raises(MeasureError):
+        edges_after_pon(time, pon[:-1], clock, 1.2)

@@ -18,8 +18,8 @@ Y-parameters, which starts faster than a cross-coupled pair near its limit.
 ```
 
 The bias turns on with en and holds every block on for a hold-off after en falls (pon). The
-divider's stages leave their balanced state by themselves, so the divided clock runs while the
-core grows from its imbalance. The comparator, clocked by clkdiv, raises amp_ok once the detector
+divider's latches start from a preset that is held until their clock bias has settled, so the
+divided clock runs while the core grows from its imbalance. The comparator, clocked by clkdiv, raises amp_ok once the detector
 sees the swing pass its threshold. The controller takes amp_ok through one flop and one counted
 edge and raises release, and the gate carries release to the 10 GHz clock through the divider's
 own /8, /4 and /2 phases before its gating latch opens the CML AND; the ladder's stages are held
@@ -115,7 +115,7 @@ in `doc/design_notes.rst`:
 | `make datasheet-tables` | the datasheet's result tables from the whole run and `make pdown-corners` |
 | `make sizing` | Y-parameter figures of the core |
 | `make gate-sweep` | the gate on the divider's phases at every corner and both ends of the trim range |
-| `make div-sens` | the divider on a growing drive at every corner |
+| `make div-sens` | the divider from the bias cell at every corner: first edge, free-running frequency, smallest drive |
 | `make crossings` | the wake, bias, detector and c2c benches at the crossings of the specification's ranges |
 | `make sequences` | enable pulses, a disable in each state and a re-enable in the hold-off |
 | `make mismatch30` | wake at ss_cold with 30 samples of a second seed set |
