@@ -850,6 +850,71 @@ gates behind their resistors are still charging. The first edge then came 6.1 ns
 ss_cold and 4.5 ns at ss_hot, where the first stage divides 10 GHz only about 3 ns after the drains
 have reached their full swing.
 
+Divider started from a preset
+-----------------------------
+Every latch now starts far from balance. While vbc is below about three quarters of its level, a
+sense in each latch (a 2 um NMOS on vbc against a 2 uA PMOS load) holds bp high. bp pulls q low
+through a 0.3 um NMOS and closes two 0.6 um NMOS switches from vbc to the clock gates, so the gates
+follow vbc with no kilohm resistor in the path. When vbc passes the sense, bp falls, the preset and
+the bypass let go together, and each stage moves from its preset at once. q's load hangs from a PMOS
+header switched by pon, with an always-on copy in the qn load, so the preset draws no current in
+power-down. Each master is wired with its inputs and outputs swapped, so its preset leaves it high
+and the slave moves first. The unit is 1.5 um data and cross pairs, a 4.5 um track device and a 2 um
+hold device, taken with m = 8, 2 and 2; stages 2 and 3 turn on a 1.5 um hold helper, and stage 3
+opens its upper load segments. In the bias, vbc gets a start of its own: a 24 um PMOS, enabled by
+pon, feeds vbc until a sense on vbc (1 um NMOS against a 0.15/2 um PMOS) trips near its level.
+
+``make div-sens`` (schematic) now biases the divider from the bias cell, started by bias_en through
+1 kohm, with the gate's load on vbc as gate capacitance and its two clock-gate RC branches, the
+gate's flop loads on q2, q4 and the output, c2c, and the drains through 75 ohm. The first run has
+no drive; the others hold a constant sine at the drains, and the smallest drive that divides 9.3,
+10 and 10.5 GHz by exactly 2 over the last 1.5 ns of a 5 ns run is found by four geometric
+bisection steps between 20 and 350 mV a side. Times are from pon rising.
+
+=========================================  ======  ========  ========  ========  =======
+figure                                     tt      ss_cold   ss_hot    ff_cold   ff_hot
+=========================================  ======  ========  ========  ========  =======
+first clkdiv edge, no drive (ns)           1.50    2.08      1.97      1.15      1.07
+second clkdiv edge, no drive (ns)          2.29    2.92      2.85      1.87      1.69
+first stage free-running (GHz)             4.32    4.01      3.79      4.82      4.71
+clkdiv free-running (GHz)                  1.05    0.99      0.96      1.27      1.67
+drive at the clock gates, 9.3 GHz (mV)     63      none      none      64        87
+drive at the drains, 9.3 GHz (mV a side)   109     none      none      110       153
+drive at the clock gates, 10 GHz (mV)      108     none      none      87        101
+drive at the drains, 10 GHz (mV a side)    183     none      none      155       181
+drive at the clock gates, 10.5 GHz (mV)    none    none      none      102       120
+divider supply, no drive (mA)              2.88    1.96      2.11      3.90      3.91
+divider supply, dividing 10 GHz (mA)       2.93    \-        \-        3.98      3.97
+=========================================  ======  ========  ========  ========  =======
+
+"none" means no division by 2 up to 350 mV a side at the drains. This cut misses the divider's
+rows: the first edge comes 1.07 to 2.08 ns after pon against 1.0 ns, the first stage free-runs
+below 4.0 GHz at ss_hot, it does not divide at all at the slow corners nor at 10.5 GHz at tt, and
+it draws 3.9 mA at the fast corners. The first stage's free-running frequency and the smallest
+drive at tt and the fast corners are in range. The start is set by the bias: at ss_cold vbc and vbn
+start to rise only about 0.2 ns after pon and reach the sense about 0.8 ns after it, and the m = 2
+last stage then needs about a period to swing. On the whole circuit (``signoff sim
+signoff/jelwake.toml wake --corner tt --samples 0``, rows labelled schematic) this cut gives wakeup_ns 5.89,
+t_divide_ns 5.32, t_threshold_ns 1.56, t_amp_ok_ns 3.16, t_release_ns 4.70, t_open_ns 5.62,
+edges_to_release 3, power_mw 14.49 and one runt; the same bench at ss_cold stopped in its operating
+point (timestep too small), which was not traced.
+
+Attempts, on a parametric copy of the chain with the bias cell (no drive unless said):
+
+- The preset released with pon: q charged back to vdd through its load before vbc carried current,
+  and every stage rested balanced (tt).
+- The preset held by the vbc sense but with the previous unit (1 um pairs, 2.7 and 1.4 um clock
+  devices): the stages fell back to balance after the release, because the cross pair's gm*R stays
+  near one; no clkdiv edge at tt or ss_cold.
+- Wider cross pairs and track devices: the first stage free-ran at 4.74 GHz at tt and 5.2 to 5.6 GHz
+  at the fast corners with 1.5 um cross pairs and a 4.5 um track device, but at 3.4 GHz at ss_cold
+  and 2.2 GHz at ss_hot; 2 um cross pairs, 1.5 um data pairs or 10 kohm loads did not bring ss_hot
+  above 3.9 GHz.
+- One unit for all stages without the helper: stage 3 gave a single clkdiv edge at ss_cold. 2 um
+  cross pairs with a 2.7 um track device in stages 2 and 3 divided at every corner and gave the
+  first edge at 1.44 (tt) to 1.98 ns (ss_cold), close to the unit with the helper that was kept.
+- A 48 um vbc start made vbc overshoot and settle later than the 24 um one.
+
 Hold-off over the corners
 -------------------------
 With the hold-off charged through rhigh, pon fell 0.48 ns too early at ff_hot for the 1 ns margin
