@@ -897,7 +897,9 @@ last stage then needs about a period to swing. On the whole circuit (``signoff s
 signoff/jelwake.toml wake --corner tt --samples 0``, rows labelled schematic) this cut gives wakeup_ns 5.89,
 t_divide_ns 5.32, t_threshold_ns 1.56, t_amp_ok_ns 3.16, t_release_ns 4.70, t_open_ns 5.62,
 edges_to_release 3, power_mw 14.49 and one runt; the same bench at ss_cold stopped in its operating
-point (timestep too small), which was not traced.
+point (timestep too small), which was not traced. In power-down the whole circuit draws 1.70 uA
+at ff_hot (``signoff sim signoff/jelwake.toml pdown --corner ff_hot --samples 0``) against 1.30 uA
+before, within the specification's 2 uA.
 
 Attempts, on a parametric copy of the chain with the bias cell (no drive unless said):
 
