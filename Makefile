@@ -1,4 +1,4 @@
-CELLS := core bias gate cml_latch c2c det cmp kick
+CELLS := core bias gate cml_latch cml_latch_fast c2c det cmp kick
 PDK_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/jelwake.toml

@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 * bias_en from a cmos driver through 1 kohm, 50 ps edge
 ven en_src 0 pwl(0 0 0.1n 0 0.15n {vdd})
 ren en_src bias_en 1k
-xbias bias_en sp sn vg vbn pon vbc vdd 0 bias
+xbias bias_en sp sn vg vbn pon vbc tails_on vdd 0 bias
 
 * core tails and gate tank in place of the core
 xrsp vdd sp 0 rppd w=4e-6 l=3.8e-6 m=1 b=0

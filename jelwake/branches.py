@@ -18,7 +18,7 @@ WAKE = ROOT / "benches/wake.sp"
 INDUCTOR = ROOT / "spice/ind.spice"
 EXTRACTED = ROOT / "build/extracted/core.spice"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SCHEMATIC_CELLS = ("bias", "gate", "cml_latch", "c2c", "det", "cmp", "kick")
+SCHEMATIC_CELLS = ("bias", "gate", "cml_latch", "cml_latch_fast", "c2c", "det", "cmp", "kick")
 NS = 1e-9
 
 # block of every instance that takes vdd

@@ -34,7 +34,7 @@ def deck_text(corner, values, stop):
     if found != 1:
         raise SystemExit(f"{DECK}: no single 'tran 1p' line")
     title, rest = body.split("\n", 1)
-    return f"{title}\n{ngspice.header(corner)}\n{ngspice.cells(('bias', 'cml_latch', 'c2c'))}\n{rest}"
+    return f"{title}\n{ngspice.header(corner)}\n{ngspice.cells(('bias', 'cml_latch', 'cml_latch_fast', 'c2c'))}\n{rest}"
 
 
 def simulate(corner, name, values, stop):

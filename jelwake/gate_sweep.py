@@ -25,7 +25,7 @@ from jelwake.raw import RawError, read_raw, vector
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/gate_sweep.sp"
-CELLS = ("gate", "cml_latch")
+CELLS = ("gate", "cml_latch", "cml_latch_fast")
 NS = 1e-9
 PS = 1e-12
 T_ON = 0.3 * NS

@@ -22,7 +22,7 @@ from jelwake import ngspice
 ROOT = ngspice.ROOT
 F0 = 10e9
 Q_IND = 12.0
-CELLS = ["core", "bias", "gate", "cml_latch", "c2c", "det", "cmp", "kick"]
+CELLS = ["core", "bias", "gate", "cml_latch", "cml_latch_fast", "c2c", "det", "cmp", "kick"]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 

@@ -12,7 +12,7 @@ from jelwake.measure import MeasureError, cycles, frequency, half_cycles, settle
 from jelwake.raw import RawError, read_raw, vector
 
 ROOT = ngspice.ROOT
-CELLS = ("core", "bias", "gate", "cml_latch", "c2c", "det", "cmp", "kick")
+CELLS = ("core", "bias", "gate", "cml_latch", "cml_latch_fast", "c2c", "det", "cmp", "kick")
 TARGET = 10e9
 CODES = 16
 DEFAULT_CODE = 8
