@@ -1,6 +1,6 @@
 divider from the bias: div8 with its c2c, the gate's flop loads and the bias cell started by bias_en
 .param fin=10e9
-.param amp=0
+.param amp=0.35
 
 vsup vdd 0 {vdd}
 

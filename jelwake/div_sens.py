@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import os
 import re
 import sys
 
@@ -162,11 +163,50 @@ def corner_figures(corner):
     return figures, errors
 
 
+def dividing_current(raw, supply):
+    """Divider supply current over the last window, once q2 divides the drive by 2 and clkdiv by 8."""
+    time = vector(raw, "time")
+    drive = vector(raw, "dp") - vector(raw, "dn")
+    since = time[-1] - WINDOW
+    if not divides(time, vector(raw, "q2p") - vector(raw, "q2n"), drive, 2, since):
+        raise MeasureError("the first stage does not divide the drive by 2 in the last window")
+    try:
+        settled = divide_time(time, vector(raw, "clkdiv"), drive, supply)
+    except MeasureError as error:
+        raise MeasureError(f"clkdiv does not divide the drive by 8: {error}") from None
+    if settled > since:
+        raise MeasureError("clkdiv does not divide the drive by 8 in the last window")
+    return {"idd_ma": 1000 * window_mean(time, vector(raw, "idiv"), since, time[-1])}
+
+
+def post(path):
+    """Figures of one signoff run of the deck at its default drive."""
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+        if path is None:
+            path = os.path.join(os.environ["SIGNOFF_DIR"], "div_sens.raw")
+        figures = dividing_current(read_raw(path), supply)
+    except KeyError as error:
+        print(f"jelwake.div_sens: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        print(f"jelwake.div_sens: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--post", action="store_true",
+                        help="only the figures of a signoff run, from --raw or $SIGNOFF_DIR/div_sens.raw")
+    parser.add_argument("--raw")
     args = parser.parse_args(argv)
+    if args.post:
+        return post(args.raw)
     corners = args.corners.split(",")
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
         results = list(pool.map(corner_figures, corners))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jelwake.div_sens import amplitude, divides, edges_after_pon, free_running
+from jelwake.div_sens import amplitude, divides, edges_after_pon, free_running, main
 from jelwake.measure import MeasureError
 
 DRIVE = 10e9
@@ -102,3 +102,58 @@ def test_edges_after_pon_missing_fails():
         edges_after_pon(time, np.zeros_like(time), clock, 1.2)
     with pytest.raises(MeasureError):
         edges_after_pon(time, pon[:-1], clock, 1.2)
+
+
+def dividing_vectors(current=2.5e-3, lock_time=1e-9, clock_ratio=8):
+    time = np.arange(0, 5e-9, STEP)
+    drive = 0.3 * np.sin(2 * np.pi * DRIVE * time)
+    q2 = halved(time, lock_time)
+    clock = 0.6 * (1 + np.tanh(20 * np.sin(2 * np.pi * DRIVE / clock_ratio * time)))
+    return {
+        "time": time,
+        "v(dp)": 1.2 + drive / 2,
+        "v(dn)": 1.2 - drive / 2,
+        "v(q2p)": 0.9 + q2 / 2,
+        "v(q2n)": 0.9 - q2 / 2,
+        "v(clkdiv)": clock,
+        # the supply rises by 1 mA over the run: the last 1.5 ns average 0.85 mA above its start
+        "idiv": current + 1e-3 * time / time[-1],
+    }
+
+
+def run_post(raw_file, monkeypatch, capsys, vectors):
+    path = raw_file("div_sens.raw", vectors)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    code = main(["--post", "--raw", str(path)])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def test_dividing_current_known_answer(raw_file, monkeypatch, capsys):
+    code, out, _ = run_post(raw_file, monkeypatch, capsys, dividing_vectors())
+    assert code == 0
+    name, _, value = out.strip().partition(" = ")
+    assert name == "idd_ma"
+    assert float(value) == pytest.approx(3.35, rel=1e-3)
+
+
+@pytest.mark.parametrize("shape", [{"lock_time": 4.5e-9}, {"clock_ratio": 4}])
+def test_dividing_current_needs_division(raw_file, monkeypatch, capsys, shape):
+    code, out, err = run_post(raw_file, monkeypatch, capsys, dividing_vectors(**shape))
+    assert code == 1
+    assert not out
+    assert "divide" in err
+
+
+def test_dividing_current_missing_vector_fails(raw_file, monkeypatch, capsys):
+    vectors = dividing_vectors()
+    del vectors["idiv"]
+    code, out, err = run_post(raw_file, monkeypatch, capsys, vectors)
+    assert code == 1
+    assert "idiv" in err
+
+
+def test_dividing_current_missing_raw_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert main(["--post", "--raw", str(tmp_path / "none.raw")]) == 1
+    assert capsys.readouterr().err
