@@ -917,6 +917,67 @@ Attempts, on a parametric copy of the chain with the bias cell (no drive unless 
   first edge at 1.44 (tt) to 1.98 ns (ss_cold), close to the unit with the helper that was kept.
 - A 48 um vbc start made vbc overshoot and settle later than the 24 um one.
 
+Divider preset that starts clkdiv high
+--------------------------------------
+At ss_cold the preset stages gave the first clkdiv edge 2.25 ns after pon, where the specification
+asks for 1.0 ns. Three delays add up. vbc reaches the sense only about 0.75 ns after pon and the
+presets let go at about 1.1 ns. At that moment the clock gates still lag vbc by 0.10 to 0.15 V,
+because the 0.6 um bypass NMOS is nearly off with its source at 0.6 V, and the track gate lags the
+hold gate by 30 to 40 mV, because it carries more gate capacitance. The hold helper sits on vbc
+itself, so the hold side outweighs the track side at the small overdrive of ss_cold and each latch
+leaves its preset only about 0.7 ns after release, once the gates have caught up. The c2c then
+adds about 0.38 ns, because its tail runs from vbn. With the old wiring the preset left divp low, so
+the first rising edge of clkdiv waited for the whole chain and the c2c.
+
+Both latches of the last stage are now wired swapped (spice/div2.spice), so the preset leaves divp
+high and midp low. clkdiv then rises as soon as the c2c has tail current, and at release the slave
+moves first, so the second edge comes three latch moves after release in place of four. The upper
+load segments of the unit are 12 um, so the last stage (lq and lqn open) has about 13.7 kohm and
+free-runs below 1.35 GHz at ff_hot. Stage 2 keeps them shorted, so its 5 GHz division does not
+change. No device was added and none draws current in power-down.
+
+The figures below are from a copy of the divider bench (benches/div_sens.sp, schematic) with
+divp, divn and q4 saved. The free run has no drive and lasts 5 ns; the driven run holds 350 mV a
+side at 10 GHz for 8 ns, and its frequencies are taken over the last 3 ns. Times are from pon rising.
+
+=========================================  ======  ========  ========  ========  =======
+figure                                     tt      ss_cold   ss_hot    ff_cold   ff_hot
+=========================================  ======  ========  ========  ========  =======
+first clkdiv edge, no drive (ns)           0.73    1.05      1.05      0.52      0.53
+second clkdiv edge, no drive (ns)          1.76    2.79      2.51      1.32      1.25
+clkdiv free-running (GHz)                  1.10    1.05      0.80      1.15      1.31
+q4 free-running, peak to peak (V)          0.75    0.40      0.46      1.03      1.00
+divp - divn free-running, peak to peak (V) 1.50    1.13      1.41      1.60      1.49
+q2 at 10 GHz drive (GHz)                   5.00    4.43      4.01      5.00      5.00
+q4 at 10 GHz drive (GHz)                   2.50    2.25      2.02      2.50      2.50
+clkdiv at 10 GHz drive (GHz)               1.25    1.11      1.02      1.25      1.25
+divider supply, no drive (mA)              2.36    1.35      1.61      3.18      3.27
+divider supply, 10 GHz drive (mA)          2.51    1.76      1.83      3.46      3.40
+=========================================  ======  ========  ========  ========  =======
+
+The first edge at the slow corners is now set by the c2c, which only switches once vbn is near its
+level, about 1.05 ns after pon, so the row misses 1.0 ns there by 0.05 ns. The first high pulse at
+ss_cold lasts 1.21 ns. At the slow corners the first stage does not divide 10 GHz on this bench,
+also with the previous cut (q2 at 4.50 GHz at ss_cold), and stages 2 and 3 divide whatever it gives
+by exactly 2. Stage 2 still free-runs with a small swing at the slow corners (0.40 V peak to peak
+at ss_cold), which is open. ``make div-sens`` was not run on this cut.
+
+Attempts, on the same copy of the bench at ss_cold with the previous wiring unless said (first
+clkdiv edge after pon, q4 peak to peak, clkdiv free-running):
+
+- The previous cut: 2.25 ns, 0.36 V, 1.12 GHz, and 1.73 GHz at ff_hot.
+- Loads of 21 um (11 kohm): 2.51 ns, 0.53 V. A 6 um track device with a 3 um helper: 2.34 ns,
+  0.60 V. 3 um cross pairs: 2.46 ns, 0.49 V. The larger hold side gives the ring a full swing but
+  does not speed the start.
+- The helper on ckng, alone and with 1.5 um bypass devices: 2.23 and 2.20 ns, 0.36 V. The track
+  gate still lags the hold gate by about 30 mV at release.
+- The swapped last stage with the previous unit: 1.05 ns, second edge 2.79 ns (this cut without the
+  longer segments). With it, a 1.4 um bias resistor and a 1.2 um bypass on the track gate: no change
+  (1.31 GHz free-running at ss_cold). A 6 um track device, 3 um helper and 21 um loads: 0.86 V
+  peak to peak at ss_cold, second edge 3.24 ns, 1.47 GHz at ff_hot, and stage 2 divided 5 GHz
+  into 1.07 GHz at tt, so that unit was not taken. The helper of that unit on ckg gave the second
+  edge at 2.92 ns with the same failure at tt.
+
 Hold-off over the corners
 -------------------------
 With the hold-off charged through rhigh, pon fell 0.48 ns too early at ff_hot for the 1 ns margin

@@ -118,11 +118,11 @@ T {about 7.4 kohm} 1010 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1240 540 0 0 {name=R2 w=0.5e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 510 0 1 {name=l43 lab=topq}
 C {lab_pin.sym} 1240 570 0 1 {name=l44 lab=q}
-C {sg13g2_pr/rppd.sym} 1500 540 0 0 {name=R5 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 540 0 0 {name=R5 w=0.5e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 510 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1500 570 0 1 {name=l50 lab=lqn}
-T {upper load segments, shorted by lq and lqn on vdd. about 10.4 kohm in all when open} 1530 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1760 540 0 0 {name=R6 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {upper load segments, shorted by lq and lqn on vdd. about 13.7 kohm in all when open, so the last stage free-runs below 1.35 GHz at ff_hot} 1530 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1760 540 0 0 {name=R6 w=0.5e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 510 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1760 570 0 1 {name=l52 lab=lq}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 540 0 0 {name=MI1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
