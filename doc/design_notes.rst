@@ -962,6 +962,27 @@ also with the previous cut (q2 at 4.50 GHz at ss_cold), and stages 2 and 3 divid
 by exactly 2. Stage 2 still free-runs with a small swing at the slow corners (0.40 V peak to peak
 at ss_cold), which is open. ``make div-sens`` was not run on this cut.
 
+On the whole circuit (``signoff sim signoff/jelwake.toml wake --corner C --samples 0``, the rows
+labelled schematic), this cut gives:
+
+=============================  ======  ========  ========
+figure                         tt      ss_cold   ss_hot
+=============================  ======  ========  ========
+wakeup_ns                      5.10    6.78      7.41
+t_first_edge_ns                0.88    1.25      1.26
+t_amp_ok_ns                    2.44    3.38      4.00
+t_release_ns                   4.02    4.87      5.58
+t_open_ns                      4.83    6.39      7.03
+edges_to_release               3       4         4
+divide_before_count_ns         0       -1.69     -0.84
+power_mw                       14.31   10.52     9.81
+runts                          1       1         2
+=============================  ======  ========  ========
+
+At ss_cold the wake-up went from 8.31 to 6.78 ns and the first clkdiv edge from 3.68 to 1.25 ns
+after enable. The chain still divides by 8 only after the count's first edge at the slow corners,
+and the other corners were not run.
+
 Attempts, on the same copy of the bench at ss_cold with the previous wiring unless said (first
 clkdiv edge after pon, q4 peak to peak, clkdiv free-running):
 
