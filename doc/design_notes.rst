@@ -505,17 +505,17 @@ gave 3.55, but the gates already reach 1.41 V above their drains at ff_cold with
 Clock gate on the divider's phases
 ----------------------------------
 The gate takes release from the controller and carries it to the 10 GHz clock through the
-divider's own phases. A flip-flop on the /8 output samples release a full divided period after
-the clkdiv edge that launched it. A latch on /4 (open while q4 is high), a flip-flop on /2
-(sampling as q2 falls) and a flip-flop on ck follow, and each samples data launched by the
-divided copy of its own clock. The last flip-flop's master is open while ck is low and samples
-as ck rises. Its slave is the gating latch, open while ck is high, and it steers the tail of a
-CML AND whose clock pair makes ckp rise while ck is low, so the gate state moves only while the
-output is held low by the clock itself. ready is the gating latch's state through a CML-to-CMOS
-stage, anded with en. ckp's load header is off, and the AND's clock pair unbiased, from
-power-down until release rises, and again from the gate's closing until the next release, so
-ckp sits near vss and ckn near vdd in every off state. A flag set by the first release after
-pon masks the gating latch until then.
+divider's own phases. A two-latch stage on the /8 output takes release at the first edge of q8,
+rising or falling, at which it has settled ("Ladder latency at the slow corners"). A latch on /4
+(open while q4 is high), a flip-flop on /2 (sampling as q2 falls) and a flip-flop on ck follow,
+and each samples data launched by the divided copy of its own clock. The last flip-flop's master
+is open while ck is low and samples as ck rises. Its slave is the gating latch, open while ck is
+high, and it steers the tail of a CML AND whose clock pair makes ckp rise while ck is low, so the
+gate state moves only while the output is held low by the clock itself. ready is the gating latch's
+state through a CML-to-CMOS stage, anded with en. ckp's load header is off, and the AND's clock
+pair unbiased, from power-down until release rises, and again from the gate's closing until the
+next release, so ckp sits near vss and ckn near vdd in every off state. A flag set by the first
+release after pon masks the gating latch until then.
 
 .. list-table:: Gate ports (``.subckt gate``)
    :header-rows: 1
@@ -1622,3 +1622,181 @@ The tanks dissipate 0.61 mW (4.3%) and the load takes 4.0 uW (0.03%).
 ``make pdown-corners`` on commit 9a38340 gives the current 1 us after a burst as 28.5 nA at tt,
 7.1 nA at ss_cold, 32.7 nA at ss_hot and 44.0 nA at ff_cold, every CMOS net within 3e-5% of a
 rail; CI gives 1.30 uA at ff_hot.
+
+Ladder latency at the slow corners
+----------------------------------
+The /8 stage of the ladder is two latches and a selector. The first latch (m8) is open while q8 is
+low and the second (n8) while q8 is high, and a8 follows the latch that is holding. Release is
+therefore taken at the first edge of q8, rising or falling, at which one of the latches has settled
+on it, and a8 still moves only just after a q8 edge. Both q8 edges come about 40 ps after a falling
+q4 edge, so the /4 latch and every stage after it see a8 at the same phase as before. Both latches
+take release against its complement rel_b (one inverter), and neither is held: with q8 running they
+follow release low in their open halves and answer its edge from their normal state. a8, a4 and m2
+are held closed, as before, but from lhold, a copy of the logic of hold that drives only those three
+pull-downs, so it falls 0.06 to 0.07 ns after release (0.18 ns for hold at ss_cold, which also
+drives the output header).
+
+The extra period came from the /8 flop's setup against the phase at which release arrives. Release
+is launched on a rising q8 edge through the c2c stage and the controller, and at ss_cold those two
+take most of a /8 period (wake bench on the extracted core at code 8, with the gate's nodes saved,
+present gate):
+
+========================================================  =======  =======
+step, ns                                                  tt       ss_cold
+========================================================  =======  =======
+launching q8 edge to clkdiv (c2c)                         0.253    0.312
+clkdiv to release (controller)                            0.224    0.309
+release ahead of the next rising q8 edge                  0.343    0.196
+release to rel (two inverters)                            0.084    0.120
+release to hold at mid-supply                             0.137    0.177
+release to m8 crossing zero                               0.166    none
+q8 edge to the gating latch opening                       0.558    0.533
+/8 period                                                 0.815    0.821
+========================================================  =======  =======
+
+At ss_cold the hold kept m8p pulled to 0.5 V until 0.2 ns after release, which is the sampling edge
+itself, so the master stood at -0.10 V when q8 rose. It held a level near zero through the high
+half and crossed only in its next open half, 0.46 ns after the edge, and a8 moved at the edge after
+that. A missed edge therefore costs a whole /8 period, and release to the opening took 1.544 ns
+(9.754 - 8.209 ns from en) against a limit of 1.32 ns. With release 0.196 ns ahead of the edge, and
+0.14 ns at code 0, where the /8 period is 0.78 ns, no flop on one edge of q8 takes release at every
+corner: it would need release at the latch and settled within about 0.1 ns. A stage that takes
+release at either edge bounds release to the opening at half a period plus its own setup plus the
+0.53 to 0.56 ns behind the edge, which is within one period plus 0.5 ns for any phase.
+
+Attempts, each a run of the wake bench with the gate's nodes saved (``build/review``, the deck of
+``benches/wake.sp`` with the trim code as a parameter; ``signoff sim`` on the extracted core; code 8
+where no code is given):
+
+=== ====================================================== ============ ========= ============ ===== =======
+run change                                                 corner       open -    setup, hold  runts wake-up
+                                                                        release                      (ns)
+                                                                        (ns)
+=== ====================================================== ============ ========= ============ ===== =======
+0   present gate                                           ss_cold      1.544     60.2, 30.8   1     10.14
+0                                                          tt           0.902     70.2, 30.2   1     5.84
+1   two /8 latches and the selector; m8, n8, a8, a4 and    ss_cold      1.095     60.1, 21.3   0     9.71
+    m2 held from lhold
+1                                                          tt           0.887     70.0, 30.2   1     5.86
+2   as 1, release itself on the /8 latches without the     ss_cold      1.083     60.3, 18.8   0     9.70
+    second inverter, 0.5 um long pull-downs on m8 and n8
+2                                                          tt           0.880     70.1, 30.2   1     5.86
+2                                                          ff_hot       1.053     82.0, 18.2   0     5.14
+2                                                          tt, code 0   0.818     60.8, 33.5   1     5.63
+3   as 2 with no hold on the /8 latches                    ss_cold      0.920     60.3, 35.0   1     9.56
+3                                                          ss_hot       0.924     77.5, 12.2   1     8.67
+4   as 3 with the /8 and /4 clock gates switched to vbn    ss_cold      0.700     56.1, 42.3   2     9.76
+    while the ladder is held
+4                                                          ss_hot       0.746     62.6, 25.9   2     10.68
+5   as 3 with 10 kohm in place of 20 kohm from vbn to the  ss_hot       0.754     2.6, 31.7    3     9.44
+    /8 and /4 clock gates
+=== ====================================================== ============ ========= ============ ===== =======
+
+In run 1 the pull-downs let go 0.06 ns after release, but m8 still started from 0.5 V on m8p and
+crossed 67 ps after the edge, and a8 followed 0.16 ns after it, as the /4 latch opened. The ladder
+then ran late all the way down (a4 in the middle of the /2 master's open half, m2 17 ps before it
+closed), and the last flop's hold fell to 21.3 ps. In run 2 the extra gates on release slowed the
+controller's edge (0.328 ns after clkdiv against 0.309 ns), so the gain from the missing inverter was
+lost, and the longer pull-downs still held m8p at 0.53 V. Run 3 takes the hold off the /8 latches:
+m8 crosses 0.127 ns after release at ss_cold, 50 ps ahead of the edge, and the ladder opens 0.92 ns
+after release. At ss_hot the hold fell to 12.2 ps. There the divider divides by exactly 8 only at
+7.86 ns, after release (7.35 ns), and the ladder's clock gates still sit about 0.1 V under vbn,
+because they follow the common mode of q8 and q4 as it falls while the divider settles (k8 at 0.50
+to 0.53 V against 0.615 V at the end of the burst). The stages then swing only 0.03 to 0.07 V when
+release passes, m2 crosses 10 ps before the /2 master closes and a2 comes 12 ps after a rising edge
+of ck. Run 4 holds those clock gates at vbn through 2 um switches until release. It puts the
+coupling capacitors across the divider's outputs while the ladder is held, and the divider then
+divided by 8 only at 9.16 ns (ss_cold) and 10.83 ns (ss_hot), so amp_ok came 0.4 and 1.8 ns later;
+it was not taken. Run 5 halves the time constant of those gates' bias instead; it leads q8 and q4 by
+twice the phase, and setup fell to 2.6 ps with 3 runts at ss_hot. Run 3 is the gate now.
+
+Gate of run 3 at every corner and at both ends of the trim range (same bench; ``signoff sim
+build/review/review.toml wake --corner tt,ff_cold,ff_hot`` and ``--corner tt,ss_cold --at
+code=0,15``, the slow corners at code 8 from run 3). Times in ns from en; the /8 period is taken
+from clkdiv around release, and the limit on release to the opening is that period plus 0.5 ns:
+
+============= ======= ======= ======== ======= ========= ============ ===== ======= =========
+corner, code  release open    open -   /8      q8 edge   setup, hold  runts wake-up rise after
+                              release  period  to                                   the burst
+                                               release                              (V)
+============= ======= ======= ======== ======= ========= ============ ===== ======= =========
+tt, 8         4.690   5.569   0.879    0.814   0.495     70.1, 30.2   1     5.86    0
+tt, 0         4.521   5.339   0.818    0.781   0.495     60.6, 33.5   1     5.63    0.039
+tt, 15        5.206   6.142   0.936    0.848   0.492     78.1, 27.2   0     6.43    0
+ss_cold, 8    8.234   9.153   0.920    0.823   0.640     60.3, 35.0   1     9.56    0.087
+ss_cold, 0    7.984   8.994   1.009    0.783   0.638     51.5, 22.2   2     9.39    0.114
+ss_cold, 15   8.978   9.828   0.850    0.859   0.646     48.5, 38.4   1     10.22   0
+ss_hot, 8     7.350   8.274   0.924    0.830   0.654     77.5, 12.2   1     8.67    0
+ff_cold, 8    3.832   4.843   1.011    0.812   0.374     81.2, 19.9   0     5.05    0
+ff_hot, 8     3.873   4.925   1.052    0.817   0.380     82.3, 18.1   0     5.14    0
+============= ======= ======= ======== ======= ========= ============ ===== ======= =========
+
+Release reaches the opening within 0.82 to 1.05 ns, at least 0.27 ns inside the limit everywhere.
+At tt and the slow corners release is taken at the rising edge a full period after the launching
+edge. At the fast corners it arrives 30 to 40 ps before the falling edge, which n8 does not take
+(n8 moves by 0.3 V and returns while the /4 latch is shut), and m8 takes it at the rising edge.
+ready rises 0.15 to 0.29 ns after the first full pulse and the hold-off margin is 1.68 ns or more.
+At code 8 the output rises above its gated level outside the burst only at ss_cold, by 0.087 V, as
+with the present gate. The power at tt is 14.16 mW against 14.10 mW, for the second latch's tail.
+The gate adds nothing in power-down: the second latch's tails are on the clock gates, which sit at vss with vbn, and lhold
+is plain CMOS logic. The power-down bench gives 1.303 uA at ff_hot (``signoff sim
+signoff/jelwake.toml pdown --corner ff_hot``, 1.30 uA in CI).
+
+The present gate on the same bench, for the corners and the code where release now passes a period
+earlier or later:
+
+=============  ========  ============  =====  =======
+corner, code   open -    setup, hold   runts  wake-up
+               release
+=============  ========  ============  =====  =======
+ss_hot, 8      1.355     46.5, 29.6    1      9.49
+ss_cold, 0     1.515     42.3, 46.6    1      10.24
+ff_hot, 8      1.079     82.1, 18.7    0      4.73
+=============  ========  ============  =====  =======
+
+At ff_hot the ladder is no slower (1.052 against 1.079 ns from release to the opening), but release
+itself comes 0.43 ns later (3.873 against 3.442 ns): the divider divides by 8 from 4.52 ns in place of
+4.11 ns, and the controller's count follows its edges. The second latch adds about 2 fF on each
+clock gate behind the 60 fF coupling capacitors, and each change of the gate in this section moved
+the divider's lock by a few tenths of a nanosecond either way (t_divide 2.82 to 3.64 ns at tt).
+
+Two cases remain close. At ss_cold and code 0 release comes 0.139 ns ahead of the rising edge, and
+m8 crosses 4 ps after it, so a8 follows 0.13 ns after the edge and the ladder runs late behind it
+(hold 22.2 ps against 46.6 ps, 2 runts against 1, 0.114 V after the burst against 0.117 V); the
+selector bounds the delay, not the phase at which a8 moves. a8 has to settle before the /4 latch
+opens, about a quarter period less 40 ps after the q8 edge (0.15 to 0.17 ns). When it comes later,
+a4 moves 86 to 147 ps after q4 rises in place of 23 to 65 ps, m2 moves 79 to 94 ps after its q2
+rise in place of 37 to 65 ps, and a2 comes within 12 to 22 ps of a rising ck edge. The handoff from
+the /4 latch to the /2 master is close in any case: q4 rises only 17 to 33 ps before the q2 fall that
+closes the /2 master, and a4 comes 6 to 11 ps after that fall at ff_hot and in the present gate at
+ss_cold. At ss_hot the ladder is still settling when release comes (run 3 above). Both are
+a weak ladder meeting a release edge early in the burst. Once the divider runs from pon, q8 and q4
+have settled long before release and the ladder is at full swing when it comes. A ladder that
+settles quickly whatever the divider does needs the /8 and /4 clock pairs dc-coupled above tails
+from vbn (runs 2 to 4 of "Last retiming flop and the closing tail").
+
+The gate sweep bench gives the same picture with a divider that has run since the start, for
+release at any phase of q8 (the bench's deck with the gating latch saved, ss_hot, 10 GHz, release
+from 0 to 700 ps after a rising edge of q8 at the source; the release and disable edges both count
+in setup and hold):
+
+============================  ============  ==========  ============  ==========
+release after the q8 edge     gate now                  present gate
+----------------------------  ------------------------  ------------------------
+(ns, at the gate)             open -        setup,      open -        setup,
+                              release (ns)  hold (ps)   release (ns)  hold (ps)
+============================  ============  ==========  ============  ==========
+0.17 (present gate 0.15)      0.888         55.0, 21.8  1.239         86.9, 2.0
+0.27 (0.25)                   0.817         17.6, 29.2  1.146         77.8, 6.3
+0.37 (0.35)                   0.989         61.8, 17.5  1.053         71.9, 9.8
+0.47                          0.919         72.9, 11.6
+0.57                          0.855         62.5, 20.0
+0.67                          0.802         38.7, 28.0
+0.77                          0.996         6.1, 39.2
+============================  ============  ==========  ============  ==========
+
+Release reaches the opening within 0.80 to 1.00 ns at every phase, against a limit of 1.30 ns. The
+last flop's margins still depend on the phase: they are smallest where release comes just ahead of a
+q8 edge (0.27 and 0.77 ns, 0.13 and 0.03 ns before a falling and a rising edge), and the present gate
+on this bench has 2.0 to 9.8 ps of hold at the three phases run. The gate sweep at the other corners
+was not run for the gate now.
