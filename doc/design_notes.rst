@@ -1649,17 +1649,17 @@ clkdiv to release (controller)                            0.224    0.309
 release ahead of the next rising q8 edge                  0.343    0.196
 release to rel (two inverters)                            0.084    0.120
 release to hold at mid-supply                             0.137    0.177
-release to m8 crossing zero                               0.166    none
+release to m8 crossing zero                               0.166    0.659
 q8 edge to the gating latch opening                       0.558    0.533
 /8 period                                                 0.815    0.821
 ========================================================  =======  =======
 
 At ss_cold the hold kept m8p pulled to 0.5 V until 0.2 ns after release, which is the sampling edge
 itself, so the master stood at -0.10 V when q8 rose. It held a level near zero through the high
-half and crossed only in its next open half, 0.46 ns after the edge, and a8 moved at the edge after
+half and crossed only in its next open half, 0.46 ns after the edge (0.659 ns after release), and a8 moved at the edge after
 that. A missed edge therefore costs a whole /8 period, and release to the opening took 1.544 ns
 (9.754 - 8.209 ns from en) against a limit of 1.32 ns. With release 0.196 ns ahead of the edge, and
-0.14 ns at code 0, where the /8 period is 0.78 ns, no flop on one edge of q8 takes release at every
+0.16 ns at code 0, where the /8 period is 0.78 ns, no flop on one edge of q8 takes release at every
 corner: it would need release at the latch and settled within about 0.1 ns. A stage that takes
 release at either edge bounds release to the opening at half a period plus its own setup plus the
 0.53 to 0.56 ns behind the edge, which is within one period plus 0.5 ns for any phase.
@@ -1798,5 +1798,8 @@ release after the q8 edge     gate now                  present gate
 Release reaches the opening within 0.80 to 1.00 ns at every phase, against a limit of 1.30 ns. The
 last flop's margins still depend on the phase: they are smallest where release comes just ahead of a
 q8 edge (0.27 and 0.77 ns, 0.13 and 0.03 ns before a falling and a rising edge), and the present gate
-on this bench has 2.0 to 9.8 ps of hold at the three phases run. The gate sweep at the other corners
-was not run for the gate now.
+on this bench has 2.0 to 9.8 ps of hold at the three phases run. At release 0.13, 0.33, 0.53 and
+0.73 ns after the q8 edge the same sweep gives 0.83 to 1.03 ns from release to the opening at tt,
+with 67.9 to 68.3 ps of setup and 31.5 to 31.7 ps of hold at every phase, and 0.96 to 1.06 ns at
+ss_cold (release 0.16 to 0.76 ns after the edge), with 36.2 to 52.5 ps of setup and 14.1 to 53.6 ps
+of hold, the least with release 0.04 ns ahead of a rising edge. The fast corners were not swept.
