@@ -144,4 +144,4 @@ C {lab_pin.sym} 2020 730 0 1 {name=l55 lab=qn}
 C {lab_pin.sym} 2020 790 0 1 {name=l56 lab=vss}
 T {wire estimate} 2050 810 0 0 0.2 0.2 {}
 T {junction areas and perimeters left 0, computed by the kit from w and ng} -200 -100 0 0 0.3 0.3 {}
-T {one unit of about 0.12 mA, taken with m = 8, 2 and 2 by the three stages. clock gates ac-coupled and biased from vbn} -200 -130 0 0 0.3 0.3 {}
+T {one unit of about 0.12 mA, taken with m = 2 and 3 by the latches of stage 2 and m = 2 by stage 3. clock gates ac-coupled and biased from vbn} -200 -130 0 0 0.3 0.3 {}
