@@ -999,6 +999,64 @@ clkdiv edge after pon, q4 peak to peak, clkdiv free-running):
   into 1.07 GHz at tt, so that unit was not taken. The helper of that unit on ckg gave the second
   edge at 2.92 ns with the same failure at tt.
 
+Last stage slipping at ff_hot
+-----------------------------
+In the whole circuit at ff_hot the divided clock never settled at an eighth of the oscillator
+(9.96 GHz): most clkdiv periods were 0.79 ns, but every 4 to 6 periods one was 0.53 to 0.59 ns.
+A copy of the wake deck with the divider's phases saved (schematic divider, extracted core, run to
+16 ns) showed that the first two stages divide exactly, 2 and 4 drain cycles every period from
+about 1.7 ns, while the last stage takes 5 to 8 drain cycles a period (7 on average). The last
+stage runs near its own rate, pulled by q4 but not locked to it. Its clock q4 swings only 1.00 V
+peak to peak (differential) at 2.5 GHz, because the m = 2 slave of stage 2 carries the last
+stage's clock gates, the gate's flop and its own master's data inputs on 7.4 kohm loads. The
+divider bench missed this, because it divides with the same swing once the drive is constant.
+
+The slave of stage 2 is now taken with m = 3, and its master stays at m = 2. q4 swings about
+1.2 V peak to peak and the last stage locks.
+
+Attempts at ff_hot, on the same copy of the wake deck:
+
+=====================================  ================================  ====================
+cut                                    clock of the last stage (V pp)    last stage
+=====================================  ================================  ====================
+present (stage 2 at m = 2)             1.00 (q4)                         5 to 8 cycles
+last stage clocked by stage 2 master   1.03 (s2)                         5 to 8 cycles
+both latches of stage 2 at m = 3       1.19 (q4)                         8 from 4.5 ns
+=====================================  ================================  ====================
+
+Clocking the last stage from the master of stage 2 only moved the load. Both latches at m = 3
+raised the free-running clkdiv to 1.36 GHz at ff_hot (divider bench, no drive), above the
+specification's 1.35 GHz, and the divider to 2.89 mA at tt with a 10 GHz drive. With the slave
+alone at m = 3 clkdiv free-runs at 1.22 GHz at ff_hot.
+
+On the whole circuit (``signoff sim signoff/jelwake.toml wake --corner C --samples 0``, the rows
+labelled schematic), the cut gives:
+
+==========================  ======  ========  =======
+figure                      tt      ss_cold   ff_hot
+==========================  ======  ========  =======
+wakeup_ns                   5.00    7.35      3.74
+t_first_edge_ns             0.88    1.25      0.65
+t_divide_ns                 2.88    5.20      3.97
+t_amp_ok_ns                 2.36    3.97      1.75
+edges_to_release            3       4         3
+divide_before_count_ns      0       -0.84     -1.90
+runts                       1       0         0
+retime_setup_ps             69.1    38.9      73.3
+retime_hold_ps              32.1    45.7      21.8
+power_mw                    14.53   10.68     18.67
+==========================  ======  ========  =======
+
+At ff_hot retime_hold misses its 25 ps by 3.2 ps. That corner never divided before, so the row had
+no earlier figure there, and the gate was not changed. ss_cold wakes 0.57 ns later than with the
+previous cut (6.78 ns). ss_hot and ff_cold were not run on the whole circuit.
+
+On the divider bench (copy of benches/div_sens.sp through ``jelwake.div_sens``, schematic, a
+6 ns free run measured over its last 3 ns, and 350 mV a side at 10 GHz) the cut draws 2.75 mA at
+tt while dividing, and clkdiv free-runs at 1.24 GHz at tt and 1.22 GHz at ff_hot, but at 1.43 GHz
+at ff_cold (1.16 GHz with the previous cut on the same bench), above the specification's
+1.35 GHz. That row is open, and ss_cold, ss_hot were not measured free-running.
+
 Hold-off over the corners
 -------------------------
 With the hold-off charged through rhigh, pon fell 0.48 ns too early at ff_hot for the 1 ns margin
