@@ -102,13 +102,24 @@ def start_figures(corner):
     late = edges[edges > time[-1] - 3 * NS]
     if late.size < 2:
         raise MeasureError("clkdiv stops with no drive")
-    return {
+    figures = {
         "first_edge_ns": first / NS,
         "second_edge_ns": second / NS,
-        "f_stage1_ghz": free_running(time, run["q2p"] - run["q2n"], time[-1] - 2 * NS) / 1e9,
         "f_clkdiv_ghz": (late.size - 1) / (late[-1] - late[0]) / 1e9,
         "idd_free_ma": 1000 * window_mean(time, run["idiv"], time[-1] - NS, time[-1]),
     }
+    figures.update(stage1_start(time, run["q2p"] - run["q2n"]))
+    return figures
+
+
+def stage1_start(time, output):
+    """The first stage's free-running frequency, or that it rests until the drive moves it."""
+    try:
+        return {"stage1_free_running": 1, "f_stage1_ghz": free_running(time, output, time[-1] - 2 * NS) / 1e9}
+    except MeasureError as error:
+        if "does not free-run" not in str(error):
+            raise
+        return {"stage1_free_running": 0}
 
 
 def locks(corner, frequency, drive):

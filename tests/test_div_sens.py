@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jelwake.div_sens import amplitude, divides, edges_after_pon, free_running, main
+from jelwake.div_sens import amplitude, divides, edges_after_pon, free_running, main, stage1_start
 from jelwake.measure import MeasureError
 
 DRIVE = 10e9
@@ -157,3 +157,11 @@ def test_dividing_current_missing_raw_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert main(["--post", "--raw", str(tmp_path / "none.raw")]) == 1
     assert capsys.readouterr().err
+
+
+def test_stage1_start_free_running_and_resting():
+    time = np.arange(0, 4e-9, STEP)
+    running = stage1_start(time, 0.3 * np.sin(2 * np.pi * 4.5e9 * time))
+    assert running["stage1_free_running"] == 1
+    assert running["f_stage1_ghz"] == pytest.approx(4.5, rel=0.01)
+    assert stage1_start(time, np.full(time.size, 1e-3)) == {"stage1_free_running": 0}

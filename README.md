@@ -11,21 +11,26 @@ Y-parameters, which starts faster than a cross-coupled pair near its limit.
                                     trim[3:0]
                                         │
  en ──► ctrl ──bias_en──► bias ──vg, tails──► core ──dp/dn──┬──► det ──► cmp ──amp_ok──► ctrl
-         │                 │ pon, vbn, vbc                  ├──► div8 ──/8──► c2c ──clkdiv──► ctrl, cmp
-         │                 └──► every block                 │     │ /8, /4, /2
-         └──── release ────────────────────────────────────►├──► gate ──ckp/ckn──► next stage
+         │                 │ pon, vbn, vbc   ▲ gp, gn       ├──► div8 ──/8──► c2c ──clkdiv──► ctrl, cmp
+         │                 ├── tails_on ──► kick            │     │ /8, /4, /2
+         │                 └──► every block                 │     ▼
+         └──── release ────────────────────────────────────►└──► gate ──ckp/ckn──► next stage
                                                                    └──► ready
 ```
 
-The bias turns on with en and holds every block on for a hold-off after en falls (pon). The
-divider's latches start from a preset that is held until their clock bias has settled, so the
-divided clock runs while the core grows from its imbalance. The comparator, clocked by clkdiv, raises amp_ok once the detector
-sees the swing pass its threshold. The controller takes amp_ok through one flop and one counted
-edge and raises release, and the gate carries release to the 10 GHz clock through the divider's
-own /8, /4 and /2 phases before its gating latch opens the CML AND; the ladder's stages are held
-closed until release. ready comes from the gating latch through a CML-to-CMOS stage, so it follows
-the first full pulse at the load, and it needs release high and an en that has been high for longer
-than release takes to fall, so a quick re-enable does not report the burst before it.
+The bias turns on with en and holds every block on for a hold-off after en falls (pon). Once the
+core's tails carry their current, the kick steps a small capacitor under one gate, so the core
+grows from about 20 mV rather than from noise. The divider's first stage rests until the drains
+drive it; its later stages start from a preset that is held until their clock bias has settled, so
+clkdiv runs about 1 ns after pon, before the core has grown. The comparator, clocked by clkdiv,
+raises amp_ok once the detector sees the swing pass its threshold of 0.86 to 0.91 V peak to peak.
+The controller takes amp_ok through one flop and one counted edge and raises release, and the gate
+carries release to the 10 GHz clock through the divider's own /8, /4 and /2 phases before its
+gating latch opens the CML AND. The /8 stage takes release at whichever /8 edge comes first, and
+the ladder's later stages are held closed until release. ready comes from the gating latch through
+a CML-to-CMOS stage, so it follows the first full pulse at the load, and it needs release high and
+an en that has been high for longer than release takes to fall, so a quick re-enable does not
+report the burst before it.
 
 ## Results
 
@@ -132,7 +137,7 @@ sign would make from a wake run.
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: core, bias, gate, cml_latch, c2c, det, cmp |
+| xschem/ | leaf cells: core, bias, kick, gate, cml_latch_fast, cml_latch, c2c, det, cmp |
 | layout/ | Magic Tcl script of the drawn core |
 | spice/ | levels above the leaves (div2, div8, jelwake), the inductor model and the next-stage load |
 | benches/ | ngspice decks and the controller's bench scripts |
