@@ -12,7 +12,7 @@ vsense vdd vdet 0
 * bias: the real cell, its tail sinks into a stand-in load
 ven en_src 0 pwl(0 0 0.5n 0 0.53n {vdd})
 ren en_src bias_en 200
-xbias bias_en sp sn vg vbn pon vbc vdd 0 bias
+xbias bias_en sp sn vg vbn pon vbc tails_on vdd 0 bias
 rsp sp vdd 600
 rsn sn vdd 600
 

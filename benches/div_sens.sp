@@ -52,7 +52,7 @@ cload clkdiv 0 35f
 .options method=gear reltol=1e-4
 .control
 save v(dp) v(dn) v(pon) v(clkdiv) v(q2p) v(q2n) v(xdiv.xmaster.ckg) v(xdiv.xmaster.ckng) i(vmeas)
-tran 1p 6n 0 2p
+tran 1p 8n 0 2p
 let idiv = i(vmeas)
 let ckgate = v(xdiv.xmaster.ckg) - v(xdiv.xmaster.ckng)
 write div_sens.raw v(dp) v(dn) v(pon) v(clkdiv) v(q2p) v(q2n) ckgate idiv
