@@ -2108,3 +2108,33 @@ on this bench has 2.0 to 9.8 ps of hold at the three phases run. At release 0.13
 with 67.9 to 68.3 ps of setup and 31.5 to 31.7 ps of hold at every phase, and 0.96 to 1.06 ns at
 ss_cold (release 0.16 to 0.76 ns after the edge), with 36.2 to 52.5 ps of setup and 14.1 to 53.6 ps
 of hold, the least with release 0.04 ns ahead of a rising edge. The fast corners were not swept.
+
+Divider of the whole circuit on revision 3
+------------------------------------------
+The preset unit of "Divider started from a preset" did not divide 10 GHz at the slow corners as a
+first stage, so the whole circuit takes the previous first stage (``cml_latch_fast``: the latch of
+"Divider started by its later stages", m = 8, no helper, short loads), which rests until the drains
+drive it, and keeps the preset unit for stages 2 and 3. The first clkdiv edge then comes from the
+later stages whatever the first stage does, and the controller's reset synchroniser has emptied
+before the comparator decides.
+
+The whole circuit's operating point at ss_cold failed with either divider (gmin and source stepping
+and the transient operating point, trouble with node en, as in "Operating point of some mismatch
+samples"). It converged with ``.options klu`` and with ``rshunt=1e12`` (operating point alone), and
+the sign-off configurations now set ``rshunt=1e12``: a 1 Tohm shunt on every node, which adds about
+1 pA a node and cannot move any row's figure by a visible amount.
+
+Wake-up with each step of the integration (``signoff sim signoff/jelwake.toml wake --samples 0``,
+extracted core; the kick, the 0.89 V threshold and the 1.95 nH gate inductor in every row):
+
+=============================================  ======  ========  ========  ========  ========
+cut                                            tt      ss_cold   ss_hot    ff_cold   ff_hot
+=============================================  ======  ========  ========  ========  ========
+previous first stage, preset stages 2 and 3    5.51    8.31      7.74      4.23      no /8
+last stage preset high, ladder on both edges   5.12    6.27      6.95      4.64      \-
+stage 2's slave at m = 3 as well               5.01    6.87      6.67      4.54      3.94
+=============================================  ======  ========  ========  ========  ========
+
+(ns. The last row is from ``signoff run signoff/jelwake.toml`` in the work tree on commit 9c091de,
+before the CI run. "no /8" is a divided clock that never settled at an eighth of the oscillator;
+the second cut was run at ff_hot only with the previous ladder, where it did not settle either.)
