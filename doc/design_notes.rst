@@ -1413,29 +1413,26 @@ ff_hot      0.89       1.06       0.79        1.15
 
 Open rows: best figures and where their attempts are
 ----------------------------------------------------
-Figures are from the CI run of commit 9a38340 (extracted core, the other cells as schematics) unless
-said; earlier best figures are given where they were better.
+Figures are from the CI run of commit 9a6a94c (extracted core, the other cells as schematics) unless
+said; earlier best figures are given where they were better. wakeup, edges_to_release and the
+divider's current are met on that run.
 
 =====================================  ===========================================  ==========================================================
 row                                    figure                                       attempts recorded in
 =====================================  ===========================================  ==========================================================
-wakeup (8 ns)                          10.14 ns at ss_cold, 9.49 ns at ss_hot;      "Wake-up (8 ns), attempts on this revision" (5), "Retiming
-                                       9.02 ns at ss_hot before vg moved; 8.55 ns   ladder that wakes open" (2), "Last retiming flop and the
-                                       at ss_cold with dc-coupled /8 and /4 clocks  closing tail" (runs 2 to 4), "Divider current and
-                                       (more runts)                                 gate-drain voltage"
-no_runt, no_runt_mismatch (0)          1 at tt and the slow corners and in every    "Open rows and their attempts" (3, first gate), "Open items
-                                       sample; 0 in 2 of 10 before vg moved         and their attempts" (5), "Gate with one more ck period",
+no_runt, no_runt_mismatch (0)          1 at tt and ss_cold, 3 at ss_hot, 0 at the   "Open rows and their attempts" (3, first gate), "Open items
+                                       fast corners; 1 in 8 of 10 samples           and their attempts" (5), "Gate with one more ck period",
                                                                                     "Last retiming flop and the closing tail" (7)
-bias_start (1.5 ns)                    0.99 to 3.81 ns; 0.97 to 3.28 ns before vg   "Wake-up (8 ns), attempts on this revision", bias start (3)
-                                       moved
-edges_to_release (3)                   3 at tt and the fast corners, 5 and 6 at     the same section, release edges (3)
-                                       the slow corners
-divide_before_threshold (0 ns)         -0.64 ns at tt, -4.13 ns at ss_hot           "Divider started by its later stages" (5)
-retime_hold (25 ps)                    18.7 ps at ff_hot; run 4 of the closing-     "Last retiming flop and the closing tail" (7)
-                                       tail section met it at four corners
-outputs_outside_burst (0 V)            0.091 V at ss_cold, 0.062 V at ss_hot        "Last retiming flop and the closing tail" (7)
-divider_current (2 mA)                 2.44 mA at tt; 1.98 mA with the first stage  "Divider current and gate-drain voltage" (3)
-                                       at m = 6, which loses ss_hot
+bias_start (1.5 ns)                    0.76 to 3.33 ns (ff_hot), 2.39 ns at         "Wake-up (8 ns), attempts on this revision", bias start (3)
+                                       ss_cold; 0.99 to 3.81 ns on 9a38340
+divide_before_threshold (0 ns)         -1.42 ns at tt, -4.04 ns at ss_cold          "Divider started by its later stages" (5), "Divider started
+                                                                                    from a preset" (5)
+divide_before_count (0 ns)             0 at tt, -1.64 to -3.00 ns elsewhere         "Divider started from a preset" (5), "Last stage slipping
+                                                                                    at ff_hot" (3)
+retime_hold (25 ps)                    10.1 ps at ss_hot, 19.4 ps at ff_hot; 18.7   "Last retiming flop and the closing tail" (7), "Ladder
+                                       ps at ff_hot on 9a38340                      latency at the slow corners" (5)
+outputs_outside_burst (0 V)            0.165 V at ss_hot, 0.091 V at ss_cold;       "Last retiming flop and the closing tail" (7)
+                                       0.062 V at ss_hot on 9a38340
 =====================================  ===========================================  ==========================================================
 
 Swing from the threshold to 90% of final
