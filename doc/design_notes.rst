@@ -2135,3 +2135,33 @@ stage 2's slave at m = 3 as well               5.01    6.87      6.67      4.54 
 (ns. The last row is from ``signoff run signoff/jelwake.toml`` in the work tree on commit 9c091de,
 before the CI run. "no /8" is a divided clock that never settled at an eighth of the oscillator;
 the second cut was run at ff_hot only with the previous ladder, where it did not settle either.)
+
+Start-up sequence at tt and ss_cold
+-----------------------------------
+Step times of the wake bench in the CI run of commit 9a6a94c (extracted core, default code), in ns
+from the enable edge:
+
+=================================================  ======  ========
+step                                               tt      ss_cold
+=================================================  ======  ========
+vbn at 95%, the tails on (t_bias)                  0.68    0.96
+kick's step between the gates (mV)                 18.5    13.2
+first clkdiv edge                                  0.88    1.25
+swing at the detector threshold (0.89 V pp)        1.47    1.99
+swing at 90% of final                              1.69    2.22
+amp_ok                                             2.36    3.97
+clkdiv divides by exactly 8                        2.89    6.03
+release                                            3.95    5.53
+gating latch open                                  4.73    6.47
+ready (wakeup_ns)                                  5.01    6.87
+=================================================  ======  ========
+
+Against the previous revision (10.14 ns at ss_cold) the kick takes about 1 ns off the growth, the
+preset stages bring the first clkdiv edge from 5.42 to 1.25 ns, so the controller's reset has
+emptied and release comes at the third edge after amp_ok, and the ladder takes release at the
+next /8 edge (0.95 ns in place of 1.54 ns). At ss_cold amp_ok still comes 2.0 ns after the swing
+passes the threshold: the detector's hold node takes about 0.3 ns, and the comparator decides on
+the free-running edges of the later stages, which stretch while the first stage pulls in. The
+divider locks only after release at ss_cold, so the count runs on free-running edges
+(divide_before_count); the gate's retiming does not depend on it, because its ladder samples on the
+divider's own phases.
