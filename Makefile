@@ -10,7 +10,7 @@ WAKE_RUN_NAME ?= signoff run $(CONFIG)
 WAKE_CORNERS := tt ss_cold
 
 .PHONY: all netlists ctrl layout layout-png wake plots-wake plots-model branches pdown-corners datasheet-tables test \
-  sizing gate-sweep div-sens crossings sequences mismatch30 clean
+  sizing gate-sweep div-sens crossings sequences wake-codes mismatch30 clean
 .DELETE_ON_ERROR:
 
 all: layout wake
@@ -107,6 +107,14 @@ crossings: netlists ctrl layout
 # enable pulses, a disable in each state and a re-enable in the hold-off, at tt and ss_cold
 sequences: netlists ctrl layout
 	signoff sim benches/review.toml enable_seq --corner tt,ss_cold -j 2
+
+# wake at the trim code that each corner's search selects (the CI run of commit 9a6a94c)
+WAKE_CODES ?= tt:6 ss_cold:5 ss_hot:6 ff_cold:7 ff_hot:8
+wake-codes: netlists ctrl layout
+	for pair in $(WAKE_CODES); do \
+	  signoff sim $(CONFIG) wake --corner $${pair%:*} --samples 0 --at code=$${pair#*:} \
+	    --out build/review_runs/code_$${pair%:*} || exit 1; \
+	done
 
 # wake at ss_cold with 30 mismatch samples of a second seed set
 mismatch30: netlists ctrl layout

@@ -11,11 +11,15 @@ vload vdd_load 0 {vdd}
 ven en_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 15n {vdd} 15.03n 0)
 ren en_src en 200
 
-* code 8, static pins through 1 kohm
-vt3 t3 0 {vdd}
-rt0 trim0 0 1k
-rt1 trim1 0 1k
-rt2 trim2 0 1k
+* static trim pins through 1 kohm, code 8 unless a review run sets it
+.param code=8
+vt0 t0 0 {vdd * (code - 2 * floor(code / 2))}
+vt1 t1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vt2 t2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vt3 t3 0 {vdd * floor(code / 8)}
+rt0 t0 trim0 1k
+rt1 t1 trim1 1k
+rt2 t2 trim2 1k
 rt3 t3 trim3 1k
 
 xdut en trim0 trim1 trim2 trim3 ckp ckn ready vdd 0 jelwake

@@ -11,8 +11,9 @@ raises ready once the clock at the load is clean.
                                      trim[3:0]
                                          |
   en --> ctrl --bias_en--> bias --vg, tails--> core --dp/dn--+--> det --> cmp --amp_ok--> ctrl
-          |                 | pon, vbn, vbc                  +--> div8 --/8--> c2c --clkdiv--> ctrl, cmp
-          |                 +--> every block                 |     | /8, /4, /2
+          |                 | pon, vbn, vbc    ^ gp, gn      +--> div8 --/8--> c2c --clkdiv--> ctrl, cmp
+          |                 +-- tails_on --> kick            |     | /8, /4, /2
+          |                 +--> every block                 |     v
           +---- release -------------------------------------+--> gate --ckp/ckn--> next stage
                                                                     +--> ready
 
@@ -63,17 +64,21 @@ frequency.
 
 When en rises, the bias starts at once and gives the core's tails, the gate bias vg, the CML tail
 bias vbn, the clock-gate bias vbc and pon, which holds every block on for a hold-off after en falls
-(5.8 to 8.3 ns; the bias cell alone, schematic, five corners). The core grows from the imbalance in
-its tank while the divider's stages leave their balanced state by themselves. The detector
-rectifies the drain swing, and the latched comparator, clocked by the divided clock, raises amp_ok
-when the swing passes its threshold (about 0.35 V peak-to-peak static, 0.48 to 0.62 V on a slow
-ramp; the detector and comparator alone, schematic, tt and ss_hot). The controller takes amp_ok
-through one flop and one counted edge and raises release, which the gate carries through the
-divider's /8, /4 and /2 phases to its last flop on the 10 GHz clock. The gating latch then opens the
-CML AND, and ready follows from the gating latch's state. ready also needs release and an en that
-has been high for 3.2 to 4.9 ns (the timer alone, schematic, five corners), so a re-enable soon
-after a disable raises ready only with the new burst. ready falls as soon as en falls. The clock
-stops within a few divided periods of en falling, and the IP powers down at the end of the
+(5.8 to 8.3 ns; the bias cell alone, schematic, five corners). Once vbn has passed about 0.45 V the
+bias raises tails_on, and the kick steps the bottom plate of a 7 fF MIM capacitor on one gate from
+vss to vdd, so the core grows from a step of 9.4 to 25.8 mV across the corners (wake bench, CI run of commit
+9a6a94c) rather than from the imbalance of its tank. The divider's first stage rests until the drains drive it; its second and
+third stages start from a preset held until vbc has settled, so the divided clock's first edge
+comes 0.63 to 1.26 ns after en (the same run), before the core has grown. The detector rectifies the drain swing, and the latched
+comparator, clocked by the divided clock, raises amp_ok when the swing passes its threshold of
+0.86 to 0.91 V peak to peak (the detector and comparator alone on a slowly growing drive, schematic,
+five corners). The controller takes amp_ok through one flop and one counted edge and raises
+release, which the gate carries through the divider's /8, /4 and /2 phases to its last flop on the
+10 GHz clock; the /8 stage takes release at whichever /8 edge comes first. The gating latch then
+opens the CML AND, and ready follows from the gating latch's state. ready also needs release and an
+en that has been high for 3.2 to 4.9 ns (the timer alone, schematic, five corners), so a re-enable
+soon after a disable raises ready only with the new burst. ready falls as soon as en falls. The
+clock stops within a few divided periods of en falling, and the IP powers down at the end of the
 hold-off.
 
 While gated and in power-down, ckp sits below ckn, so a next stage with an input offset of either
@@ -82,9 +87,10 @@ sign reads a steady 0.
 Results
 -------
 
-Every row of the specification and of the project, as the CI run of commit 9a38340 judged it
-(``signoff run signoff/jelwake.toml``; the later commits change only documents, plots and a
-caption of the table generator):
+Every row of the specification and of the project, as the CI run of commit 9a6a94c judged it
+(``signoff run signoff/jelwake.toml`` in a fresh clone; the later commits change documents, plots
+and the wake bench's trim pins, which take a code parameter for review runs and are unchanged at
+code 8):
 
 .. include:: summary.rst
 
@@ -125,8 +131,9 @@ estimate.
 Device voltages. The kit's process specification gives a drain-source breakdown of at least 2.0 V
 for the 10 x 0.13 um NMOS and no gate-oxide limit that the tools here could read, so the supply plus
 10% (1.32 V) is taken as the rating for Vgs and Vgd. The core pair's largest terminal voltages over a
-burst are in the table above: at most 1.08 V of Vgs, 1.27 V of Vgd and 1.28 V of Vds (ff_cold), all
-within the rating at every corner.
+burst are in the table above: at most 1.06 V of Vgs, 1.27 V of Vgd and 1.28 V of Vds (ff_cold), all
+within the rating at every corner. The kick's step adds 9.4 to 25.8 mV between the gates at the
+moment the tails come on, far below the swing that sets these figures.
 
 Phase noise. The model's estimate at 1 MHz offset is given in the table above for every corner. It
 is Leeson's 1/f^2 term, with the loaded Q from the slope of the closed tank's susceptance, the power
@@ -160,7 +167,7 @@ Not run
 Plots
 -----
 
-Each plot names the run that made it in its title: the CI run of commit 9a38340 for all but the
+Each plot names the run that made it in its title: the CI run of commit 9a6a94c for all but the
 drawn core.
 
 - ``wake_tt.png`` and ``wake_ss_cold.png``: the wake bench at tt and ss_cold, the drain swing, the

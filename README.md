@@ -34,9 +34,10 @@ report the burst before it.
 
 ## Results
 
-Every figure is from `signoff run signoff/jelwake.toml` in the CI run of commit 9a38340 (the later
-commits change only documents, plots and a caption of the table generator), unless the table says
-otherwise. The whole-circuit figures are from ngspice 45 with the kit's models, the core extracted
+Every figure is from `signoff run signoff/jelwake.toml` in the CI run of commit 9a6a94c (a fresh
+clone, `.ci/run`), unless the table says otherwise; the later commits change documents, plots and
+the wake bench's trim pins, which now take a code parameter for review runs and are unchanged at
+code 8. The whole-circuit figures are from ngspice 45 with the kit's models, the core extracted
 from its drawn layout (capacitance only) and every other cell a schematic with estimated wire loads
 ("extracted core"). Model figures come from the Python model, whose parameters are taken from block
 runs at the same corner in the same run. A worst figure is given with its corner; "open" rows stand
@@ -45,32 +46,35 @@ corner.
 
 | row | limit | figure | kind | status |
 |---|---|---|---|---|
-| wake-up, enable to ready with 90% swing | at most 8 ns | 5.84 ns at tt, 5.04 and 4.73 ns at ff_cold and ff_hot; 10.14 and 9.49 ns at ss_cold and ss_hot | extracted core | open at the slow corners |
-| wake-up, 10 mismatch samples at tt | at most 8 ns | 5.29 to 6.75 ns | extracted core | met |
-| wake-up at typical (stretch) | at most 5 ns | 5.84 ns | extracted core | missed, stretch |
-| trim error at the best code | at most 1% | 0.27% (ss_hot) | extracted core | met |
-| trim range beyond 10 GHz, codes 0 and 15 | at least 2% each side | 2.86% above (tt), 4.42% below (ff_hot) | extracted core | met |
-| core swing at the slow corners | at least 0.6 V | 1.49 V (ss_hot) | extracted core | met |
-| enabled power at tt | at most 16 mW | 14.1 mW | extracted core | met |
-| power-down current at ff_hot | at most 2 uA | 1.30 uA | extracted core | met |
-| swing at ready, share of final | at least 80% | 100% at every corner and sample | extracted core | met |
-| runts of the gated clock | 0 | 1 at tt, ss_cold and ss_hot, 0 at the fast corners; 1 in each of 10 samples | extracted core | open |
+| wake-up, enable to ready with 90% swing | at most 8 ns | 5.01 ns at tt, 6.87 and 6.67 ns at ss_cold and ss_hot, 4.54 and 3.94 ns at ff_cold and ff_hot | extracted core | met |
+| wake-up, 10 mismatch samples at tt | at most 8 ns | 5.01 to 5.41 ns | extracted core | met |
+| wake-up at typical (stretch) | at most 5 ns | 5.01 ns | extracted core | missed, stretch |
+| trim error at the best code | at most 1% | 0.32% (ff_hot) | extracted core | met |
+| trim range beyond 10 GHz, codes 0 and 15 | at least 2% each side | 3.07% above (ss_cold), 3.71% below (ff_hot) | extracted core | met |
+| core swing at the slow corners | at least 0.6 V | 1.48 V (ss_hot) | extracted core | met |
+| enabled power at tt | at most 16 mW | 14.6 mW | extracted core | met |
+| power-down current at ff_hot | at most 2 uA | 1.54 uA | extracted core | met |
+| swing at ready, share of final | at least 80% | 99.99% (ss_cold) to 101.2%, every corner and sample | extracted core | met |
+| runts of the gated clock | 0 | 1 at tt and ss_cold, 3 at ss_hot, 0 at the fast corners; 1 in 8 of 10 samples | extracted core | open |
 | gated clock at the next stage, tt | at least 0.4 V | 0.65 V | extracted core | met |
-| gated clock at the next stage, every corner | at least 0.4 V | 0.44 V (ss_hot) | extracted core | met |
-| bias start-up | at most 1.5 ns | 0.99 to 3.81 ns (worst at ss_cold) | extracted core | open |
-| model start-up against transistors, tt | at most 15% | 0.78% (0.5 to 2.0% at the other corners) | model | met |
-| phase noise at 1 MHz (stretch) | -100 dBc/Hz | -105.9 dBc/Hz (ff_hot) to -109.1 dBc/Hz, an estimate from .noise | model | met, stretch |
+| gated clock at the next stage, every corner | at least 0.4 V | 0.435 V (ss_hot) | extracted core | met |
+| bias start-up | at most 1.5 ns | 0.76 to 3.33 ns (worst at ff_hot, 2.39 ns at ss_cold) | extracted core | open |
+| model start-up against transistors, tt | at most 15% | 0.39% | model | met |
+| phase noise at 1 MHz (stretch) | -100 dBc/Hz | -105.6 dBc/Hz (ff_hot) to -108.8 dBc/Hz, an estimate from .noise | model | met, stretch |
 | controller bench failures, reset unknowns | 0 | 0, 0 | RTL and cells, Icarus | met |
 | controller flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.031 ns, 0.082 ns | OpenROAD | met |
-| drawn core: DRC, LVS, excess ratio at code 8 | 0, match, at least 3 | 0, match, 3.44 (ss_hot) | extracted layout | met |
+| drawn core: DRC, LVS, excess ratio at code 8 | 0, match, at least 3 | 0, match, 3.26 (ss_hot) | extracted layout | met |
 | planted faults | each caught | 3 of 4 in `signoff/jelwake.toml`, 1 of 1 in `signoff/core.toml`; vbn_no_clamp a listed miss | | open |
 
-The project's own rows (design-review cases) that are still open: the divided clock locks 0.55 to
-4.13 ns after the swing passes the detector threshold rather than before it, the last retiming
-flop's hold is 18.7 ps at ff_hot against 25 ps, the outputs are still up to 0.091 V above their gated
-level half a period after the last pulse at ss_cold, release comes 5 and 6 divided-clock edges after
-amp_ok at ss_cold and ss_hot rather than 3, and the divider draws 2.44 mA at tt against its 2 mA
-budget. The core pair's largest |Vgd| is 1.27 V (ff_cold), within the 1.32 V taken as its rating.
+The project's own rows (design-review cases) that are met in the same run include release at
+exactly the third divided-clock edge after amp_ok at every corner, release to the gating latch's
+opening within a divided period and 0.16 ns (0.5 ns allowed), the detector's threshold at 0.86 to
+0.91 V peak to peak, and the divider's 2.68 mA at tt (3.0 mA allowed). Still open: the divided
+clock locks 1.42 to 4.04 ns after the swing passes the detector threshold, and 1.64 to 3.00 ns after
+the edge at which the controller takes amp_ok at every corner but tt (0 ns there), so the count runs
+on the divider's free-running edges; the last retiming flop's hold is 10.1 ps at ss_hot against
+25 ps; and the outputs are up to 0.165 V above their gated level half a period after the last pulse
+at ss_hot. The core pair's largest |Vgd| is 1.27 V (ff_cold), within the 1.32 V taken as its rating.
 The drawn core is 68.8 x 97.2 um.
 
 ## Ports
@@ -123,6 +127,7 @@ in `doc/design_notes.rst`:
 | `make div-sens` | the divider from the bias cell at every corner: first edge, free-running frequency, smallest drive |
 | `make crossings` | the wake, bias, detector and c2c benches at the crossings of the specification's ranges |
 | `make sequences` | enable pulses, a disable in each state and a re-enable in the hold-off |
+| `make wake-codes` | the wake bench at the trim code that each corner's search selects |
 | `make mismatch30` | wake at ss_cold with 30 samples of a second seed set |
 | `make layout-png` | the picture of the drawn core |
 
