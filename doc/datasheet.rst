@@ -98,26 +98,27 @@ The figures at each corner, from the same run:
 
 .. include:: results.rst
 
-Supply power of each block at tt, from ``make branches`` on commit 9a38340 (the wake stimulus at tt,
-extracted core, schematic cells, averaged over two divided periods before en falls):
+Supply power of each block at tt, from ``make branches`` on the circuit of commit 9a6a94c (the wake
+stimulus at tt, extracted core, schematic cells, averaged over two divided periods before en falls):
 
 ==========  ====================================================  =====  =====
 branch      contents                                              mW     share
 ==========  ====================================================  =====  =====
-core        pair and bank, tails through the drain inductor       4.29   30.5%
-bias                                                              0.75   5.3%
-gate        retiming stages, gating latch, CML output and ready   5.23   37.2%
-divider     div8                                                  3.02   21.5%
-c2c                                                               0.42   3.0%
-detector                                                          0.05   0.4%
-comparator                                                        0.15   1.0%
+core        pair and bank, tails through the drain inductor,      4.28   29.4%
+            the kick
+bias                                                              0.75   5.1%
+gate        retiming stages, gating latch, CML output and ready   5.32   36.5%
+divider     div8                                                  3.47   23.8%
+c2c                                                               0.32   2.2%
+detector                                                          0.14   1.0%
+comparator                                                        0.14   1.0%
 controller  standard cells                                        0.14   1.0%
-total       from vdd                                              14.04  100%
+total       from vdd                                              14.57  100%
 ==========  ====================================================  =====  =====
 
-DC-to-RF efficiency at tt, from the same run: the oscillation dissipates 0.61 mW in the two
-inductors' series resistance (0.32 mW in the drain inductor, 0.29 mW in the gate inductor), 4.3% of
-the 14.04 mW that the IP draws. The gated clock delivers 4.0 uW of real power into the next stage's
+DC-to-RF efficiency at tt, from the same run: the oscillation dissipates 0.59 mW in the two
+inductors' series resistance (0.32 mW in the drain inductor, 0.27 mW in the gate inductor), 4.1% of
+the 14.57 mW that the IP draws. The gated clock delivers 4.0 uW of real power into the next stage's
 inputs, 0.03% of it; the inputs are gates and wire, so nearly all of the clock current is reactive.
 The tank figure follows from the inductor model's fixed Q.
 
