@@ -2165,3 +2165,12 @@ the free-running edges of the later stages, which stretch while the first stage 
 divider locks only after release at ss_cold, so the count runs on free-running edges
 (divide_before_count); the gate's retiming does not depend on it, because its ladder samples on the
 divider's own phases.
+
+Supply power on revision 3
+--------------------------
+``make branches`` on the circuit of commit 9a6a94c gives 14.57 mW from vdd at tt: core with the kick
+4.28, bias 0.75, gate 5.32, divider 3.47, c2c 0.32, detector 0.14, comparator 0.14 and controller
+0.14 mW. The divider draws 2.89 mA in the whole circuit against 2.68 mA on its own bench (the row
+divider_current, 3.0 mA), because the drains drive its first stage harder than the bench's 350 mV a
+side. The detector and comparator draw 0.28 mW together against 0.20 mW before the threshold moved.
+The tanks dissipate 0.59 mW (4.1%) and the load takes 4.0 uW (0.03%).
