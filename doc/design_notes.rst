@@ -2174,3 +2174,40 @@ Supply power on revision 3
 divider_current, 3.0 mA), because the drains drive its first stage harder than the bench's 350 mV a
 side. The detector and comparator draw 0.28 mW together against 0.20 mW before the threshold moved.
 The tanks dissipate 0.59 mW (4.1%) and the load takes 4.0 uW (0.03%).
+
+Divider bench on revision 3
+---------------------------
+``make div-sens`` on the circuit of commit 9a6a94c (divider bench, schematic, times from pon, drive
+a side at the first stage's clock gates and at the drains):
+
+=====================================  ======  ========  ========  ========  =======
+figure                                 tt      ss_cold   ss_hot    ff_cold   ff_hot
+=====================================  ======  ========  ========  ========  =======
+first clkdiv edge, no drive (ns)       0.73    1.05      1.05      0.52      0.53
+second clkdiv edge, no drive (ns)      2.00    2.62      2.55      1.49      1.28
+clkdiv free-running (GHz)              1.24    1.15      1.08      1.43      1.22
+first stage free-running (GHz)         rests   rests     rests     5.72      5.50
+smallest drive, 9.3 GHz (mV, gate)     37      114       194       49        69
+smallest drive, 9.3 GHz (mV, drain)    52      154       260       73        104
+smallest drive, 10 GHz (mV, gate)      26      197       none      35        34
+smallest drive, 10 GHz (mV, drain)     36      264       none      51        50
+smallest drive, 10.5 GHz (mV, gate)    52      none      none      24        17
+smallest drive, 10.5 GHz (mV, drain)   74      none      none      35        24
+divider supply, no drive (mA)          2.36    1.50      1.71      3.29      3.32
+divider supply, dividing (mA)          2.50    1.77      \-        3.38      3.43
+=====================================  ======  ========  ========  ========  =======
+
+"none" is no division by 2 up to 350 mV a side at the drains. The first edge misses the 1.0 ns
+asked of the divider by 0.05 ns at the slow corners, and clkdiv free-runs at 1.43 GHz at ff_cold,
+above the 1.35 GHz at which the controller is timed (its cells are fast there). The first stage
+rests at tt and the slow corners and free-runs just above 5.4 GHz at the fast corners; at tt and the
+fast corners it divides from 17 to 69 mV a side at its gates, within the 100 mV asked, but at the
+slow corners it needs 114 to 197 mV and does not divide 10.5 GHz at ss_cold nor 10 and 10.5 GHz at
+ss_hot on this bench. In the whole circuit it divides at ss_hot at codes 8 (9.87 GHz) and 6
+(10.0 GHz), where the drains swing 0.37 V a side through the tank rather than through 75 ohm, but
+only near full swing, which is why divide_before_threshold and divide_before_count stay open.
+
+Wake-up at the trim code that each corner's search selects (``make wake-codes``; ff_hot's code is
+the default, so its figure is the CI run's): 4.97 ns at tt (code 6), 6.89 ns at ss_cold (code 5,
+2 runts), 6.68 ns at ss_hot (code 6), 4.52 ns at ff_cold (code 7) and 3.94 ns at ff_hot (code 8).
+ff_cold at code 7 draws 20.3 mW, as at code 8; the power row is set at tt only.
