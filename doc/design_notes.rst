@@ -2207,7 +2207,8 @@ ss_hot on this bench. In the whole circuit it divides at ss_hot at codes 8 (9.87
 (10.0 GHz), where the drains swing 0.37 V a side through the tank rather than through 75 ohm, but
 only near full swing, which is why divide_before_threshold and divide_before_count stay open.
 
-Wake-up at the trim code that each corner's search selects (``make wake-codes``; ff_hot's code is
-the default, so its figure is the CI run's): 4.97 ns at tt (code 6), 6.89 ns at ss_cold (code 5,
+Wake-up at the trim code that each corner's search selects (the runs of ``make wake-codes``, made
+as ``signoff sim ... wake --at code=N`` by hand before the target was written; ff_hot's code is the
+default, so its figure is the CI run's): 4.97 ns at tt (code 6), 6.89 ns at ss_cold (code 5,
 2 runts), 6.68 ns at ss_hot (code 6), 4.52 ns at ff_cold (code 7) and 3.94 ns at ff_hot (code 8).
 ff_cold at code 7 draws 20.3 mW, as at code 8; the power row is set at tt only.
