@@ -153,16 +153,15 @@ Not run
 
 - No inductor was drawn or extracted: both inductors are lumped models with a fixed Q of 12 at
   10 GHz and no self-resonance, skin effect or coupling to the substrate.
-- No layout was drawn beyond the core; every other block is a schematic with estimated wire loads.
+- No layout was drawn beyond the core; every other block, the kick among them, is a schematic with
+  estimated wire loads.
 - ngspice has no periodic noise analysis: the phase noise is an estimate from .noise, and jitter was
   not simulated.
-- The power-down current at the corners other than ff_hot, and the branch powers and efficiency,
-  come from review runs that CI does not make (``make pdown-corners``, ``make branches``).
-- Mismatch was run at tt only in CI (10 samples); a 30-sample run at ss_cold is a make target
-  (``make mismatch30``), with its last results in the design notes.
-- The wake bench at the crossings of the ranges, the 30-sample mismatch run, the enable sequences,
-  the divider on a growing drive and the gate's phase sweep were last run before the gate bias
-  moved to 0.97 vdd; their results are in the design notes.
+- The power-down current at the corners other than ff_hot, the branch powers and efficiency, the
+  divider bench, the wake bench at each corner's trim code, the crossings of the ranges, the enable
+  sequences and the 30-sample mismatch run at ss_cold come from review runs that CI does not make;
+  their results are in the design notes.
+- The gate's release phase sweep (``make gate-sweep``) was not rerun on this revision.
 - Supply noise, ESD and the package were not simulated.
 
 Plots
