@@ -2212,3 +2212,37 @@ as ``signoff sim ... wake --at code=N`` by hand before the target was written; f
 default, so its figure is the CI run's): 4.97 ns at tt (code 6), 6.89 ns at ss_cold (code 5,
 2 runts), 6.68 ns at ss_hot (code 6), 4.52 ns at ff_cold (code 7) and 3.94 ns at ff_hot (code 8).
 ff_cold at code 7 draws 20.3 mW, as at code 8; the power row is set at tt only.
+
+Review runs on revision 3
+-------------------------
+Each run below is on the circuit of commit 9a6a94c (extracted core, the other cells as schematics,
+default code unless said), made outside CI.
+
+``make mismatch30`` (wake at ss_cold, 30 samples of seed set 2, every sample with an operating
+point): wake-up 6.21 to 7.02 ns in every sample, the swing at ready 99.3 to 100.1% of final,
+release at the third divided edge after amp_ok in 29 samples and the fourth in one, but runts in
+29 of 30 samples (up to 5, sample 20030), divide_before_threshold -3.24 to -5.15 ns and
+divide_before_count -0.84 to -3.36 ns, and the last flop's hold down to 2.4 ps (sample 20006). The
+runt and hold rows are open on the nominal corners too.
+
+``make crossings`` (wake, bias, det_quiet and c2c_off):
+
+==========================  ==========  ==========  ==========  ==========
+figure                      ss_cold     ff_hot_low  ss_mos_bcs  ff_mos_wcs
+==========================  ==========  ==========  ==========  ==========
+wake-up (ns)                6.87        5.42        5.79        5.09
+runts                       1           1           1           0
+edges to release            3           3           3           3
+last flop setup, hold (ps)  56.4, 15.2  82.3, 17.0  71.6, 26.1  67.2, 35.8
+rise after the burst (V)    0.091       0.012       0.043       0
+hold-off margin (ns)        3.84        1.64        2.14        4.41
+bias settled (ns)           2.39        3.42        1.22        4.28
+amp_ok with no swing (mV)   0.23        0.34        0.27        0.33
+c2c off: current (uA)       0.00005     0.080       0.0002      0.009
+==========================  ==========  ==========  ==========  ==========
+
+Wake-up is met at every crossing; the open rows (runts, hold, the rise after the burst, the bias
+settling) miss there as they do at the nominal corners.
+
+``make sequences`` (enable pulses, a disable in each state and a re-enable in the hold-off, at tt and
+ss_cold): no sequence violation at either corner.

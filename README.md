@@ -131,10 +131,10 @@ in `doc/design_notes.rst`:
 | `make mismatch30` | wake at ss_cold with 30 samples of a second seed set |
 | `make layout-png` | the picture of the drawn core |
 
-On this revision `make branches`, `make pdown-corners`, `make plots-wake`, `make plots-model` and
-`make datasheet-tables` were run. `make crossings` (its wake bench), `make mismatch30`, `make
-sequences`, `make div-sens` and `make gate-sweep` were last run before the gate bias moved to 0.97
-vdd, and `make mismatch30` then only for 8 of its 30 samples after the retiming ladder's hold.
+On this revision `make branches`, `make pdown-corners`, `make plots-wake`, `make plots-model`,
+`make datasheet-tables`, `make div-sens`, `make crossings`, `make sequences` and `make mismatch30`
+were run, and the runs of `make wake-codes` were made by hand with the same commands; `make
+gate-sweep` was last run before the ladder changed. Their results are in the design notes.
 `python3 -m jelwake.next_stage RAW` gives the edges that a next stage with an input offset of each
 sign would make from a wake run.
 
