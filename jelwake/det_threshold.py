@@ -6,6 +6,7 @@ import numpy as np
 
 from jelwake.measure import MeasureError, crossings, cycles, first_crossing, half_cycles, window_mean
 from jelwake.raw import RawError, read_raw, vector
+from jelwake.post import supply_from_text
 
 NS = 1e-9
 GROWTH_LIMIT_PCT = 2.0
@@ -58,13 +59,7 @@ def supply_voltage(option):
     text = option if option is not None else os.environ.get("SIGNOFF_VDD")
     if text is None:
         raise MeasureError("supply unknown: SIGNOFF_VDD is not set and --vdd is not given")
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"supply '{text}' is not a number") from None
-    if not np.isfinite(value) or value <= 0:
-        raise MeasureError(f"supply {text} V is not positive")
-    return value
+    return supply_from_text(text)
 
 
 def main(argv=None):
