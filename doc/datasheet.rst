@@ -88,9 +88,9 @@ Results
 -------
 
 Every row of the specification and of the project, as the CI run of commit 9a6a94c judged it
-(``signoff run signoff/jelwake.toml`` in a fresh clone; the later commits change documents, plots
-and the wake bench's trim pins, which take a code parameter for review runs and are unchanged at
-code 8):
+(``signoff run signoff/jelwake.toml`` in a fresh clone; the later commits change documents, plots,
+the detector post's supply parsing and the wake bench's trim pins, which take a code parameter for
+review runs, and a second CI run on commit 7aaf9a4 gave the same figures to within 0.1%):
 
 .. include:: summary.rst
 
