@@ -6,7 +6,7 @@ import numpy as np
 
 from jelwake.measure import MeasureError, crossings, cycles, first_crossing, half_cycles, window_mean
 from jelwake.raw import RawError, read_raw, vector
-from jelwake.post import supply_from_text
+from jelwake.post import supply_voltage
 
 NS = 1e-9
 GROWTH_LIMIT_PCT = 2.0
@@ -55,13 +55,6 @@ def threshold(raw, supply):
     }
 
 
-def supply_voltage(option):
-    text = option if option is not None else os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise MeasureError("supply unknown: SIGNOFF_VDD is not set and --vdd is not given")
-    return supply_from_text(text)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jelwake.det_threshold",
                                      description="detector threshold from the det_threshold bench's raw file")
@@ -76,7 +69,8 @@ def main(argv=None):
             path = os.path.join(os.environ["SIGNOFF_DIR"], "det_threshold.raw")
         else:
             raise MeasureError("SIGNOFF_DIR is not set and --raw is not given")
-        figures = threshold(read_raw(path), supply_voltage(args.vdd))
+        raw = read_raw(path)
+        figures = threshold(raw, supply_voltage(args.vdd, raw, "det_threshold"))
     except (RawError, MeasureError) as error:
         print(f"jelwake.det_threshold: {error}", file=sys.stderr)
         return 1

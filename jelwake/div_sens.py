@@ -10,6 +10,7 @@ import numpy as np
 
 from jelwake import ngspice
 from jelwake.measure import MeasureError, crossings, divide_time, half_cycles, window_mean
+from jelwake.post import supply_voltage
 from jelwake.raw import RawError, read_raw, vector
 
 DECK = ngspice.ROOT / "benches/div_sens.sp"
@@ -193,13 +194,12 @@ def dividing_current(raw, supply):
 def post(path):
     """Figures of one signoff run of the deck at its default drive."""
     try:
-        supply = float(os.environ["SIGNOFF_VDD"])
         if path is None:
+            if not os.environ.get("SIGNOFF_DIR"):
+                raise MeasureError("SIGNOFF_DIR is not set and --raw is not given")
             path = os.path.join(os.environ["SIGNOFF_DIR"], "div_sens.raw")
-        figures = dividing_current(read_raw(path), supply)
-    except KeyError as error:
-        print(f"jelwake.div_sens: {error.args[0]} is not set", file=sys.stderr)
-        return 1
+        raw = read_raw(path)
+        figures = dividing_current(raw, supply_voltage(None, raw, "divider"))
     except ValueError as error:
         print(f"jelwake.div_sens: {error}", file=sys.stderr)
         return 1

@@ -225,10 +225,6 @@ def supply_voltage(option, raw, bench):
         return float(np.median(vector(raw, "vdd")))
     else:
         raise MeasureError("supply unknown: SIGNOFF_VDD is not set and --vdd is not given")
-    return supply_from_text(text)
-
-
-def supply_from_text(text):
     try:
         value = float(text)
     except ValueError:

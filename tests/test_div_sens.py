@@ -165,3 +165,10 @@ def test_stage1_start_free_running_and_resting():
     assert running["stage1_free_running"] == 1
     assert running["f_stage1_ghz"] == pytest.approx(4.5, rel=0.01)
     assert stage1_start(time, np.full(time.size, 1e-3)) == {"stage1_free_running": 0}
+
+
+def test_dividing_current_without_supply_fails(raw_file, monkeypatch, capsys):
+    path = raw_file("div_sens.raw", dividing_vectors())
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert main(["--post", "--raw", str(path)]) == 1
+    assert "supply" in capsys.readouterr().err
