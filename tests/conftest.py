@@ -52,3 +52,13 @@ def raw_file(tmp_path):
         return write_raw(tmp_path / name, vectors, binary)
 
     return make
+
+
+def printed_figures(out):
+    """The 'name = value' lines that a post script prints; any other line fails the test."""
+    figures = {}
+    for line in out.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        figures[name] = float(value)
+    return figures

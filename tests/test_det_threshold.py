@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from conftest import printed_figures
 from jelwake.det_threshold import main
 
 NS = 1e-9
@@ -36,11 +37,7 @@ def run(raw_file, tmp_path, monkeypatch, capsys, vectors, *options):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     code = main(list(options))
     out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, line
-        figures[name] = float(value)
+    figures = printed_figures(out)
     return code, figures, err
 
 

@@ -15,6 +15,7 @@ from jelwake.measure import (
     trim_choice,
     window_mean,
 )
+from conftest import printed_figures
 from jelwake.post import main
 
 NS = 1e-9
@@ -120,11 +121,7 @@ def run_post(bench, folder, monkeypatch, capsys, *options):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     code = main([bench, *options])
     out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, line
-        figures[name] = float(value)
+    figures = printed_figures(out)
     if code:
         assert not figures
         assert err
