@@ -2168,7 +2168,8 @@ divider's own phases.
 
 Supply power on revision 3
 --------------------------
-``make branches`` on the circuit of commit 9a6a94c gives 14.57 mW from vdd at tt: core with the kick
+``make branches`` on the circuit of commit 9a6a94c (extracted core, the other cells as schematics)
+gives 14.57 mW from vdd at tt: core with the kick
 4.28, bias 0.75, gate 5.32, divider 3.47, c2c 0.32, detector 0.14, comparator 0.14 and controller
 0.14 mW. The divider draws 2.89 mA in the whole circuit against 2.68 mA on its own bench (the row
 divider_current, 3.0 mA), because the drains drive its first stage harder than the bench's 350 mV a
@@ -2246,3 +2247,15 @@ settling) miss there as they do at the nominal corners.
 
 ``make sequences`` (enable pulses, a disable in each state and a re-enable in the hold-off, at tt and
 ss_cold): no sequence violation at either corner.
+
+Bench failures met while integrating revision 3
+-----------------------------------------------
+- The first wake runs with the kick cell stopped at once (Undefined parameter [kick]): the bench's
+  imbalance pulse was set by a parameter named kick, which ngspice's parameter substitution
+  confused with the new subcircuit of that name. The parameter is now imbalance and the pulse
+  source iseed, in the wake, power-down and enable-sequence benches.
+- In the whole run on commit 9c091de the detector bench gave no value at any corner (too few
+  parameters for subcircuit bias), because it still instantiated the bias without its new tails_on
+  port, and the divider bench's post found no division by 8 at tt, because its 6 ns run left fewer
+  than three divided periods after the first stage locked. The detector bench now takes the port,
+  and the divider deck runs 8 ns; both gave their rows at every corner they run in the CI runs.
