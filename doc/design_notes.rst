@@ -1848,7 +1848,7 @@ capacitor is now 7 fF (2.16 um square) for about 20 mV.
 
 Both gates carry the kick's capacitance and its wire estimate, 8 fF a side, and code 8 fell 1.5% at
 tt (9.87 to 9.72 GHz), three times the figure estimated for the plan, because each gate sees the
-full 8 fF. Code 0 then lay only 1.85% above 10 GHz (trim bench at tt), so the gate inductor moved
+full 8 fF. Code 0 then lay only 1.85% above 10 GHz (``signoff sim ... trim`` at tt, extracted core), so the gate inductor moved
 from 2.05 to 1.95 nH. At tt code 0 is 10.317 GHz (3.17% above), code 15 9.508 GHz (4.92% below) and
 code 8 9.877 GHz; 2.0 nH gave 2.51% above. The excess ratio at code 8 on the extracted core is 3.26
 at ss_hot (``python3 -m jelwake.sizing --corner ss_hot`` on the extracted netlist), against 3.44
