@@ -46,9 +46,13 @@ temperature                    -20 to 85 C
 process                        typical, slow and fast MOS, with resistors and capacitors at their
                                matching extremes (slow with wcs, fast with bcs)
 load                           a CML pair with a 1 mA tail and 30 fF of wire a side, on its own supply
-en                             CMOS edges of 30 ps or slower through 200 ohm
+en                             CMOS, 30 ps edges through 200 ohm
 trim                           static while en is high
 =============================  =====================================================================
+
+Every whole-circuit figure is from a 30 ps edge on en, and wake-up is counted from en's 50% point. A
+slower edge lengthens the wake-up, and a 20 ns edge takes it past the specification's 8 ns at
+ss_cold.
 
 Operation
 ---------
@@ -79,7 +83,15 @@ opens the CML AND, and ready follows from the gating latch's state. ready also n
 en that has been high for 3.2 to 4.9 ns (the timer alone, schematic, five corners), so a re-enable
 soon after a disable raises ready only with the new burst. ready falls as soon as en falls. The
 clock stops within a few divided periods of en falling, and the IP powers down at the end of the
-hold-off.
+hold-off. The supply current then falls for some tens of ns more, because the hold-off node
+approaches vdd along its RC and the inverters that read it conduct meanwhile. 20 ns after en falls
+it is still 2.6 uA (ff_cold) to 32.4 uA (ss_cold), above the specification's 2 uA at every corner.
+100 ns after en falls it is 0.07 to 0.12 uA at tt, ss_cold, ss_hot and ff_cold and 1.57 uA at
+ff_hot, against 0.008 to 1.54 uA about 1 us after en falls (the power-down bench at the five
+corners, ``signoff sim signoff/jelwake.toml pdown``, extracted core and schematic cells, on commit
+28d0e32). The current thus comes within 2 uA between 20 and 100 ns after en falls at every corner,
+and at ff_hot, where it is largest, within 2% of its settled figure by 100 ns. A gap between bursts
+should be taken at the power-down current only from 100 ns after en falls.
 
 While gated and in power-down, ckp sits below ckn, so a next stage with an input offset of either
 sign reads a steady 0.
@@ -129,12 +141,19 @@ blocks, taken as three times the core, 0.02 mm²; the controller, 40 x 40 um in 
 and routing between them. No inductor and no block other than the core was drawn, so this is an
 estimate.
 
-Device voltages. The kit's process specification gives a drain-source breakdown of at least 2.0 V
-for the 10 x 0.13 um NMOS and no gate-oxide limit that the tools here could read, so the supply plus
-10% (1.32 V) is taken as the rating for Vgs and Vgd. The core pair's largest terminal voltages over a
-burst are in the table above: at most 1.06 V of Vgs, 1.27 V of Vgd and 1.28 V of Vds (ff_cold), all
-within the rating at every corner. The kick's step adds 9.4 to 25.8 mV between the gates at the
-moment the tails come on, far below the swing that sets these figures.
+Device voltages. The kit's ngspice model parameters for sg13_lv_nmos and sg13_lv_pmos set
+VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX, VDB_MAX and VSB_MAX to 1.6 V each, and its process specification
+gives a drain-source breakdown of at least 2.0 V for the 10 x 0.13 um NMOS. The core pair's Vgd is
+held to the supply plus 10% (1.32 V, row core_gate_drain_voltage). The core pair's largest terminal
+voltages over a burst are in the table above: at most 1.06 V of Vgs, 1.27 V of Vgd and 1.28 V of
+Vds (ff_cold), within 1.32 V at every corner. The benches measure the core pair's Vgs, Vgd and Vds
+alone, and other voltages pass these limits. With a trim bit off, its two bank nodes are held at vdd
+only through the rhigh pull-ups and follow the gate swing through the bank capacitor, so that bit's
+switch and pull-downs pass 1.6 V for some ns after each enable and pass 1.32 V through the burst.
+The gate's clock pair and the comparator's latch pass 1.32 V, and the core pair's drain and gate
+pass 1.6 V to the substrate (VDB and VGB). No figure from the project's runs is given for these.
+The kick's step adds 9.4 to 25.8 mV between the gates at the moment the tails come on, far below the
+swing that sets the core pair's figures.
 
 Phase noise. The model's estimate at 1 MHz offset is given in the table above for every corner. It
 is Leeson's 1/f^2 term, with the loaded Q from the slope of the closed tank's susceptance, the power

@@ -236,3 +236,9 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
      - minor
      - 0.4 ns in the budget
      - row ``wakeup``
+   * - R22
+     - The datasheet implied the drawn core within its rating, en edges of any length and the
+       power-down current from the hold-off's end.
+     - minor
+     - stated as run
+     - the pdown bench's idd_20ns_ua and idd_100ns_ua

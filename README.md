@@ -74,7 +74,12 @@ clock locks 1.42 to 4.04 ns after the swing passes the detector threshold, and 1
 the edge at which the controller takes amp_ok at every corner but tt (0 ns there), so the count runs
 on the divider's free-running edges; the last retiming flop's hold is 10.1 ps at ss_hot against
 25 ps; and the outputs are up to 0.165 V above their gated level half a period after the last pulse
-at ss_hot. The core pair's largest |Vgd| is 1.27 V (ff_cold), within the 1.32 V taken as its rating.
+at ss_hot. The core pair's largest |Vgd| is 1.27 V (ff_cold), within the supply plus 10% (1.32 V)
+that it is held to and the 1.6 V of the kit's model parameters (VGS_MAX to VSB_MAX). No bench
+measures other device voltages, and some pass these limits: the off trim bits' switches and
+pull-downs pass 1.6 V for some ns after each enable and 1.32 V through the burst, the gate's clock
+pair and the comparator's latch pass 1.32 V, and the core pair's drain and gate pass 1.6 V to the
+substrate.
 The drawn core is 68.8 x 97.2 um.
 
 ## Ports
