@@ -85,7 +85,7 @@ soon after a disable raises ready only with the new burst. ready falls as soon a
 clock stops within a few divided periods of en falling, and the IP powers down at the end of the
 hold-off. The supply current then falls for some tens of ns more, because the hold-off node
 approaches vdd along its RC and the inverters that read it conduct meanwhile. 20 ns after en falls
-it is still 2.6 uA (ff_cold) to 32.4 uA (ss_cold), above the specification's 2 uA at every corner.
+it is still 2.6 uA (ff_cold) to 32.4 uA (ss_cold), above 2 uA at every corner.
 100 ns after en falls it is 0.07 to 0.12 uA at tt, ss_cold, ss_hot and ff_cold and 1.57 uA at
 ff_hot, against 0.008 to 1.54 uA about 1 us after en falls (the power-down bench at the five
 corners, ``signoff sim signoff/jelwake.toml pdown``, extracted core and schematic cells, on commit
