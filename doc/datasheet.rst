@@ -134,7 +134,7 @@ the 14.57 mW that the IP draws. The gated clock delivers 4.0 uW of real power in
 inputs, 0.03% of it; the inputs are gates and wire, so nearly all of the clock current is reactive.
 The tank figure follows from the inductor model's fixed Q.
 
-Area. The drawn core (pair, source capacitors and trim bank) is 68.8 x 97.2 um, 0.0067 mm², from its
+Area. The drawn core (pair, source capacitors and trim bank) is 68.8 x 98.3 um, 0.0068 mm², from its
 layout. The whole IP is estimated at about 0.13 mm²: two centre-tapped inductors of about 2 nH,
 taken as 180 x 180 um each on the top metals with 20 um of clearance, 0.08 mm²; the other analog
 blocks, taken as three times the core, 0.02 mm²; the controller, 40 x 40 um in the flow, 0.002 mm²;

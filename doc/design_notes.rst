@@ -222,9 +222,10 @@ and the dummies have every terminal on vss. Four metal2 tracks run over the fing
 from the bottom), so each drain track sees its own source and the other drain, and the gate tracks
 lie above with 1 um between them. The source capacitors sit below the pair and the trim bank above
 it, the n half mirrored from the p half about the pair's axis, with the four bit inverters in one
-well on the left. A substrate tap ring surrounds the pair, every bank row has a tap strip, and both
-are joined in metal1 to one vss. The drawn core is 68.8 um by 97.2 um (6692 um2) with the
-re-centred bank below; it was 68.8 um by 59.7 um with the first bank.
+well on the left. A substrate tap ring surrounds the pair, every bank row has a tap strip below it
+and one more lies above the top row, and all are joined in metal1 to one vss. The drawn core is
+68.8 um by 98.3 um (6763 um2) with the re-centred bank below; it was 68.8 um by 59.7 um with the
+first bank.
 
 ``signoff run signoff/core.toml`` (the core alone at tt, ss_hot and ff_cold) passes: DRC clean in
 the kit's deck, the layout matches the schematic, and the excess ratio at code 8 on the extracted
@@ -288,6 +289,19 @@ Magic writes the rhigh bodies with pSD but without nSD (7/0) and EXTBlock (111/0
 found no resistor at all (0 rhigh in the layout, 8 in the schematic, and every bank net unmatched).
 ``jelwake.gds_marks`` copies the pSD shape over each resistor body onto both layers, as the kit's
 PCell draws them, and the layout then matches.
+
+Trim switch out of reach of a substrate tie
+-------------------------------------------
+The kit's latch-up rule LU.b allows at most 20 um from any part of N+ active outside NWell to a
+substrate tie. The kit's KLayout deck passes a whole active shape once one part of it is within
+20 um, so it passes bit 3's 28 um switch, whose upper end is 28.7 um from the tap strip below its
+row when the bank has strips below its rows only. Fix: one more tap strip above the top row, which
+puts the farthest part of N+ active 15.65 um from a tie (the middle of that switch) and adds
+1.03 um to the core's height. ``python3 -m jelwake.tie_reach build/layout/core.gds`` measures every
+part, and pytest runs it on the drawn core and on a copy drawn with the planted fault
+``tests/faults/layout_no_top_taps.patch``, which it reports at (0, 71.65) with 28.70 um. The
+extracted core differs only in wiring to vss: trimb3 gains 0.46 fF, trim3 0.05 fF, and the bank
+nodes of bit 3 lose 0.0002 fF.
 
 Gate capacitance of the first draw
 ----------------------------------

@@ -242,3 +242,10 @@ specification's rows, or the project's own rows in ``signoff/jelwake.toml``).
      - minor
      - stated as run
      - the pdown bench's idd_20ns_ua and idd_100ns_ua
+   * - R23
+     - Bit 3's 28 um trim switch reached 28.7 um from the nearest substrate tie, beyond the 20 um of
+       latch-up rule LU.b, which the kit's deck judges on whole active shapes and passed.
+     - serious
+     - a tap strip above the top row of the bank; 15.65 um at worst
+     - pytest ``tests/test_tie_reach.py`` (``jelwake.tie_reach`` on the drawn core) and its planted
+       fault ``tests/faults/layout_no_top_taps.patch``

@@ -339,6 +339,9 @@ foreach bit {0 1 2 3} cap [lrange $bank_caps 0 3] ws [lrange $switch_w 0 3] {
     set yb [expr {$top + 0.8}]
 }
 set bank_top [expr {$yb - 0.8}]
+# taps above the top row too: the 28 um switch reaches 28.7 um from the strip below it, and every
+# part of N+ active must lie within 20 um of a substrate tie (LU.b)
+ptap_strip [expr {-$tap_x}] $yb $tap_x [expr {$yb + 0.5}]
 
 # well and its tap
 rect nwell $well_x1 [expr {$bank_bottom - 0.3}] $well_x2 [expr {$bank_top + 0.3}]
@@ -348,7 +351,7 @@ rect m1 $ntap_x $bank_bottom [expr {$ntap_x + 1.0}] $bank_top
 port_on vdd m1 [expr {$ntap_x + 0.5}] [expr {$bank_bottom + 0.5}]
 
 # tap strips to the ring on the right
-rect m1 [expr {$tap_x - 0.5}] $ring_top $tap_x $bank_top
+rect m1 [expr {$tap_x - 0.5}] $ring_top $tap_x [expr {$bank_top + 1.3}]
 rect m1 [expr {$ring_right - 0.5}] $ring_top $tap_x [expr {$ring_top + 0.5}]
 
 # gate tracks up to the bank's top plates

@@ -64,6 +64,7 @@ corner.
 | controller bench failures, reset unknowns | 0 | 0, 0 | RTL and cells, Icarus | met |
 | controller flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.031 ns, 0.082 ns | OpenROAD | met |
 | drawn core: DRC, LVS, excess ratio at code 8 | 0, match, at least 3 | 0, match, 3.26 (ss_hot) | extracted layout | met |
+| drawn core: farthest part of N+ active from a substrate tie (LU.b) | at most 20 um | 15.65 um | drawn layout, pytest | met |
 | planted faults | each caught | 3 of 4 in `signoff/jelwake.toml`, 1 of 1 in `signoff/core.toml`; vbn_no_clamp a listed miss | | open |
 
 The project's own rows (design-review cases) that are met in the same run include release at
@@ -80,7 +81,7 @@ measures other device voltages, and some pass these limits: the off trim bits' s
 pull-downs pass 1.6 V for some ns after each enable and 1.32 V through the burst, the gate's clock
 pair and the comparator's latch pass 1.32 V, and the core pair's drain and gate pass 1.6 V to the
 substrate.
-The drawn core is 68.8 x 97.2 um.
+The drawn core is 68.8 x 98.3 um.
 
 ## Ports
 
@@ -116,7 +117,11 @@ to a copy of the project: two circuit faults (the gate's ready comparator parked
 power-down, and the trim pins wired to the bank's bits in reverse order, which the model's code
 steps catch) and one controller fault (release held without the synchronised enable). The vbn
 clamp fault is a listed miss. `signoff/core.toml` plants one layout fault (the B halves of the pair
-taking their gate jog to the A halves' track, which LVS refuses).
+taking their gate jog to the A halves' track, which LVS refuses). The kit's KLayout deck judges
+latch-up rule LU.b on whole active shapes, so pytest also measures the drawn core with `python3 -m
+jelwake.tie_reach`: every part of N+ active outside NWell must lie within 20 um of a substrate tie.
+It plants a layout fault of its own, `tests/faults/layout_no_top_taps.patch` (the tap strip above
+the trim bank left out), which it must report.
 
 Longer runs that CI does not make are make targets, and the results of those that were run are kept
 in `doc/design_notes.rst`:
@@ -154,5 +159,5 @@ sign would make from a wake run.
 | jelwake/ | Python: raw reader, measurement, Y-parameter sizing, the model and its block benches, trim search, enable-sequence check, datasheet tables and plots, layout helpers |
 | rtl/, tb/, flow/ | controller, its benches, its OpenROAD flow |
 | signoff/ | sign-off configurations (whole circuit and drawn core), the locked limits, open items |
-| tests/ | pytest cases; tests/faults/ holds planted faults for sign-off |
+| tests/ | pytest cases; tests/faults/ holds planted faults for sign-off and one for pytest |
 | doc/ | datasheet, design review, design notes, plots |
