@@ -37,7 +37,10 @@ report the burst before it.
 Every figure is from `signoff run signoff/jelwake.toml` in the CI run of commit 9a6a94c (a fresh
 clone, `.ci/run`), unless the table says otherwise. The later commits change documents, plots, the
 detector post's supply parsing and the wake bench's trim pins, which now take a code parameter for
-review runs; a second CI run, on commit 7aaf9a4, gave the same figures to within 0.1%. The whole-circuit figures are from ngspice 45 with the kit's models, the core extracted
+review runs; a second CI run, on commit 7aaf9a4, gave the same figures to within 0.1%. Commit
+83b47d2 adds a substrate tap strip above the trim bank, which changes the extracted core's wiring to
+vss only; its CI run gave every figure of the table as printed here, and the tie-reach row is from
+that run's pytest. The whole-circuit figures are from ngspice 45 with the kit's models, the core extracted
 from its drawn layout (capacitance only) and every other cell a schematic with estimated wire loads
 ("extracted core"). Model figures come from the Python model, whose parameters are taken from block
 runs at the same corner in the same run. A worst figure is given with its corner; "open" rows stand
