@@ -11,8 +11,9 @@ import sys
 
 import klayout.db as db
 
+from jelwake.gds_marks import PSD
+
 ACTIV = (1, 0)
-PSD = (14, 0)
 NWELL = (31, 0)
 REACH_UM = 20.0
 # the reach is grown with a 64-sided disc drawn inside the circle, at most 0.12% short of it,
@@ -80,7 +81,7 @@ def main(argv=None):
     try:
         layout.read(str(args.gds))
         nact, ties = actives_and_ties(layout)
-    except (RuntimeError, ReachError) as error:
+    except RuntimeError as error:  # ReachError included
         print(f"tie_reach: {args.gds}: {error}", file=sys.stderr)
         return 1
     dbu = layout.dbu

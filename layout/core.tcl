@@ -351,7 +351,7 @@ rect m1 $ntap_x $bank_bottom [expr {$ntap_x + 1.0}] $bank_top
 port_on vdd m1 [expr {$ntap_x + 0.5}] [expr {$bank_bottom + 0.5}]
 
 # tap strips to the ring on the right
-rect m1 [expr {$tap_x - 0.5}] $ring_top $tap_x [expr {$bank_top + 1.3}]
+rect m1 [expr {$tap_x - 0.5}] $ring_top $tap_x [expr {$yb + 0.5}]
 rect m1 [expr {$ring_right - 0.5}] $ring_top $tap_x [expr {$ring_top + 0.5}]
 
 # gate tracks up to the bank's top plates
