@@ -224,7 +224,8 @@ lie above with 1 um between them. The source capacitors sit below the pair and t
 it, the n half mirrored from the p half about the pair's axis, with the four bit inverters in one
 well on the left. A substrate tap ring surrounds the pair, every bank row has a tap strip below it
 and one more lies above the top row, and all are joined in metal1 to one vss. The drawn core is
-68.8 um by 98.3 um (6763 um2) with the re-centred bank below; it was 68.8 um by 59.7 um with the
+68.8 um by 98.3 um (6763 um2, drawn layout, ``signoff run signoff/core.toml`` in the CI run of
+83b47d2) with the re-centred bank below; it was 68.8 um by 59.7 um with the
 first bank.
 
 ``signoff run signoff/core.toml`` (the core alone at tt, ss_hot and ff_cold) passes: DRC clean in
@@ -297,11 +298,12 @@ substrate tie. The kit's KLayout deck passes a whole active shape once one part 
 20 um, so it passes bit 3's 28 um switch, whose upper end is 28.7 um from the tap strip below its
 row when the bank has strips below its rows only. Fix: one more tap strip above the top row, which
 puts the farthest part of N+ active 15.65 um from a tie (the middle of that switch) and adds
-1.03 um to the core's height. ``python3 -m jelwake.tie_reach build/layout/core.gds`` measures every
-part, and pytest runs it on the drawn core and on a copy drawn with the planted fault
-``tests/faults/layout_no_top_taps.patch``, which it reports at (0, 71.65) with 28.70 um. The
-extracted core differs only in wiring to vss: trimb3 gains 0.46 fF, trim3 0.05 fF, and the bank
-nodes of bit 3 lose 0.0002 fF.
+1.03 um to the core's height (drawn layout, pytest in the CI run of 83b47d2). ``python3 -m
+jelwake.tie_reach build/layout/core.gds`` measures every part, and pytest runs it on the drawn core
+and on a copy drawn with the planted fault ``tests/faults/layout_no_top_taps.patch``, which it
+reports at (0, 71.65) with 28.70 um. The extracted core (``signoff run signoff/core.toml --only
+drawn`` on 83b47d2 against 10136d3, capacitance only) differs only in wiring to vss: trimb3 gains
+0.46 fF, trim3 0.05 fF, and the bank nodes of bit 3 lose 0.0002 fF.
 
 Gate capacitance of the first draw
 ----------------------------------
